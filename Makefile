@@ -1,0 +1,47 @@
+# mocrel: benches, tests and sign-off
+
+PYTHON ?= python3
+CORNER ?= tt
+BLOCKS = refbuf pfd sampler chargepump loopcap vtoi divider outgate wincomp
+LOCKDIR = build/signoff/mocrel.sim.lock/spec/lock/$(CORNER)
+RINGDIR = build/signoff/mocrel.sim.ring/spec/ring/$(CORNER)
+
+.PHONY: test lock ring signoff gmid blocks crossings clean
+
+# unit tests of the measurement code and the scripts
+test:
+	$(PYTHON) -m pytest -q tests
+
+# typical lock run on the whole transistor core, with its lock-transient plot
+lock:
+	signoff sim signoff/mocrel.toml lock --corner $(CORNER)
+	@test -f $(LOCKDIR)/lock.png && cp $(LOCKDIR)/lock.png build/lock_$(CORNER).png && echo "plot: build/lock_$(CORNER).png"
+
+# ring bench: tuning range, band overlap and realigning factor
+ring:
+	signoff sim signoff/mocrel.toml ring --corner $(CORNER)
+	@test -f $(RINGDIR)/tuning.png && cp $(RINGDIR)/tuning.png build/tuning_$(CORNER).png && echo "plot: build/tuning_$(CORNER).png"
+
+# every check of the sign-off; only its last line SIGNOFF PASS is signed off
+signoff:
+	signoff run signoff/mocrel.toml
+
+# sizing tables from the kit's devices
+gmid:
+	$(PYTHON) tools/gmid_sweep.py
+
+# each block's own bench at one corner
+blocks:
+	@for block in $(BLOCKS); do tools/simdeck benches/blocks/$$block.sp $(CORNER) || exit 1; done
+
+# each block's own bench at the crossings of the specification's ranges
+crossings:
+	@for block in $(BLOCKS); do \
+	  tools/simdeck benches/blocks/$$block.sp ss --temp -40 --tag ss_cold || exit 1; \
+	  tools/simdeck benches/blocks/$$block.sp ff --temp 125 --vdd 1.71 --tag ff_hot_low || exit 1; \
+	  tools/simdeck benches/blocks/$$block.sp ss --rc low --tag ss_rc_low || exit 1; \
+	  tools/simdeck benches/blocks/$$block.sp ff --rc high --tag ff_rc_high || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work, and a second set of cases was
+raised later by reading the plan and the specification. This table keeps each
+finding with the case that fails, how bad it is, the fix in the design (or why
+there is none) and the test or run that covers it. "Not covered yet" means that
+no run of the project shows the case so far.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A NAND that only holds the ring can delay its edge but not advance it,
+       so the realigning factor is about 1 on one side and 0 on the other, and
+       a slow ring at standby exit walks out of the window.
+     - beta, lock, relock
+     - Two-sided realignment. Inside the window the pair holds the ring and a
+       latch set by the reference edge restarts it, whether the ring's own edge
+       came first or not. The hold is released only once the ring's own edge
+       has arrived.
+     - Ring bench, beta with the reference 20 ps late and early, smaller kept.
+       The lock run's phase steps of both signs are not built yet.
+   * - F2
+     - The detector fed from the divider lines the divider up with the
+       reference, so the ring runs early by 70 to 230 ps.
+     - deterministic jitter
+     - The detector and the sampler compare refd, a replica of the reference's
+       restart path, with fbp, a replica of the pair's input gate driven by
+       the ring's own edge. The divider gives only sel and clk80.
+     - Lock run at tt (dj_pp_ps and the trim code). Not covered at ss and ff
+       yet.
+   * - F3
+     - A fine step of 0.16 to 0.25 % puts 20 to 31 ps into the next realigned
+       cycle.
+     - deterministic jitter in service
+     - A 10-bit fine code at 13 nA a step, 0.029 % of the current at 640 MHz
+       (vtoi block bench at tt, 0.038 % at its worst crossing).
+     - vtoi block bench. The forced integral step in the lock run is not built
+       yet.
+   * - F4
+     - Low MIM capacitance and low poly resistance at ff raise the loop gain
+       and the bandwidth past 4.5 MHz.
+     - bandwidth at ff
+     - The pump current comes from a switched MIM-capacitor reference clocked
+       by clk80, so Icp/C follows a capacitor ratio. k of the bias is set by a
+       resistor ratio.
+     - Charge pump block bench. The model's bandwidth row is not built yet.
+   * - F5
+     - The update with the wrong sign puts the loop's pole at 1 + g.
+     - every model row
+     - e is positive for a slow ring and raises vc. The lock run checks the
+       sign on transistors by settling.
+     - Lock run at tt. The model's unit test is not built yet.
+   * - F6
+     - A reference before the window was read as a fast ring, so the loop
+       parked at the bottom of its range.
+     - lock, relock
+     - The detector remembers a reference edge that came before the window and
+       reads it as a slow ring. The logic's two-missed-windows rule is not
+       built yet.
+     - Detector block bench (early-reference case). Logic cases not built yet.
+   * - F7
+     - An arm with no reference held the ring for ever, so clk80 stopped.
+     - loss of reference
+     - The hold is bounded by a timeout from a starved replica line that needs
+       no ring edges, and a later timeout releases the hold if the ring's own
+       edge never arrives.
+     - Ring bench (armed runs with the reference in and out of the window).
+       Logic and gate cases not built yet.
+   * - F8
+     - run forced the NAND at any phase while the output was open.
+     - no runt pulse
+     - run halts the ring only at its next window, where it is already held,
+       and closes the output gate on a low phase.
+     - Output gate block bench (run falling at eight phases). The gate bench on
+       the whole core is not built yet.
+   * - F9
+     - A cold start on transistors would run for about 116 minutes a corner.
+     - CI limit
+     - The lock run starts from preset codes 60 mV off lock, and reports its
+       milliseconds a time step and its run time.
+     - Lock bench.
+   * - F10
+     - The relock budget left out the lock count and the preset error.
+     - relock
+     - Budget as revised in the plan. The integral path and the relock model
+       are not built yet.
+     - Not covered yet.
+   * - F11
+     - The reference still clocked the sampler and the logic in standby.
+     - standby power
+     - The reference buffer's second stage is stopped whenever run is low.
+     - Reference buffer block bench. The standby bench is not built yet.
+   * - F12
+     - en high at power-up leaves the logic unreset.
+     - unknown logic state
+     - en must be low while the supply ramps, and the divider holds clk80 low
+       until the ring runs.
+     - Divider block bench (clk80 held after run rises). The reset test is not
+       built yet.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After standby the ring restarts at once at a random phase, the window
+       can miss the reference for many cycles, and the remembered early
+       references pump vc the wrong way.
+     - relock
+     - Not fixed yet. The ring must wait for the first reference edge after
+       run rises when armed (bounded by a long timeout), and the pump must stay
+       off until seen rises.
+     - Not covered yet (listed as open).
+   * - 2
+     - A reference that stops high just before its due edge restarts the ring
+       early and leaves a runt on the open output.
+     - no runt pulse
+     - Not fixed yet. The restart must be held off until a few percent of a
+       period before the ring's own edge while the output is open.
+     - Not covered yet (listed as open).
+   * - 3
+     - A fine range of about one coarse step runs out when the temperature
+       moves after calibration.
+     - relock, lock in service
+     - The fine code has 10 bits at the same step, 2.1 band steps in all. The
+       band search must still pick the band nearest mid-code.
+     - vtoi block bench for the range. A bench that calibrates at one
+       temperature and runs at the other is not built yet.

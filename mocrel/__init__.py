@@ -1,0 +1,1 @@
+"""mocrel design tools"""

@@ -1,0 +1,162 @@
+"""Ring bench: tuning range, band overlap and realigning factor at one corner."""
+
+import os
+import sys
+import time
+
+import numpy as np
+
+from mocrel import measure, oscillator, spice, stimulus, waveform
+
+SHIFT = 20e-12
+LATE_CYCLE = 3
+EARLY_CYCLE = 6
+CYCLES = 8
+RUN_AT = 16e-9
+
+
+def band_points():
+    """Each band from fine 0 at vc 0.86 V to fine 1023 at vc 0.94 V."""
+    points = []
+    for band in range(oscillator.BANDS):
+        points.append((band, 0, oscillator.VC_LOW))
+        points.append((band, oscillator.FINE_MAX, oscillator.VC_HIGH))
+    return points
+
+
+def overlaps(lows, highs):
+    """Overlap of each pair of adjacent bands, percent of the narrower band."""
+    result = []
+    for band in range(len(lows) - 1):
+        narrower = min(highs[band] - lows[band], highs[band + 1] - lows[band + 1])
+        if narrower <= 0:
+            raise measure.MeasurementError(f"band {band} or {band + 1} does not rise with its code")
+        result.append(100.0 * (highs[band] - lows[band + 1]) / narrower)
+    return result
+
+
+def operating_point(lows, highs):
+    """The band whose range holds 640 MHz nearest its middle, and a fine code by interpolation."""
+    best = None
+    for band, (low, high) in enumerate(zip(lows, highs)):
+        if low <= oscillator.F_OUT <= high:
+            distance = abs((oscillator.F_OUT - low) / (high - low) - 0.5)
+            if best is None or distance < best[0]:
+                best = (distance, band, low, high)
+    if best is None:
+        raise measure.MeasurementError("no band reaches 640 MHz")
+    _, band, low, high = best
+    fine = int(round(oscillator.FINE_MAX * (oscillator.F_OUT - low) / (high - low)))
+    return band, min(max(fine, 0), oscillator.FINE_MAX)
+
+
+def beta_body(band, fine, period):
+    """Armed ring whose reference runs at eight ring periods, one edge late and one early.
+
+    The ring halts in its first window while run is low, and the first reference edge after run
+    rises restarts it, so every cycle of the run is realigned."""
+    start = RUN_AT + 3e-9
+    times = []
+    for cycle in range(CYCLES):
+        shift = SHIFT if cycle == LATE_CYCLE else -SHIFT if cycle == EARLY_CYCLE else 0.0
+        times.append(start + cycle * 8 * period + shift)
+    stop = times[-1] + 6 * period
+    lines = [
+        f".param band={band} fine={fine} vcv=0.9",
+        oscillator.ring_fixture(arm="1", ref_low=False, run=stimulus.logic_step("run", RUN_AT, 0, 1)),
+        stimulus.reference_edges(times, node="ref_pin", width=4 * period),
+        "* kit buffer from the pin to the ring's reference input",
+        "xrb1 ref_pin 0 0 vdrv vdrv refn sky130_fd_sc_hd__inv_4",
+        "xrb2 refn 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
+        ".options method=trap klu",
+        f".tran 10p {stop:.4e}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata beta.txt v(ckp) v(ref)", "rusage all", ".endc",
+    ]
+    return "\n".join(lines), times
+
+
+def beta_from(path, times, period):
+    """Realigning factors from the ring's falling edges after the shifted reference edges."""
+    wave_time, values = waveform.read_wrdata(path, ["v(ckp)", "v(ref)"])
+    falls = measure.edges(wave_time, values["v(ckp)"], 0.9, "fall")
+    refs = measure.edges(wave_time, values["v(ref)"], 0.9, "rise")
+    if len(refs) != len(times):
+        raise measure.MeasurementError(f"{path}: {len(refs)} reference edges, expected {len(times)}")
+
+    def cycle_edges(cycle):
+        after = falls[falls > refs[cycle] + period / 4]
+        if len(after) < 6:
+            raise measure.MeasurementError(f"{path}: too few ring edges after reference edge {cycle}")
+        return after[:6] - refs[cycle]
+
+    def factor(cycle, shift):
+        moved = cycle_edges(cycle) - cycle_edges(cycle - 1)
+        return float(np.mean(moved[1:])) / shift + 1.0
+
+    return factor(LATE_CYCLE, SHIFT), factor(EARLY_CYCLE, -SHIFT)
+
+
+def plot(lows, highs, folder):
+    """Tuning curves, each band as a bar from its low to its high point."""
+    os.environ.setdefault("MPLCONFIGDIR", os.path.join(folder, ".matplotlib"))
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for band, (low, high) in enumerate(zip(lows, highs)):
+        axes.plot([band, band], [low / 1e6, high / 1e6], color="tab:blue", linewidth=5)
+    axes.axhspan(480, 720, color="tab:green", alpha=0.15, label="480 to 720 MHz")
+    axes.axhline(640, color="tab:red", linewidth=0.8, label="640 MHz")
+    axes.set_xlabel("band")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"ring tuning, {os.environ.get('SIGNOFF_CORNER', '')}")
+    axes.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    path = os.path.join(folder, "tuning.png")
+    figure.savefig(path)
+    return path
+
+
+def main():
+    start = time.monotonic()
+    header, netlist, folder = spice.environment()
+
+    # measure every band at both ends of its fine code
+    print("ring: band map, 32 points", file=sys.stderr)
+    points = band_points()
+    freqs, _ = oscillator.measure_points(points, folder, "bandmap", header, netlist, processes=4)
+    lows, highs = freqs[0::2], freqs[1::2]
+    for band in range(oscillator.BANDS):
+        print(f"ring: band {band:2d} {lows[band] / 1e6:7.1f} to {highs[band] / 1e6:7.1f} MHz", file=sys.stderr)
+
+    # range and overlap figures
+    least = min(overlaps(lows, highs))
+    print(f"lowest_mhz = {min(lows) / 1e6:.2f}")
+    print(f"highest_mhz = {max(highs) / 1e6:.2f}")
+    print(f"overlap_pct = {least:.2f}")
+    plot(lows, highs, folder)
+
+    # realigning factor at the 640 MHz band, reference 20 ps late and early
+    band, fine = operating_point(lows, highs)
+    print(f"ring: beta at band {band}, fine {fine}", file=sys.stderr)
+    (free,), _ = oscillator.measure_points([(band, fine, 0.9)], folder, "operating", header, netlist)
+    period = 1.0 / free
+    body, times = beta_body(band, fine, period)
+    result = spice.run(spice.deck("ring beta", header, netlist, body), folder, "beta")
+    late, early = beta_from(os.path.join(folder, "beta.txt"), times, period)
+    print(f"beta_late = {late:.4f}")
+    print(f"beta_early = {early:.4f}")
+    print(f"beta = {min(late, early):.4f}")
+    print(f"beta_band = {band}")
+    print(f"beta_fine = {fine}")
+    print(f"beta_ms_per_step = {result.ms_per_step():.2f}")
+    print(f"run_s = {time.monotonic() - start:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasurementError, waveform.WaveformError) as error:
+        print(f"ring: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

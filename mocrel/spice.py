@@ -1,0 +1,124 @@
+"""Assemble and run ngspice decks for the project's command benches."""
+
+import os
+import re
+import subprocess
+import time
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+ERROR = re.compile(r"^(Error|ERROR)\b|\bfatal error\b|could not find a valid modelname|Simulation interrupted|unknown subckt|Undefined parameter")
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or printed less than was asked of it."""
+
+
+def environment():
+    """Header, netlist and run folder given by signoff, or the defaults for a hand run."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not header or not netlist or not folder:
+        raise SpiceError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set (run through signoff)")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise SpiceError(f"{path}: no such file")
+    return header, netlist, folder
+
+
+def kit_cells():
+    """The kit's standard cells, which the benches use as logic drivers."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set")
+    path = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    if not os.path.isfile(path):
+        raise SpiceError(f"{path}: no such file")
+    return path
+
+
+def deck(title, header, netlist, body, includes=()):
+    """Deck text: title, kit header, standard cells, cells under test, then the body."""
+    lines = [f"* {title}", f".include {header}"]
+    with open(header) as handle:
+        if "sky130_fd_sc_hd.spice" not in handle.read():
+            lines.append(f".include {kit_cells()}")
+    lines.append(f".include {netlist}")
+    lines += [f".include {path}" for path in includes]
+    return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+
+
+def run(text, folder, name, expect=()):
+    """Run one deck in batch mode; return its figures and its resource counts."""
+    return run_many([(text, name)], folder, expect)[0]
+
+
+def run_many(decks, folder, expect=()):
+    """Run several (text, name) decks side by side, one ngspice thread each, in one folder."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    jobs = []
+    start = time.monotonic()
+    for text, name in decks:
+        path = os.path.join(folder, f"{name}.sp")
+        log = os.path.join(folder, f"{name}.log")
+        with open(path, "w") as handle:
+            handle.write(text)
+        handle = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        jobs.append((process, handle, log))
+    results = []
+    for process, handle, log in jobs:
+        code = process.wait()
+        handle.close()
+        results.append(_result(code, log, time.monotonic() - start, expect))
+    return results
+
+
+def _result(code, log, seconds, expect):
+    """Check one finished run's log and collect its figures."""
+    with open(log, errors="replace") as handle:
+        output = handle.read()
+    if code != 0:
+        raise SpiceError(f"{log}: ngspice exited with {code}")
+    for line in output.splitlines():
+        if ERROR.search(line):
+            raise SpiceError(f"{log}: {line.strip()}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    missing = [key for key in expect if key.lower() not in figures]
+    if missing:
+        raise SpiceError(f"{log}: no value printed for {', '.join(missing)}")
+    points = _usage(output, r"Transient timepoints\s*=\s*([0-9]+)")
+    analysis = _usage(output, r"Transient analysis time\s*=\s*([0-9.eE+-]+)")
+    return Result(figures, seconds, points, analysis, log)
+
+
+def _usage(output, pattern):
+    """Last value of an rusage line, or None where the deck asked for none."""
+    found = re.findall(pattern, output)
+    return float(found[-1]) if found else None
+
+
+class Result:
+    """Figures of one run, with its wall time and time-step count."""
+
+    def __init__(self, figures, seconds, points, analysis, log):
+        self.figures = figures
+        self.seconds = seconds
+        self.points = points
+        self.analysis = analysis
+        self.log = log
+
+    def __getitem__(self, key):
+        return self.figures[key.lower()]
+
+    def ms_per_step(self):
+        if not self.points or self.analysis is None:
+            raise SpiceError(f"{self.log}: no time-step count (rusage missing)")
+        return 1e3 * self.analysis / self.points
