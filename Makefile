@@ -6,7 +6,7 @@ BLOCKS = refbuf pfd sampler chargepump loopcap vtoi divider outgate wincomp
 LOCKDIR = build/signoff/mocrel.sim.lock/spec/lock/$(CORNER)
 RINGDIR = build/signoff/mocrel.sim.ring/spec/ring/$(CORNER)
 
-.PHONY: test lock ring signoff gmid blocks crossings clean
+.PHONY: test lock ring figures signoff gmid blocks crossings clean
 
 # unit tests of the measurement code and the scripts
 test:
@@ -21,6 +21,11 @@ lock:
 ring:
 	signoff sim signoff/mocrel.toml ring --corner $(CORNER)
 	@test -f $(RINGDIR)/tuning.png && cp $(RINGDIR)/tuning.png build/tuning_$(CORNER).png && echo "plot: build/tuning_$(CORNER).png"
+
+# copy the typical tuning and lock plots into the documents, after make ring and make lock
+figures:
+	cp build/tuning_tt.png doc/figures/tuning_tt.png
+	cp build/lock_tt.png doc/figures/lock_tt.png
 
 # every check of the sign-off; only its last line SIGNOFF PASS is signed off
 signoff:

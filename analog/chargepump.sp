@@ -59,7 +59,9 @@ xmr mr p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=15 ad=0.12 as=0.12 pd=1
 xmr_c s vbpc mr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode at the up cascode's density
 
 * ripple filter
-xfilt_r p vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=2
+* A triode nmos replaces a poly resistor here because the poly model let the operating point
+* put 35 V across it at ss with low resistors.
+xfilt p en vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 15 to 30 kohm with 0.3 pF of gates, 5 to 10 ns
 xfilt_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, parks vbp at vdd
 
 * pmos cascode bias
@@ -90,27 +92,27 @@ xnm_c vbn vbnc nm_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xnm_n nm_s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nmos unit, 0.48 uA/sq keeps the knee near 0.2 V
 xnm_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, parks vbn at vss
 
-* up source, 157 units plus the offset-binary trim in steps of three
-xup_m ns_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=157 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pmos unit, 205 units with code 0 as dn
+* up source, 158 units plus the offset-binary trim in steps of three
+xup_m ns_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=158 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pmos unit, one over dn's 205 with code 0 to cover the DAC's loss
 xup_c nu vbpc ns_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.95 uA/sq, saturated with nu at 1.4 V and vdd 1.71 V
 
 * trim bits steer whole unit groups into the cascode source
-* Each switch is sized for the same 7 mV drop, so the bits keep their ratio.
+* Each switch is sized for the same 3 mV drop, so the bits keep their ratio.
 xtrim4_inv trim4 vss vss vdd vdd trim4_b sky130_fd_sc_hd__inv_1
 xtrim3_inv trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__inv_1
 xtrim2_inv trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__inv_1
 xtrim1_inv trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__inv_1
 xtrim0_inv trim0 vss vss vdd vdd trim0_b sky130_fd_sc_hd__inv_1
 xdac4 dac4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=48 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 16 LSB, on while trim4 is low
-xdac4_sw ns_up trim4 dac4 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7 mV at 23 uA
+xdac4_sw ns_up trim4 dac4 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 mV at 23 uA
 xdac3 dac3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=24 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 LSB
-xdac3_sw ns_up trim3_b dac3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xdac4_sw
+xdac3_sw ns_up trim3_b dac3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xdac4_sw
 xdac2 dac2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 4 LSB
-xdac2_sw ns_up trim2_b dac2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ quarter of xdac4_sw
+xdac2_sw ns_up trim2_b dac2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=3 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ quarter of xdac4_sw
 xdac1 dac1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2 LSB
-xdac1_sw ns_up trim1_b dac1 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ eighth of xdac4_sw
+xdac1_sw ns_up trim1_b dac1 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ eighth of xdac4_sw
 xdac0 dac0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 LSB, 1.46 % of dn
-xdac0_sw ns_up trim0_b dac0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, near an eighth of xdac4_sw
+xdac0_sw ns_up trim0_b dac0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near a sixteenth of xdac4_sw
 
 * dn source
 xdn_m ns_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 m=205 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nmos unit, 13.7 times the reference

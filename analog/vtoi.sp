@@ -86,9 +86,9 @@ xcasc_tail casc_bias bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as
 * of the 640 MHz current at the fast-reference corners.
 xmaster master_cell master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=40 $ 40 units
 xmaster_casc master casc_bias master_cell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=40 $ unit cascodes
-xbase_cell base_cell master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=43 $ 22 uA base, always on
-xbase_casc base_casc casc_bias base_cell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=43 $ unit cascode
-xbase_sw vbn vss base_casc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 22 uA, sized to keep vbn light
+xbase_cell base_cell master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=39 $ 21 uA base, always on, low enough for 480 MHz in band 0 at ff
+xbase_casc base_casc casc_bias base_cell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=39 $ unit cascode
+xbase_sw vbn vss base_casc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 21 uA, sized to keep vbn light
 xband3_cell band3_cell master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=96 $ 8 bands
 xband3_casc band3_casc casc_bias band3_cell vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=96 $ unit cascode
 xband3_sw vbn band3_b band3_casc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 49 uA, sized to keep vbn light

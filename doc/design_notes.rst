@@ -107,3 +107,101 @@ detector. The detector then read the ring as fast, and the loop settled with
 the ring's edge 50 ps ahead of the reference and 70 ps of peak-to-peak
 time-interval error (swap run with the transistor divider, tt). The core now
 stretches the detector's window past sel's fall with a kit delay cell.
+
+A slow ring kept outside the window by the earliest-restart gate
+-----------------------------------------------------------------
+
+The ring's earliest-restart gate lets the reference restart the ring no sooner
+than about 70 ps before the ring's own edge is due, so that a reference which
+stops high just before its due edge cannot cut an output pulse short. The
+first CI run then failed in the lock bench's trim search with fewer than four
+usable cycles (CI run of the first commit, tt): the trim run ramped vc up from
+a slow ring, and a ring that is slow by more than the gate's margin is pulled
+in by only about 62 to 70 ps a cycle, so its error stayed outside the
+detector's window. The trim runs now ramp vc down from a fast ring, which the
+reference restarts at once, through lock. A slow ring is still realigned only
+at this rate, which the loop model must carry when it is built.
+
+A cycle-to-cycle pattern of the ring's own in the realigning factor
+---------------------------------------------------------------------
+
+The ring bench first read beta from one run, with the reference 20 ps late in
+one cycle and 20 ps early in a later one, against the ring's edges in the
+cycles with no shift. The ring's edges alternate by about 6 ps from one
+reference cycle to the next, so beta came out above 1 on one side and well
+below on the other (ring bench, tt). The bench now runs the same deck twice,
+without and with the shifts, and reads each shifted cycle against the same
+cycle of the run without them, so the ring's own pattern cancels.
+
+Pump filter resistor at ss with low resistors
+---------------------------------------------
+
+The pump's bias ripple filter first used a high-resistance poly resistor. At
+ss with low resistors the operating point put about 35 V across it (charge
+pump block bench, crossing ss with low resistors). A triode nmos of 15 to
+30 kohm with the same gate load now filters the bias.
+
+Lowest band too fast at ff
+--------------------------
+
+The ring bench at ff found the bottom of band 0 (fine 0, vc 0.86 V) at
+501.4 MHz, above the 480 MHz that the range requires (ring bench, ff). The
+always-on base of the bias DAC was cut from 43 to 39 units, which lowers every
+band by about the same current and leaves the band step and the fine step as
+they were.
+
+Lock run started on the slow side and ran away
+----------------------------------------------
+
+The first lock run on the whole core started from the vc at which the trim
+fixture locked, plus 60 mV, and still found the ring slow by about 330 ps a
+cycle (lock run at tt, 31 ps steps). The earliest-restart gate pulls a slow
+ring in by only about 70 ps a cycle, so the reference slipped out of the
+window within two cycles. From then on the detector's memory read each missed
+reference as a slow ring, also after vc had made the ring fast, and vc ran up
+to 1.7 V. Two causes made the start wrong. The fixture drives vmid from an
+ideal source at half the supply, while the core's ladder sits 22 mV lower, and
+the ring's periods after each restart differ from its free-running period, so
+the fixture's lock point was not the core's. The lock bench now measures the
+core's own error with its detector unarmed at one level of vc on the fast side,
+takes the error a volt from the trim fixture, and starts 60 mV above the lock
+found that way. A fast ring whose reference comes after the window is still
+read as slow; the logic's rule of two missed windows must catch that, and it is
+not built yet.
+
+vmid moves when the core starts
+-------------------------------
+
+With the detector unarmed and vc held, vmid rose to 0.878 V when the ladder
+turned on, fell to 0.737 V when the ring and clk80 started, and settled towards
+0.898 V over about 100 ns. Over the same time the ring sped up, its error
+moving by about 480 ps a cycle, although vc minus vmid fell (core probe at tt
+with vc held at 0.951 V). The bias DAC's cascode bias, which follows vmid, is
+the likely path.
+The lock bench therefore closes the loop eight cycles after en. The kick on
+vmid and the DAC's sensitivity to it are open items of the ladder and the bias
+DAC; they matter at standby exit, where the ladder and clk80 start together.
+
+Offset trim steps not uniform
+-----------------------------
+
+The lock bench's narrow trim ramps at tt found the open-loop offset at
++4.7 ps for trim -10, -14.8 ps for -4, -20.5 ps for +4 and -25.4 ps for +10,
+so a step is worth about 3.3 ps at negative codes and under 1 ps at positive
+ones (lock bench, tt). At ss a step from +9 to +15 moved the offset by less
+than 1 ps. Positive codes add unit groups to the up source, and its headroom
+at the larger current is the likely cause, not yet checked. The trim also turned out to lower the offset as the code
+rises, the opposite of what the bench's first guess assumed, so the guess fell
+on the wrong side; the bench now guesses with the right sign and interpolates
+between two codes on either side of it. The trim DAC's linearity and its range
+at ff, where trim 0 leaves about -41 ps, are open items of the trim bench.
+
+First armed window pumps the wrong way
+--------------------------------------
+
+In the lock run at tt the ring was 148 ps fast when cp_en rose, yet the first
+armed window raised vc by 36 mV before the loop pulled it down (lock bench,
+tt). The likely cause, not yet confirmed on the detector's own bench, is its
+memory of an early reference, set by a reference edge that came while it was
+unarmed and read as a slow ring in its first window. The loop recovers within
+a few cycles. Clearing the memory while cp_en is low is open.

@@ -28,8 +28,9 @@ Findings of the plan review
        latch set by the reference edge restarts it, whether the ring's own edge
        came first or not. The hold is released only once the ring's own edge
        has arrived.
-     - Ring bench, beta with the reference 20 ps late and early, smaller kept.
-       The lock run's phase steps of both signs are not built yet.
+     - Ring bench, beta with the reference 20 ps late and early, smaller kept
+       (1.203 at tt, 0.966 at ss, 1.125 at ff). The lock run's phase steps of
+       both signs are not built yet.
    * - F2
      - The detector fed from the divider lines the divider up with the
        reference, so the ring runs early by 70 to 230 ps.
@@ -37,8 +38,8 @@ Findings of the plan review
      - The detector and the sampler compare refd, a replica of the reference's
        restart path, with fbp, a replica of the pair's input gate driven by
        the ring's own edge. The divider gives only sel and clk80.
-     - Lock run at tt (dj_pp_ps and the trim code). Not covered at ss and ff
-       yet.
+     - Lock bench: at tt the loop settled with the trim at -9 and 16.3 ps of
+       deterministic jitter. SSFF_F2
    * - F3
      - A fine step of 0.16 to 0.25 % puts 20 to 31 ps into the next realigned
        cycle.
@@ -69,6 +70,9 @@ Findings of the plan review
        reads it as a slow ring. The logic's two-missed-windows rule is not
        built yet.
      - Detector block bench (early-reference case). Logic cases not built yet.
+       In the lock run at tt the first armed window moved vc 36 mV the wrong
+       way, most likely from a reference remembered while the detector was
+       unarmed (open, see the design notes).
    * - F7
      - An arm with no reference held the ring for ever, so clk80 stopped.
      - loss of reference
@@ -89,7 +93,10 @@ Findings of the plan review
      - CI limit
      - The lock run starts from preset codes 60 mV off lock, and reports its
        milliseconds a time step and its run time.
-     - Lock bench.
+     - Lock bench at tt: 48.4 ms a step, 22178 steps, 1167 s for the
+       closed-loop run and 2194 s for the whole bench, beside other runs.
+       CI's wall time is recorded in the closing note of each change; the run
+       on two cores is not made yet.
    * - F10
      - The relock budget left out the lock count and the preset error.
      - relock
@@ -126,22 +133,32 @@ Cases of the second review
        can miss the reference for many cycles, and the remembered early
        references pump vc the wrong way.
      - relock
-     - Not fixed yet. The ring must wait for the first reference edge after
-       run rises when armed (bounded by a long timeout), and the pump must stay
-       off until seen rises.
-     - Not covered yet (listed as open).
+     - In the ring: while run is low the ring halts in its window, and when
+       run rises with arm high it waits for the first reference edge (bounded
+       by an RC timeout of about 20 ns) instead of restarting at once. Still
+       open: the logic must keep the pump off until seen rises.
+     - Ring bench, project row exit_wait (no ring edge between run rising and
+       the first reference edge 3 ns later). The relock bench over the exit
+       phase needs the logic and the model, and is listed as open.
    * - 2
      - A reference that stops high just before its due edge restarts the ring
        early and leaves a runt on the open output.
      - no runt pulse
-     - Not fixed yet. The restart must be held off until a few percent of a
-       period before the ring's own edge while the output is open.
-     - Not covered yet (listed as open).
+     - In the ring: an earliest-restart gate, a starved tap of the ring's
+       own third stage, lets the reference latch restart the ring no sooner
+       than about 70 ps before the ring's own edge. It is always on, which
+       also limits how fast a slow ring is pulled in (see the design notes).
+     - Ring bench, project row early_stop_pulse (the reference rises 600,
+       300 and 100 ps early and stays high for a slot; the shortest output
+       pulse must stay at 45 % of a period or more). The gate bench that
+       sweeps the stopping instant on the whole core is listed as open.
    * - 3
      - A fine range of about one coarse step runs out when the temperature
        moves after calibration.
      - relock, lock in service
-     - The fine code has 10 bits at the same step, 2.1 band steps in all. The
-       band search must still pick the band nearest mid-code.
-     - vtoi block bench for the range. A bench that calibrates at one
-       temperature and runs at the other is not built yet.
+     - The fine code has 10 bits at the same step, 2.1 band steps in all,
+       and the benches pick the band whose range holds 640 MHz nearest its
+       middle. The logic's band search must keep that rule.
+     - vtoi block bench for the range, ring bench for the band map. A bench
+       that calibrates at one temperature and runs at the other needs the
+       logic and the model, and is listed as open.

@@ -1,5 +1,6 @@
 """Lock bench: the whole transistor core from preset codes, 60 mV off lock, at one corner."""
 
+import concurrent.futures
 import os
 import sys
 import time
@@ -9,16 +10,15 @@ import numpy as np
 from mocrel import loop, measure, oscillator, spice, stimulus, waveform
 
 VC_OFFSET = 0.06
-CYCLES = 40
+CYCLES = 44
 EN_AT = 20e-9
-CP_AT = 31e-9
+CP_AT = EN_AT + 8 * 12.5e-9
 HELD = 16
 LOCK_TOLERANCE = 10e-12
 TRIM_LSB = 2e-12
 TRIM_RANGE = (-16, 15)
 TRIM_CYCLES = 11
-RAMP = 0.06
-FINE_RAMP = 0.007
+RAMP = 0.05
 TRIM_CENTRE = 0.87
 
 
@@ -68,7 +68,10 @@ def trim_body(band, fine, trim, centre, pump_ic, span=RAMP):
     stop = arm_at + TRIM_CYCLES * oscillator.T_REF
     run = stimulus.logic_step("run", run_at, 0, 1)
     fixture = oscillator.ring_fixture(vc="0.9", arm="1", ref_low=False, run=run)
-    ramp = f"vvc vc 0 pwl(0 {centre - span:.5f} {ramp_start:.4e} {centre - span:.5f} {stop:.4e} {centre + span:.5f})"
+    # ramp from a fast ring down through lock, because a slow ring keeps its realignment only
+    # within the earliest-restart margin, about 62 ps a cycle
+    high, low = centre + span, centre - 0.6 * span
+    ramp = f"vvc vc 0 pwl(0 {high:.5f} {ramp_start:.4e} {high:.5f} {stop:.4e} {low:.5f})"
     lines = [
         f".param band={band} fine={fine} trim={trim}",
         fixture.replace("vvc vc 0 {0.9}", ramp),
@@ -92,7 +95,7 @@ def trim_body(band, fine, trim, centre, pump_ic, span=RAMP):
     lines.append(".ic " + " ".join(f"v(xcp.{node})={value:.5f}" for node, value in pump_ic.items()))
     lines += [
         ".options method=trap klu",
-        f".tran 15p {stop:.4e}",
+        f".tran 31p {stop:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata trim.txt v(refd) v(fbp) v(sel_pfd) v(vq) v(early) v(vc) "
         + " ".join(f"v(xcp.{node})" for node in PUMP_NODES),
@@ -146,11 +149,7 @@ def trim_offset(path, after=None):
     with open(path) as handle:
         has_vc = "v(vc)" in handle.readline()
     wave_time, values = waveform.read_wrdata(path, names + (["v(vc)"] if has_vc else []))
-    refd = measure.edges(wave_time, values["v(refd)"], 0.9, "rise")
-    fbp = measure.edges(wave_time, values["v(fbp)"], 0.9, "rise")
-    sel_rise = measure.edges(wave_time, values["v(sel_pfd)"], 0.9, "rise")
-    sel_fall = measure.edges(wave_time, values["v(sel_pfd)"], 0.9, "fall")
-    opened, errors = loop.cycle_errors(refd, fbp, sel_rise, sel_fall)
+    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(sel_pfd)"])
 
     # sample the pump capacitor and the sampler half a reference period after each window
     probe = opened + oscillator.T_REF / 2
@@ -181,38 +180,103 @@ def trim_offset(path, after=None):
     k = flips[0]
     zero_sampler = 0.5 * (e_sorted[k] + e_sorted[k + 1])
     if has_vc:
-        # vc at which the error crosses the sampler's zero, from a straight fit of e against vc
-        ring_vc = np.interp(opened[1:][good], wave_time, values["v(vc)"])
-        gain, offset = np.polyfit(e_step[good], ring_vc, 1)
-        trim_offset.vc_at_zero = gain * zero_sampler + offset
+        # vc at the sampler's zero and the ring's error a volt, from the cycles on the fast side,
+        # where the reference restarts the ring in full
+        fast = good & (e_step < 20e-12)
+        if fast.sum() < 3:
+            raise measure.MeasurementError(f"{path}: fewer than three cycles on the fast side")
+        ring_vc = np.interp(opened[1:][fast], wave_time, values["v(vc)"])
+        error_per_volt, error_at_zero = np.polyfit(ring_vc, e_step[fast], 1)
+        trim_offset.vc_at_zero = (zero_sampler - error_at_zero) / error_per_volt
+        trim_offset.error_per_volt = error_per_volt
     return zero_charge - zero_sampler, zero_sampler
 
 
-def find_trim(header, netlist, folder, band, fine, pump):
-    """Offset trim in two open-loop runs: a coarse ramp at trim 0, then a fine one at the first guess."""
-    body, ramp_start = trim_body(band, fine, 0, TRIM_CENTRE, pump)
-    spice.run(spice.deck("trim 0", header, netlist, body), folder, "trim_0")
-    path = os.path.join(folder, "trim.txt")
-    first, _ = trim_offset(path, after=ramp_start)
-    centre = getattr(trim_offset, "vc_at_zero", TRIM_CENTRE)
-    guess = min(max(int(round(-first / TRIM_LSB)), TRIM_RANGE[0]), TRIM_RANGE[1])
-    print(f"lock: trim 0 leaves {first * 1e12:+.1f} ps; next trim {guess:+d} near vc {centre:.4f} V", file=sys.stderr)
+TRIM_STEP = 3
+FINE_RAMP = 0.007
 
-    body, ramp_start = trim_body(band, fine, guess, centre, pump, span=FINE_RAMP)
-    spice.run(spice.deck(f"trim {guess}", header, netlist, body), folder, "trim_1")
-    second, _ = trim_offset(path, after=ramp_start)
-    print(f"lock: trim {guess:+d} leaves {second * 1e12:+.1f} ps", file=sys.stderr)
-    slope = (second - first) / guess if guess else -TRIM_LSB
+
+def trim_code(points):
+    """Trim code that zeroes the offset, from (code, offset) at two codes, and its predicted residual."""
+    if len(points) != 2:
+        raise measure.MeasurementError(f"trim needs offsets at two codes, got {len(points)}")
+    (code_a, offset_a), (code_b, offset_b) = points
+    if code_a == code_b:
+        raise measure.MeasurementError("trim needs two different codes")
+    slope = (offset_b - offset_a) / (code_b - code_a)
     if slope >= 0:
-        raise measure.MeasurementError("the trim does not move the offset the right way")
-    trim = min(max(int(round(guess - second / slope)), TRIM_RANGE[0]), TRIM_RANGE[1])
-    return trim, second + slope * (trim - guess), centre
+        raise measure.MeasurementError(f"the trim does not move the offset the right way ({slope * 1e12:+.2f} ps a step)")
+    trim = int(round(code_a - offset_a / slope))
+    trim = min(max(trim, TRIM_RANGE[0]), TRIM_RANGE[1])
+    return trim, offset_a + slope * (trim - code_a)
 
 
-def lock_body(band, fine, trim, vc_start, pump_ic):
-    """The core from preset codes with vc off lock, run for a fixed count of reference cycles."""
+def coarse_trim(header, netlist, folder, band, fine, pump):
+    """Offset at trim 0 from a wide ramp: the first guess, the vc at lock and the error a volt."""
+    body, ramp_start = trim_body(band, fine, 0, TRIM_CENTRE, pump)
+    spice.run(spice.deck("trim 0", header, netlist, body.replace("trim.txt", "trim_0.txt")), folder, "trim_0")
+    offset, _ = trim_offset(os.path.join(folder, "trim_0.txt"), after=ramp_start)
+    print(f"lock: trim 0 leaves {offset * 1e12:+.1f} ps on the wide ramp", file=sys.stderr)
+    return offset, trim_offset.vc_at_zero, trim_offset.error_per_volt
+
+
+def fine_trim(header, netlist, folder, band, fine, pump, first, centre):
+    """Trim code from two narrow ramps side by side, at codes either side of the first guess."""
+    # a step of trim lowers the offset by about TRIM_LSB
+    guess = min(max(int(round(first / TRIM_LSB)), TRIM_RANGE[0] + TRIM_STEP), TRIM_RANGE[1] - TRIM_STEP)
+    codes = (guess - TRIM_STEP, guess + TRIM_STEP)
+    decks, starts = [], []
+    for code in codes:
+        body, ramp_start = trim_body(band, fine, code, centre, pump, span=FINE_RAMP)
+        name = f"trim_{code:+d}".replace("+", "p").replace("-", "m")
+        decks.append((spice.deck(f"trim {code}", header, netlist, body.replace("trim.txt", f"{name}.txt")), name))
+        starts.append(ramp_start)
+    spice.run_many(decks, folder)
+    points = []
+    for (_, name), code, ramp_start in zip(decks, codes, starts):
+        offset, sampler = trim_offset(os.path.join(folder, f"{name}.txt"), after=ramp_start)
+        print(f"lock: trim {code:+d} leaves {offset * 1e12:+.1f} ps on the narrow ramp, "
+              f"sampler's zero at {sampler * 1e12:+.1f} ps", file=sys.stderr)
+        points.append((code, offset))
+    return trim_code(points)
+
+
+PROBE_CYCLES = 16
+PROBE_LEVEL = 1.0
+PROBE_WINDOWS = 4
+
+
+def probe_error(path):
+    """Median error of the probe's last windows, in seconds, once the core's start has settled."""
+    names = ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_wide)"]
+    wave_time, values = waveform.read_wrdata(path, names)
+    _, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
+                                   values["v(xcore.sel_wide)"])
+    later = errors[-PROBE_WINDOWS:]
+    if len(errors) < 2 * PROBE_WINDOWS or not np.all(np.isfinite(later)):
+        raise measure.MeasurementError(f"{path}: the probe lost the reference in its windows")
+    return float(np.median(later))
+
+
+def lock_level(level, error, error_per_volt):
+    """vc at which the core's error is zero, from a probe on the fast side and the ring's error a volt."""
+    if error >= 0:
+        raise measure.MeasurementError(f"the core runs slow at the probe's {level:.3f} V ({error * 1e12:+.0f} ps); "
+                                       "lock lies above it")
+    if error_per_volt >= 0:
+        raise measure.MeasurementError(f"the ring does not speed up with vc ({error_per_volt * 1e12:+.0f} ps/V)")
+    return level - error / error_per_volt
+
+
+def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True):
+    """The core from preset codes with vc off lock, run for a fixed count of reference cycles.
+
+    With the detector left unarmed, vc holds its start and the run is a probe of the error."""
     start = 2e-9
-    stop = start + CYCLES * oscillator.T_REF
+    stop = start + cycles * oscillator.T_REF
+    cp_en = stimulus.logic_step("cp_en", CP_AT, 0, 1) if detector else stimulus.logic_pin("cp_en", 0)
+    record = ("wrdata lock.txt v(clk_out) v(xcore.refd) v(xcore.fbp) v(xcore.sel_pfd) v(xcore.vc) v(early) i(vsup)"
+              if detector else "wrdata probe.txt v(xcore.refd) v(xcore.fbp) v(xcore.sel_wide) v(xcore.vc)")
     lines = [
         f".param band={band} fine={fine} trim={trim}",
         stimulus.supply(),
@@ -227,7 +291,7 @@ def lock_body(band, fine, trim, vc_start, pump_ic):
         stimulus.logic_pin("stby", 0),
         stimulus.logic_pin("stby_ack", 0),
         stimulus.logic_pin("arm", 1),
-        stimulus.logic_step("cp_en", CP_AT, 0, 1),
+        cp_en,
         stimulus.logic_pin("preset", 0),
         stimulus.logic_pin("comp_en", 1),
         stimulus.logic_pin("bias_en", 1),
@@ -241,9 +305,9 @@ def lock_body(band, fine, trim, vc_start, pump_ic):
         oscillator.ring_start("xcore.xring") + f" v(xcore.vc)={vc_start:.4f} "
         + " ".join(f"v(xcore.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
         ".options method=trap klu",
-        f".tran 15p {stop:.4e}",
+        f".tran 31p {stop:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata lock.txt v(clk_out) v(xcore.refd) v(xcore.fbp) v(xcore.sel_pfd) v(xcore.vc) v(early) i(vsup)",
+        record,
         "rusage all", ".endc",
     ]
     return "\n".join(lines), start
@@ -253,11 +317,8 @@ def analyse(path, start):
     """Per-cycle error, lock, jitter, duty and power of the held cycles."""
     names = ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_pfd)", "v(xcore.vc)", "v(early)", "i(vsup)"]
     wave_time, values = waveform.read_wrdata(path, names)
-    refd = measure.edges(wave_time, values["v(xcore.refd)"], 0.9, "rise")
-    fbp = measure.edges(wave_time, values["v(xcore.fbp)"], 0.9, "rise")
-    sel_rise = measure.edges(wave_time, values["v(xcore.sel_pfd)"], 0.9, "rise")
-    sel_fall = measure.edges(wave_time, values["v(xcore.sel_pfd)"], 0.9, "fall")
-    opened, errors = loop.cycle_errors(refd, fbp, sel_rise, sel_fall)
+    opened, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
+                                       values["v(xcore.sel_pfd)"])
     if len(errors) < HELD + 4:
         raise measure.MeasurementError(f"{path}: only {len(errors)} windows")
     held_errors = errors[-HELD:]
@@ -310,27 +371,45 @@ def plot(figures, folder):
     return path
 
 
+def probe(header, netlist, folder, band, fine, pump, core):
+    """Error of the whole core with its detector unarmed and vc held at the probe's level."""
+    body, _ = lock_body(band, fine, 0, PROBE_LEVEL, pump, cycles=PROBE_CYCLES, detector=False)
+    spice.run(spice.deck("probe", header, netlist, body, includes=[core]), folder, "probe")
+    return probe_error(os.path.join(folder, "probe.txt"))
+
+
 def main():
     start = time.monotonic()
     header, netlist, folder = spice.environment()
 
-    # preset band and fine code from the band map at this corner
-    band, fine = find_band(header, netlist, folder)
+    # preset band and fine code from the band map at this corner, while the pump's reference
+    # settles in a run of its own, so that the loop runs need not wait for it
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump")
+        band, fine = find_band(header, netlist, folder)
+        pump_run.result()
     print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
-
-    # offset trim on the detector, pump, capacitor, sampler and the ring's replica path
-    # settled levels of the pump's reference, so that the loop runs need not wait for it
-    spice.run(spice.deck("pump", header, netlist, pump_body()), folder, "pump")
     pump = pump_levels(os.path.join(folder, "pump.txt"))
     print("lock: pump reference settles at " + ", ".join(f"{k} {v:.4f} V" for k, v in pump.items()), file=sys.stderr)
 
-    trim, residual, vc_lock = find_trim(header, netlist, folder, band, fine, pump)
+    # offset trim on the detector, pump, capacitor, sampler and the ring's replica path: a wide
+    # ramp first, while the whole core with its detector unarmed shows its error at one level
+    # of vc, then two narrow ramps side by side
+    core = os.path.join(os.getcwd(), "analog", "mocrel_core.sp")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        core_run = pool.submit(probe, header, netlist, folder, band, fine, pump, core)
+        first, centre, error_per_volt = coarse_trim(header, netlist, folder, band, fine, pump)
+        trim, residual = fine_trim(header, netlist, folder, band, fine, pump, first, centre)
+        error = core_run.result()
+    vc_lock = lock_level(PROBE_LEVEL, error, error_per_volt)
+    print(f"lock: core at vc {PROBE_LEVEL:.3f} V runs {error * 1e12:+.1f} ps a cycle, "
+          f"{error_per_volt * 1e9:.2f} ps/mV", file=sys.stderr)
     print(f"lock: trim {trim:+d}, open-loop residual {residual * 1e12:+.1f} ps, lock near vc {vc_lock:.4f} V",
           file=sys.stderr)
 
     # whole core from vc 60 mV above lock
     body, t0 = lock_body(band, fine, trim, vc_lock + VC_OFFSET, pump)
-    result = spice.run(spice.deck("lock", header, netlist, body), folder, "lock")
+    result = spice.run(spice.deck("lock", header, netlist, body, includes=[core]), folder, "lock")
     figures = analyse(os.path.join(folder, "lock.txt"), t0)
     plot(figures, folder)
     for index, error in enumerate(figures["errors"]):
@@ -346,6 +425,8 @@ def main():
     print(f"fine = {fine}")
     print(f"trim = {trim}")
     print(f"trim_residual_open_ps = {residual * 1e12:.2f}")
+    print(f"vc_start_v = {vc_lock + VC_OFFSET:.4f}")
+    print(f"vc_end_v = {float(figures['vc'][-1]):.4f}")
     print(f"ms_per_step = {result.ms_per_step():.2f}")
     print(f"lock_steps = {int(result.points)}")
     print(f"lock_run_s = {result.seconds:.0f}")

@@ -30,3 +30,13 @@ def cycle_errors(refd, fbp, sel_rise, sel_fall):
     if not errors:
         raise measure.MeasurementError("cycle_errors: no complete window")
     return np.array(times), np.array(errors)
+
+
+def window_errors(wave_time, refd, fbp, window, level=0.9):
+    """cycle_errors from the sampled refd, fbp and window waveforms, crossing `level`."""
+    return cycle_errors(
+        measure.edges(wave_time, refd, level, "rise"),
+        measure.edges(wave_time, fbp, level, "rise"),
+        measure.edges(wave_time, window, level, "rise"),
+        measure.edges(wave_time, window, level, "fall"),
+    )

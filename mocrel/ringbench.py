@@ -50,8 +50,11 @@ def operating_point(lows, highs):
     return band, min(max(fine, 0), oscillator.FINE_MAX)
 
 
-def beta_body(band, fine, period):
+def beta_body(band, fine, period, shifted=True):
     """Armed ring whose reference runs at eight ring periods, one edge late and one early.
+
+    The same deck without the shifts is the baseline, so that any cycle-to-cycle pattern of the
+    ring's own cancels.
 
     The ring halts in its first window while run is low, and the first reference edge after run
     rises restarts it, so every cycle of the run is realigned."""
@@ -59,6 +62,7 @@ def beta_body(band, fine, period):
     times = []
     for cycle in range(CYCLES):
         shift = SHIFT if cycle == LATE_CYCLE else -SHIFT if cycle == EARLY_CYCLE else 0.0
+        shift = shift if shifted else 0.0
         times.append(start + cycle * 8 * period + shift)
     stop = times[-1] + 6 * period
     lines = [
@@ -76,25 +80,114 @@ def beta_body(band, fine, period):
     return "\n".join(lines), times
 
 
-def beta_from(path, times, period):
-    """Realigning factors from the ring's falling edges after the shifted reference edges."""
-    wave_time, values = waveform.read_wrdata(path, ["v(ckp)", "v(ref)"])
-    falls = measure.edges(wave_time, values["v(ckp)"], 0.9, "fall")
+def beta_from(nominal, shifted, period):
+    """Realigning factors from the ring's falling edges, shifted run against the nominal one."""
+
+    def cycle_edges(path):
+        wave_time, values = waveform.read_wrdata(path, ["v(ckp)", "v(ref)"])
+        falls = measure.edges(wave_time, values["v(ckp)"], 0.9, "fall")
+        refs = measure.edges(wave_time, values["v(ref)"], 0.9, "rise")
+        if len(refs) != CYCLES:
+            raise measure.MeasurementError(f"{path}: {len(refs)} reference edges, expected {CYCLES}")
+        result = []
+        for cycle in (LATE_CYCLE, EARLY_CYCLE):
+            after = falls[falls > refs[cycle] + period / 4]
+            if len(after) < 6:
+                raise measure.MeasurementError(f"{path}: too few ring edges after reference edge {cycle}")
+            result.append(after[:6] - refs[cycle])
+        return result
+
+    base_late, base_early = cycle_edges(nominal)
+    late, early = cycle_edges(shifted)
+    # edges are relative to their own reference edge, so a ring that follows fully does not move
+    beta_late = 1.0 + float(np.mean((late - base_late)[1:])) / SHIFT
+    beta_early = 1.0 + float(np.mean((early - base_early)[1:])) / -SHIFT
+    return beta_late, beta_early
+
+
+# reference stopping high before its due edge: (slot, how early); the slot after each stays high
+EARLY_STOPS = ((2, 600e-12), (6, 300e-12), (10, 100e-12))
+STOP_SLOTS = 13
+
+
+def early_stop_edges(period):
+    """Due edges on a grid of eight ring periods, and the edges as driven with their high times.
+
+    After each early rise the reference stays high over the next slot, as a reference that has
+    stopped, then comes back on the grid so that the ring is realigned before the next case."""
+    start = RUN_AT + 3e-9
+    grid = [start + slot * 8 * period for slot in range(STOP_SLOTS)]
+    early = dict(EARLY_STOPS)
+    times, widths = [], []
+    for slot in range(STOP_SLOTS):
+        if slot - 1 in early:
+            continue
+        times.append(grid[slot] - early.get(slot, 0.0))
+        high = 8 * period + 4 * period if slot in early else 4 * period
+        widths.append(high + early.get(slot, 0.0))
+    stop = grid[-1] + 6 * period
+    widths[-1] = min(widths[-1], stop - times[-1] - 1e-9)
+    return grid, times, widths, stop
+
+
+def early_stop_body(band, fine, period):
+    """Armed ring whose reference now and then rises early and stays high (early_stop_edges)."""
+    grid, times, widths, stop = early_stop_edges(period)
+    lines = [
+        f".param band={band} fine={fine} vcv=0.9",
+        oscillator.ring_fixture(arm="1", ref_low=False, run=stimulus.logic_step("run", RUN_AT, 0, 1)),
+        stimulus.reference_edges(times, node="ref_pin", width=widths),
+        "* kit buffer from the pin to the ring's reference input",
+        "xrb1 ref_pin 0 0 vdrv vdrv refn sky130_fd_sc_hd__inv_4",
+        "xrb2 refn 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
+        ".options method=trap klu",
+        f".tran 15p {stop:.4e}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata early_stop.txt v(clk_out) v(ckp) v(ref)", "rusage all", ".endc",
+    ]
+    return "\n".join(lines), grid, times
+
+
+def early_stop_from(path, grid, times, period):
+    """Shortest output pulse in percent of a period, the largest restart advance in seconds, and
+    the ring's edges between run rising and the first reference edge.
+
+    grid holds the due edges and times the edges as driven. The advance of an early rise is how
+    much sooner the ring fell than its usual lag behind an on-time edge puts its fall. A ring
+    that waits for the reference after run rises has no edge before the first reference edge."""
+    wave_time, values = waveform.read_wrdata(path, ["v(clk_out)", "v(ckp)", "v(ref)"])
     refs = measure.edges(wave_time, values["v(ref)"], 0.9, "rise")
     if len(refs) != len(times):
         raise measure.MeasurementError(f"{path}: {len(refs)} reference edges, expected {len(times)}")
+    falls = measure.edges(wave_time, values["v(ckp)"], 0.9, "fall")
 
-    def cycle_edges(cycle):
-        after = falls[falls > refs[cycle] + period / 4]
-        if len(after) < 6:
-            raise measure.MeasurementError(f"{path}: too few ring edges after reference edge {cycle}")
-        return after[:6] - refs[cycle]
+    def first_fall(after):
+        later = falls[falls > after]
+        if len(later) == 0:
+            raise measure.MeasurementError(f"{path}: no ring edge after {after * 1e9:.2f} ns")
+        return float(later[0])
 
-    def factor(cycle, shift):
-        moved = cycle_edges(cycle) - cycle_edges(cycle - 1)
-        return float(np.mean(moved[1:])) / shift + 1.0
+    # the buffer's delay, and the ring's lag behind the edges that came on time
+    delay = float(np.median(refs - np.array(times)))
+    on_time = [ref for ref, driven in zip(refs, times) if min(abs(driven - due) for due in grid) < 1e-15]
+    if len(on_time) < 2:
+        raise measure.MeasurementError(f"{path}: too few on-time reference edges")
+    lag = float(np.median([first_fall(ref + period / 4) - ref for ref in on_time]))
+    advances = []
+    for slot, _ in EARLY_STOPS:
+        expected = grid[slot] + delay + lag
+        advances.append(expected - first_fall(expected - period / 2))
 
-    return factor(LATE_CYCLE, SHIFT), factor(EARLY_CYCLE, -SHIFT)
+    # every output pulse from the first reference edge on
+    rises = measure.edges(wave_time, values["v(clk_out)"], 0.9, "rise")
+    drops = measure.edges(wave_time, values["v(clk_out)"], 0.9, "fall")
+    both = np.sort(np.concatenate([rises, drops]))
+    both = both[both > refs[0]]
+    if len(both) < 16:
+        raise measure.MeasurementError(f"{path}: only {len(both)} output edges")
+    shortest = float(np.min(np.diff(both)))
+    before = int(np.count_nonzero((falls > RUN_AT) & (falls < refs[0])))
+    return 100.0 * shortest / period, max(advances), before
 
 
 def plot(lows, highs, folder):
@@ -142,9 +235,19 @@ def main():
     print(f"ring: beta at band {band}, fine {fine}", file=sys.stderr)
     (free,), _ = oscillator.measure_points([(band, fine, 0.9)], folder, "operating", header, netlist)
     period = 1.0 / free
-    body, times = beta_body(band, fine, period)
-    result = spice.run(spice.deck("ring beta", header, netlist, body), folder, "beta")
-    late, early = beta_from(os.path.join(folder, "beta.txt"), times, period)
+    decks = []
+    for name, shifted in (("beta_nominal", False), ("beta_shifted", True)):
+        body, _ = beta_body(band, fine, period, shifted=shifted)
+        decks.append((spice.deck(f"ring {name}", header, netlist, body.replace("beta.txt", f"{name}.txt")), name))
+    # the reference stopping high before its due edge, alongside
+    body, grid, times = early_stop_body(band, fine, period)
+    decks.append((spice.deck("ring early stop", header, netlist, body), "early_stop"))
+    result = spice.run_many(decks, folder)[1]
+    late, early = beta_from(os.path.join(folder, "beta_nominal.txt"), os.path.join(folder, "beta_shifted.txt"), period)
+    pulse, advance, before = early_stop_from(os.path.join(folder, "early_stop.txt"), grid, times, period)
+    print(f"early_stop_pulse_pct = {pulse:.2f}")
+    print(f"early_stop_advance_ps = {advance * 1e12:.1f}")
+    print(f"exit_edges_before_ref = {before}")
     print(f"beta_late = {late:.4f}")
     print(f"beta_early = {early:.4f}")
     print(f"beta = {min(late, early):.4f}")

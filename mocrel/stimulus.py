@@ -24,15 +24,22 @@ def reference(node="ref_in", period="12.5n", delay="2n"):
 
 
 def reference_edges(times, node="ref_in", edge=200e-12, width=None):
-    """A reference from explicit rising-edge times (seconds), for phase-step runs."""
+    """A reference from explicit rising-edge times (seconds), for phase-step runs.
+
+    width is the high time of every pulse, or a list with one for each pulse."""
     if len(times) < 2:
         raise ValueError("reference_edges: need at least two edges")
     if any(b <= a for a, b in zip(times, times[1:])):
         raise ValueError("reference_edges: edge times must increase")
     if width is None:
         width = min(b - a for a, b in zip(times, times[1:])) / 2
+    widths = list(width) if isinstance(width, (list, tuple)) else [width] * len(times)
+    if len(widths) != len(times):
+        raise ValueError("reference_edges: one width for each edge")
+    if any(a + w + edge >= b for a, w, b in zip(times, widths, times[1:])):
+        raise ValueError("reference_edges: a pulse runs into the next edge")
     points = ["0 0"]
-    for start in times:
+    for start, width in zip(times, widths):
         points.append(f"{start:.6e} 0")
         points.append(f"{start + edge:.6e} {{vdd}}")
         points.append(f"{start + width:.6e} {{vdd}}")

@@ -26,7 +26,7 @@ def write(path, names, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12):
+def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12, error_per_volt=None):
     """Open-loop run whose error ramps from +span to -span, with known zero points."""
     time = np.arange(0, cycles * T_REF, 5e-12)
     # held for three cycles, then ramped, as the bench's deck does
@@ -46,7 +46,14 @@ def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12):
     for k, o in enumerate(opened):
         if errors[k] < zero_sampler:
             early[(time >= o + 1.5e-9) & (time < o + T_REF + 1.5e-9)] = 1.8
-    write(path, ["v(refd)", "v(fbp)", "v(sel_pfd)", "v(vq)", "v(early)"], [time, refd, fbp, sel, vq, early])
+    names, columns = ["v(refd)", "v(fbp)", "v(sel_pfd)", "v(vq)", "v(early)"], [time, refd, fbp, sel, vq, early]
+    if error_per_volt is not None:
+        # vc steps at each window so that e = error_per_volt * (vc - 0.9)
+        vc = np.full_like(time, 0.9 + errors[0] / error_per_volt)
+        for k, o in enumerate(opened):
+            vc[time >= o - 1e-9] = 0.9 + errors[k] / error_per_volt
+        names, columns = names + ["v(vc)"], columns + [vc]
+    write(path, names, columns)
 
 
 def test_trim_offset_known_zeros(tmp_path):
@@ -114,3 +121,111 @@ def test_lock_figures_see_duty(tmp_path, monkeypatch):
     lock_run(path, duty=0.45)
     figures = lockbench.analyse(str(path), 2e-9)
     assert np.max(figures["duty"]) == pytest.approx(45.0, abs=0.5)
+
+
+def test_trim_code_zeroes_the_offset():
+    # -2 ps a step, +4 ps at -5: zero at -3
+    trim, residual = lockbench.trim_code([(-5, 4e-12), (5, -16e-12)])
+    assert trim == -3
+    assert residual == pytest.approx(0.0, abs=1e-15)
+
+
+def test_trim_code_either_order():
+    trim, residual = lockbench.trim_code([(5, -16e-12), (-5, 4e-12)])
+    assert trim == -3
+    assert residual == pytest.approx(0.0, abs=1e-15)
+
+
+def test_trim_code_rounds_and_reports_the_residual():
+    # zero at +2.25: code 2 leaves +0.5 ps
+    trim, residual = lockbench.trim_code([(-5, 14.5e-12), (5, -5.5e-12)])
+    assert trim == 2
+    assert residual == pytest.approx(0.5e-12, abs=1e-15)
+
+
+def test_probe_error_too_short_fails(tmp_path):
+    path = tmp_path / "probe.txt"
+    probe_run(path, [-100e-12] * 5)
+    with pytest.raises(measure.MeasurementError, match="lost"):
+        lockbench.probe_error(str(path))
+
+
+def test_trim_code_clamps_to_its_range():
+    trim, residual = lockbench.trim_code([(-5, 80e-12), (5, 60e-12)])
+    assert trim == lockbench.TRIM_RANGE[1]
+    assert residual > 0
+
+
+def test_trim_code_wrong_direction_fails():
+    with pytest.raises(measure.MeasurementError, match="right way"):
+        lockbench.trim_code([(-5, -4e-12), (5, 16e-12)])
+
+
+def test_trim_code_needs_two_codes():
+    with pytest.raises(measure.MeasurementError, match="two"):
+        lockbench.trim_code([(-5, 4e-12)])
+
+
+def test_lock_level_from_a_fast_probe():
+    # -4 ps a mV: -100 ps at 1.0 V puts lock at 0.975 V
+    assert lockbench.lock_level(1.0, -100e-12, -4e-9) == pytest.approx(0.975, abs=1e-6)
+
+
+def test_lock_level_scales_with_the_gain():
+    # twice the gain, half the distance
+    assert lockbench.lock_level(1.0, -100e-12, -8e-9) == pytest.approx(0.9875, abs=1e-6)
+
+
+def test_lock_level_fails_on_the_slow_side():
+    # a slow ring is only partly realigned, so its error does not measure the distance
+    with pytest.raises(measure.MeasurementError, match="slow"):
+        lockbench.lock_level(1.0, 30e-12, -4e-9)
+
+
+def test_lock_level_fails_when_vc_slows_the_ring():
+    with pytest.raises(measure.MeasurementError, match="speed up"):
+        lockbench.lock_level(1.0, -100e-12, 4e-9)
+
+
+def probe_run(path, errors):
+    """Probe windows with the ring's edge `error` after the reference's, NaN for a lost one."""
+    cycles = len(errors)
+    time = np.arange(0, cycles * T_REF, 5e-12)
+    opened = np.arange(cycles) * T_REF + 2e-9
+    refd_edges = opened + 0.8e-9
+    fbp_edges = refd_edges + np.nan_to_num(errors, nan=2 * T_RING)
+    sel = piecewise(time, [(o, o + T_RING) for o in opened])
+    refd = piecewise(time, [(r, r + T_REF / 2) for r in refd_edges])
+    fbp = piecewise(time, [(f, f + T_RING / 2) for f in fbp_edges])
+    vc = np.full_like(time, 0.95)
+    write(path, ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_wide)", "v(xcore.vc)"], [time, refd, fbp, sel, vc])
+
+
+def test_probe_error_known_value(tmp_path):
+    path = tmp_path / "probe.txt"
+    # only the last four windows count
+    probe_run(path, [-400e-12, -250e-12, -180e-12, -150e-12, -120e-12, -100e-12, -110e-12, -100e-12])
+    assert lockbench.probe_error(str(path)) == pytest.approx(-105e-12, abs=1e-12)
+
+
+def test_probe_error_slow_ring_is_positive(tmp_path):
+    path = tmp_path / "probe.txt"
+    probe_run(path, [80e-12, 70e-12, 60e-12, 60e-12, 60e-12, 60e-12, 60e-12, 60e-12])
+    assert lockbench.probe_error(str(path)) == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_probe_error_lost_window_fails(tmp_path):
+    path = tmp_path / "probe.txt"
+    probe_run(path, [-100e-12, -100e-12, -100e-12, -100e-12, -100e-12, np.nan, -100e-12, -100e-12])
+    with pytest.raises(measure.MeasurementError, match="lost"):
+        lockbench.probe_error(str(path))
+
+
+def test_trim_offset_ring_gain_and_lock_vc(tmp_path):
+    path = tmp_path / "trim.txt"
+    trim_run(path, zero_charge=8e-12, zero_sampler=-3e-12, span=15e-12, error_per_volt=-4e-9)
+    lockbench.trim_offset(str(path))
+    assert lockbench.trim_offset.error_per_volt == pytest.approx(-4e-9, rel=0.02)
+    # the sampler's zero, -3 ps, lies 0.75 mV above 0.9 V
+    # within the ramp's step of about 4 ps, 1 mV
+    assert lockbench.trim_offset.vc_at_zero == pytest.approx(0.90075, abs=5e-4)

@@ -72,9 +72,6 @@ cclkwire clk80 0 55f
 
 .options method=trap
 .control
-* keep only the probed nets, the stop run is long
-save v(ckp) v(ckn) v(sel) v(clk80) v(run) v(level) i(vsupply) i(vckp) i(vckn)
-save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.qd)
 let failed = 0
 
 * three bands from state 0000
@@ -82,6 +79,8 @@ foreach mhz 640 400 1400
   let period = 1e-6 / $mhz
   alterparam per = $&period
   reset
+  save v(ckp) v(ckn) v(sel) v(clk80) v(run) v(level) i(vsupply) i(vckp) i(vckn)
+  save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.qd)
   let tstop = 86 * period
   echo "divider: running $mhz MHz"
   tran 5p $&tstop 0 10p
@@ -332,6 +331,7 @@ foreach mhz 640 400 1400
   echo "divider_ckp_rise_ps_$mhz = $&ckp_rise_ps"
   echo "divider_ckp_fall_ps_$mhz = $&ckp_fall_ps"
   echo "divider_ckn_skew_ps_$mhz = $&skew_ps"
+  destroy all
 end
 
 * forced states off the Johnson sequence, run rising just after the first edge
@@ -351,6 +351,8 @@ foreach state 1010 1101 0010 1001
   alterparam bit_c = $&bc
   alterparam bit_d = $&bd
   reset
+  save v(ckp) v(ckn) v(sel) v(clk80) v(run) v(level) i(vsupply) i(vckp) i(vckn)
+  save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.qd)
   let tstop = 44 * period
   echo "divider: forced state $state"
   tran 5p $&tstop 0 31p
@@ -417,6 +419,7 @@ foreach state 1010 1101 0010 1001
   echo "divider_start_cycles_$state = $&start"
   echo "divider_start_high_min_cycles_$state = $&high_min"
   echo "divider_start_low_min_cycles_$state = $&low_min"
+  destroy all
 end
 
 * stops from state 0000: one-period holds in the windows of edges 25 and 34 (grid),
@@ -430,6 +433,8 @@ alterparam hold_two = 34
 alterparam stop_high = 51
 alterparam stop_low = 1336
 reset
+save v(ckp) v(ckn) v(sel) v(clk80) v(run) v(level) i(vsupply) i(vckp) i(vckn)
+save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.qd)
 let stop_cycles = 1280
 let tstop = (2645 + 0.5) * period
 echo "divider: stops of 2 us in each phase"

@@ -1,0 +1,173 @@
+mocrel datasheet
+================
+
+mocrel multiplies an 80 MHz reference by 8 and forwards a 640 MHz clock into a
+1 pF load. It runs from 1.8 V +-5 % at junction temperatures from -40 to
+125 C. This sheet gives the analog core as it stands. The logic, the loop model
+and the layout are not built yet, so the rows that depend on them are listed as
+open, and every figure names the run that made it and whether it comes from the
+schematic, the model or an extracted layout.
+
+Operation
+---------
+
+The ring of three pseudo-differential delay cells and a realignment pair runs
+at eight times the reference. Once per reference cycle the divider raises sel,
+and the ring holds its own edge at the pair from its next rising edge. The
+first rising reference edge in the window restarts it, whether the ring's own
+edge has arrived or not. If no reference edge comes, a replica delay line
+restarts the ring about one period after the window opened, so the ring and
+clk80 keep running without a reference. The detector and the sampler compare
+two replicas inside the ring: refd, the reference's restart path, and fbp, the
+pair's input gate driven by the ring's own edge. The pump charges a single
+2 pF MIM capacitor, and vc scales the bias DAC's current by about
+(1 + 0.32 (vc - vmid)).
+
+You start the core with en low, so that the ring halts in its window. When en
+rises with arm high, the ring waits for the next reference edge (bounded by an
+RC timeout of about 20 ns) and restarts on it. The detector is armed by cp_en,
+while the pump and its switched-capacitor reference run whenever bias_en is
+high.
+
+Pins of the analog core
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ref_in
+     - in
+     - 80 MHz reference from the pad
+   * - en, stby, stby_ack
+     - in
+     - run = en and not (stby and stby_ack); run low halts the ring in its
+       window, stops the reference buffer and holds clk80 low
+   * - arm
+     - in
+     - lets the reference restart the ring inside the window
+   * - cp_en
+     - in
+     - arms the detector
+   * - bias_en
+     - in
+     - bias DAC, pump and pump reference on
+   * - preset
+     - in
+     - connects vc to vmid
+   * - comp_en
+     - in
+     - window comparator on
+   * - out_en
+     - in
+     - output gate, opened and closed on a low phase of the ring
+   * - band[3:0], fine[9:0]
+     - in
+     - coarse band and fine code of the bias DAC
+   * - trim[4:0]
+     - in
+     - pump up/down ratio, two's complement, about 2 ps a step
+   * - clk_out
+     - out
+     - 640 MHz output into 1 pF
+   * - clk80
+     - out
+     - divider clock for the logic, held low while run is low and for eight
+       cycles after
+   * - ref
+     - out
+     - buffered reference for the logic's Gray counter
+   * - early, seen
+     - out
+     - sampler sign (ring's edge first), reference seen in the last window
+   * - above, below
+     - out
+     - vc above 0.94 V or below 0.86 V (at 1.8 V supply)
+
+Results
+-------
+
+All figures are from the schematic with estimated wire loads, from
+``signoff sim signoff/mocrel.toml ring`` and ``lock`` runs at each corner made
+on 2026-12-20. The rows of the model, the logic, the noise estimate and the
+gate and standby benches are not built yet and stand open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Lowest frequency (band 0, fine 0, vc 0.86 V)
+     - at most 480 MHz
+     - 424.2 MHz
+     - 388.8 MHz
+     - 460.3 MHz
+   * - Highest frequency (band 15, fine 1023, vc 0.94 V)
+     - at least 720 MHz
+     - 1316.0 MHz
+     - 1051.7 MHz
+     - 1588.7 MHz
+   * - Least overlap of adjacent bands
+     - at least 10 %
+     - 54.3 %
+     - 55.4 %
+     - 53.7 %
+   * - Realigning factor (late, early)
+     - at least 0.85
+     - 1.203, 1.248
+     - 1.080, 0.966
+     - 1.216, 1.125
+   * - Shortest output pulse, reference stopping high 100 to 600 ps early
+     - at least 45 %
+     - 48.7 %
+     - 46.7 %
+     - 47.2 %
+   * - Lock of the transistor loop from 60 mV off lock
+     - locked
+     - locked, settled in 18 windows
+     - SS_LOCK
+     - FF_LOCK
+   * - Deterministic jitter after trim, peak to peak
+     - at most 35 ps
+     - 16.3 ps
+     - SS_DJ
+     - FF_DJ
+   * - Locked power of the analog core
+     - at most 14 mW
+     - 5.07 mW
+     -
+     -
+   * - Output duty cycle
+     - 48 to 52 % (stretch)
+     - 49.8 to 51.0 %
+     - SS_DUTY
+     - FF_DUTY
+   * - Trim code chosen (residual of the open-loop search)
+     -
+     - -9 (+1.5 ps)
+     - SS_TRIM
+     - FF_TRIM
+
+The jitter is read from the output's time-interval error over the last 16
+reference cycles of a noiseless run with 31 ps maximum steps, so it is
+deterministic jitter only. A realigning factor above 1 means that a late or
+early reference moves the ring's following edges slightly more than itself;
+the cause, most likely the delay cells' memory of the hold, is still open.
+
+.. figure:: figures/tuning_tt.png
+
+   Ring tuning at tt, each band from fine 0 at vc 0.86 V to fine 1023 at
+   vc 0.94 V, generated by the ring bench (``make ring``).
+
+.. figure:: figures/lock_tt.png
+
+   Lock transient at tt, vc and the per-cycle error, with the 16 held cycles
+   shaded, generated by the lock bench (``make lock``).
+
+The register map, the start-up and standby timing of the logic, and the rows
+of the model are given once the logic and the model are built.
