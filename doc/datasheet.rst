@@ -91,7 +91,9 @@ Results
 
 All figures are from the schematic with estimated wire loads, from
 ``signoff sim signoff/mocrel.toml ring`` and ``lock`` runs at each corner made
-on 2026-12-20. The rows of the model, the logic, the noise estimate and the
+on 2026-12-20. The ss and ff lock figures come from the same script run with
+the corner's kit header, at ss with 52 cycles and at ff with 44. The rows of
+the model, the logic, the noise estimate and the
 gate and standby benches are not built yet and stand open.
 
 .. list-table::
@@ -130,13 +132,13 @@ gate and standby benches are not built yet and stand open.
    * - Lock of the transistor loop from 60 mV off lock
      - locked
      - locked, settled in 18 windows
-     - SS_LOCK
-     - FF_LOCK
+     - not locked (52 cycles; first held window -11.9 ps)
+     - not locked (44 cycles)
    * - Deterministic jitter after trim, peak to peak
      - at most 35 ps
      - 16.3 ps
-     - SS_DJ
-     - FF_DJ
+     - 25.3 ps
+     - 41.3 ps
    * - Locked power of the analog core
      - at most 14 mW
      - 5.07 mW
@@ -145,13 +147,13 @@ gate and standby benches are not built yet and stand open.
    * - Output duty cycle
      - 48 to 52 % (stretch)
      - 49.8 to 51.0 %
-     - SS_DUTY
-     - FF_DUTY
+     - 48.1 to 50.4 %
+     - 51.1 to 52.2 %
    * - Trim code chosen (residual of the open-loop search)
      -
      - -9 (+1.5 ps)
-     - SS_TRIM
-     - FF_TRIM
+     - -10 (+0.9 ps)
+     - -11 (+1.9 ps)
 
 The jitter is read from the output's time-interval error over the last 16
 reference cycles of a noiseless run with 31 ps maximum steps, so it is

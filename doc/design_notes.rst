@@ -205,3 +205,17 @@ tt). The likely cause, not yet confirmed on the detector's own bench, is its
 memory of an early reference, set by a reference edge that came while it was
 unarmed and read as a slow ring in its first window. The loop recovers within
 a few cycles. Clearing the memory while cp_en is low is open.
+
+Loop too slow at ss for a 44-cycle run
+--------------------------------------
+
+With the detector armed for 34 windows, the loop at ss pulled its error from
+-110 ps to within 10 ps only after about 26 windows, so the 16 held cycles
+still held part of the settling, lock was not declared and the peak-to-peak
+time-interval error read 37.8 ps (lock bench at ss, 44 cycles). The ring's
+error a volt is 2.03 ps/mV at ss against 2.81 at tt and 3.62 at ff, and the
+pump current over the loop capacitor does not follow it, so the loop gain at
+ss is about half of that at tt. A run of 52 cycles still missed by one window,
+its first held window reading -11.9 ps (lock run at ss, 52 cycles, 25.3 ps of
+jitter), so the lock run now lasts 58 cycles. Holding the loop gain within the
+bandwidth row over the corners is open, with the model.

@@ -39,7 +39,8 @@ Findings of the plan review
        restart path, with fbp, a replica of the pair's input gate driven by
        the ring's own edge. The divider gives only sel and clk80.
      - Lock bench: at tt the loop settled with the trim at -9 and 16.3 ps of
-       deterministic jitter. SSFF_F2
+       deterministic jitter. At ss it read 25.3 ps and at ff 41.3 ps, where the loop
+       did not hold lock (listed as open).
    * - F3
      - A fine step of 0.16 to 0.25 % puts 20 to 31 ps into the next realigned
        cycle.

@@ -10,7 +10,7 @@ import numpy as np
 from mocrel import loop, measure, oscillator, spice, stimulus, waveform
 
 VC_OFFSET = 0.06
-CYCLES = 44
+CYCLES = 58
 EN_AT = 20e-9
 CP_AT = EN_AT + 8 * 12.5e-9
 HELD = 16

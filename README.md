@@ -39,10 +39,10 @@ with the sources of this commit. CI repeats them in `signoff run`.
 | Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 0.966 | 1.125 | ring bench |
 | Shortest output pulse, reference stopping high early | at least 45 % | 48.7 % | 46.7 % | 47.2 % | ring bench |
 | Ring edges between run rising and the first reference | 0 | 0 | 0 | 0 | ring bench |
-| Transistor loop reaches and holds lock | 1 | 1 | SS_LOCK | FF_LOCK | lock bench |
-| Deterministic jitter after trim, peak to peak | at most 35 ps | 16.3 ps | SS_DJ | FF_DJ | lock bench |
+| Transistor loop reaches and holds lock | 1 | 1 | not locked (52 cycles; first held window -11.9 ps) | not locked (44 cycles) | lock bench |
+| Deterministic jitter after trim, peak to peak | at most 35 ps | 16.3 ps | 25.3 ps | 41.3 ps | lock bench |
 | Locked power of the analog core | at most 14 mW | 5.07 mW | | | lock bench |
-| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 49.8 to 51.0 % | SS_DUTY | FF_DUTY | lock bench |
+| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 49.8 to 51.0 % | 48.1 to 50.4 % | 51.1 to 52.2 % | lock bench |
 
 The ring bench measures every band at fine 0 with vc 0.86 V and at fine 1023
 with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
@@ -54,12 +54,15 @@ finds the trim code on the transistor detector, pump, capacitor, sampler and
 replica path, measures the whole core's error at vc 1.0 V with its detector
 unarmed, and then runs the whole core from 60 mV above the lock point so
 found. The detector is armed eight reference cycles after en, and the run
-lasts 44 cycles. Lock means that each of the last 16 windows has an error
+lasts 58 cycles. Lock means that each of the last 16 windows has an error
 within 10 ps and that the output's mean period is 1/640 MHz within 1 ps. At
 tt it chose band 1, fine 651 and trim -9, started at vc 0.9215 V, settled
 within 18 windows and ended at 0.8605 V. Its time step costs 48.4 ms; the
 closed-loop run took 22178 steps and 1167 s, and the whole bench 2194 s beside
-other runs. The power excludes the logic, which is not built yet.
+other runs. The power excludes the logic, which is not built yet. The ss and
+ff lock figures come from the same script run outside signoff with the
+corner's kit header, at ss with 52 cycles and at ff with 44, before the run
+was lengthened to 58 cycles; CI makes them again.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
