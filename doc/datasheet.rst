@@ -90,9 +90,9 @@ Results
 -------
 
 All figures are from the schematic with estimated wire loads, from
-``signoff sim signoff/mocrel.toml ring`` and ``lock`` runs at each corner made
-on 2026-12-20. The ss and ff lock figures come from the same script run with
-the corner's kit header, at ss with 52 cycles and at ff with 44. The rows of
+``signoff sim signoff/mocrel.toml ring`` runs at each corner and from the lock
+bench in CI's ``signoff run``, made on 2026-12-20. The ff lock figures come
+from the same script run with the corner's kit header and 44 cycles. The rows of
 the model, the logic, the noise estimate and the
 gate and standby benches are not built yet and stand open.
 
@@ -132,12 +132,12 @@ gate and standby benches are not built yet and stand open.
    * - Lock of the transistor loop from 60 mV off lock
      - locked
      - locked, settled in 18 windows
-     - not locked (52 cycles; first held window -11.9 ps)
+     - locked, settled in 26 windows
      - not locked (44 cycles)
    * - Deterministic jitter after trim, peak to peak
      - at most 35 ps
-     - 16.3 ps
-     - 25.3 ps
+     - 13.0 ps
+     - 22.7 ps
      - 41.3 ps
    * - Locked power of the analog core
      - at most 14 mW
@@ -146,8 +146,8 @@ gate and standby benches are not built yet and stand open.
      -
    * - Output duty cycle
      - 48 to 52 % (stretch)
-     - 49.8 to 51.0 %
-     - 48.1 to 50.4 %
+     - 49.8 to 50.7 %
+     - 48.0 to 50.4 %
      - 51.1 to 52.2 %
    * - Trim code chosen (residual of the open-loop search)
      -

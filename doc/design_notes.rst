@@ -217,5 +217,7 @@ error a volt is 2.03 ps/mV at ss against 2.81 at tt and 3.62 at ff, and the
 pump current over the loop capacitor does not follow it, so the loop gain at
 ss is about half of that at tt. A run of 52 cycles still missed by one window,
 its first held window reading -11.9 ps (lock run at ss, 52 cycles, 25.3 ps of
-jitter), so the lock run now lasts 58 cycles. Holding the loop gain within the
-bandwidth row over the corners is open, with the model.
+jitter), so the lock run now lasts 58 cycles, and with them the loop at ss
+settled within 26 windows and held lock with 22.7 ps of jitter (CI, lock bench
+at ss). Holding the loop gain within the bandwidth row over the corners is
+open, with the model.

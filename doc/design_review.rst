@@ -38,9 +38,9 @@ Findings of the plan review
      - The detector and the sampler compare refd, a replica of the reference's
        restart path, with fbp, a replica of the pair's input gate driven by
        the ring's own edge. The divider gives only sel and clk80.
-     - Lock bench: at tt the loop settled with the trim at -9 and 16.3 ps of
-       deterministic jitter. At ss it read 25.3 ps and at ff 41.3 ps, where the loop
-       did not hold lock (listed as open).
+     - Lock bench: the loop settled with 13.0 ps of deterministic jitter at
+       tt (trim -9) and 22.7 ps at ss (trim -10). At ff it read 41.3 ps and
+       the loop did not hold lock (listed as open).
    * - F3
      - A fine step of 0.16 to 0.25 % puts 20 to 31 ps into the next realigned
        cycle.
@@ -94,8 +94,9 @@ Findings of the plan review
      - CI limit
      - The lock run starts from preset codes 60 mV off lock, and reports its
        milliseconds a time step and its run time.
-     - Lock bench at tt: 48.4 ms a step, 22178 steps, 1167 s for the
-       closed-loop run and 2194 s for the whole bench, beside other runs.
+     - Lock bench in CI at tt: 54.3 ms a step, 29243 steps, 1691 s for the
+       closed-loop run and 3707 s for the whole bench, beside the other
+       benches. At ff a step costs about 75 ms and the bench about 90 min.
        CI's wall time is recorded in the closing note of each change; the run
        on two cores is not made yet.
    * - F10

@@ -27,9 +27,10 @@ ref_in ──► refbuf ──ref──► ring ◄── vbp/vbn ── vtoi �
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from runs
-of `signoff sim signoff/mocrel.toml BENCH --corner CORNER` made on 2026-12-20
-with the sources of this commit. CI repeats them in `signoff run`.
+Every figure below is from the schematic (no layout is drawn yet). The ring
+figures come from runs of `signoff sim signoff/mocrel.toml ring --corner
+CORNER` made on 2026-12-20, and the tt and ss lock figures from the
+`signoff run` of CI on a clean clone of this design on the same day.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -39,10 +40,10 @@ with the sources of this commit. CI repeats them in `signoff run`.
 | Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 0.966 | 1.125 | ring bench |
 | Shortest output pulse, reference stopping high early | at least 45 % | 48.7 % | 46.7 % | 47.2 % | ring bench |
 | Ring edges between run rising and the first reference | 0 | 0 | 0 | 0 | ring bench |
-| Transistor loop reaches and holds lock | 1 | 1 | not locked (52 cycles; first held window -11.9 ps) | not locked (44 cycles) | lock bench |
-| Deterministic jitter after trim, peak to peak | at most 35 ps | 16.3 ps | 25.3 ps | 41.3 ps | lock bench |
+| Transistor loop reaches and holds lock | 1 | 1 | 1 | not locked (44 cycles) | lock bench |
+| Deterministic jitter after trim, peak to peak | at most 35 ps | 13.0 ps | 22.7 ps | 41.3 ps | lock bench |
 | Locked power of the analog core | at most 14 mW | 5.07 mW | | | lock bench |
-| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 49.8 to 51.0 % | 48.1 to 50.4 % | 51.1 to 52.2 % | lock bench |
+| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 49.8 to 50.7 % | 48.0 to 50.4 % | 51.1 to 52.2 % | lock bench |
 
 The ring bench measures every band at fine 0 with vc 0.86 V and at fine 1023
 with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
@@ -57,12 +58,13 @@ found. The detector is armed eight reference cycles after en, and the run
 lasts 58 cycles. Lock means that each of the last 16 windows has an error
 within 10 ps and that the output's mean period is 1/640 MHz within 1 ps. At
 tt it chose band 1, fine 651 and trim -9, started at vc 0.9215 V, settled
-within 18 windows and ended at 0.8605 V. Its time step costs 48.4 ms; the
-closed-loop run took 22178 steps and 1167 s, and the whole bench 2194 s beside
-other runs. The power excludes the logic, which is not built yet. The ss and
-ff lock figures come from the same script run outside signoff with the
-corner's kit header, at ss with 52 cycles and at ff with 44, before the run
-was lengthened to 58 cycles; CI makes them again.
+within 18 windows and ended at 0.8595 V. Its time step costs 54.3 ms; the
+closed-loop run took 29243 steps and 1691 s, and the whole bench 3707 s beside
+the other benches of CI. At ss it chose band 2, fine 653 and trim -10 and
+settled within 26 windows (53.1 ms a step, 1552 s, bench 3437 s). The power
+excludes the logic, which is not built yet. The ff figures come from the same
+script run outside signoff with the corner's kit header and 44 cycles, before
+the run was lengthened to 58.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
