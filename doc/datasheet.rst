@@ -68,7 +68,8 @@ Pins of the analog core
      - coarse band and fine code of the bias DAC
    * - trim[4:0]
      - in
-     - pump up/down ratio, two's complement, about 2 ps a step
+     - pump up/down ratio, two's complement; a step moves the offset by about
+       3 ps at negative codes and under 1 ps at positive ones (lock bench, tt)
    * - clk_out
      - out
      - 640 MHz output into 1 pF

@@ -244,9 +244,8 @@ def main():
     decks.append((spice.deck("ring early stop", header, netlist, body), "early_stop"))
     result = spice.run_many(decks, folder)[1]
     late, early = beta_from(os.path.join(folder, "beta_nominal.txt"), os.path.join(folder, "beta_shifted.txt"), period)
-    pulse, advance, before = early_stop_from(os.path.join(folder, "early_stop.txt"), grid, times, period)
+    pulse, _, before = early_stop_from(os.path.join(folder, "early_stop.txt"), grid, times, period)
     print(f"early_stop_pulse_pct = {pulse:.2f}")
-    print(f"early_stop_advance_ps = {advance * 1e12:.1f}")
     print(f"exit_edges_before_ref = {before}")
     print(f"beta_late = {late:.4f}")
     print(f"beta_early = {early:.4f}")
