@@ -1,26 +1,35 @@
 # mocrel: benches, tests and sign-off
 
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 CORNER ?= tt
 BLOCKS = refbuf pfd sampler chargepump loopcap vtoi divider outgate wincomp
 LOCKDIR = build/signoff/mocrel.sim.lock/spec/lock/$(CORNER)
 RINGDIR = build/signoff/mocrel.sim.ring/spec/ring/$(CORNER)
 
-.PHONY: test lock ring figures signoff gmid blocks crossings clean
+.PHONY: venv test lock ring figures signoff gmid blocks crossings clean
+
+# Python environment of the benches, the model and the tests
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # unit tests of the measurement code and the scripts
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # typical lock run on the whole transistor core, with its lock-transient plot
-lock:
-	signoff sim signoff/mocrel.toml lock --corner $(CORNER)
-	@test -f $(LOCKDIR)/lock.png && cp $(LOCKDIR)/lock.png build/lock_$(CORNER).png && echo "plot: build/lock_$(CORNER).png"
+# signoff sim exits 1 while any row is unmet or unmeasured, so the target judges the bench by its own log
+lock: venv
+	@signoff sim signoff/mocrel.toml lock --corner $(CORNER) 2>&1 | tee build/lock_$(CORNER).log
+	@tools/simreport lock $(CORNER) build/lock_$(CORNER).log $(LOCKDIR)/lock.png build/lock_$(CORNER).png
 
 # ring bench: tuning range, band overlap and realigning factor
-ring:
-	signoff sim signoff/mocrel.toml ring --corner $(CORNER)
-	@test -f $(RINGDIR)/tuning.png && cp $(RINGDIR)/tuning.png build/tuning_$(CORNER).png && echo "plot: build/tuning_$(CORNER).png"
+ring: venv
+	@signoff sim signoff/mocrel.toml ring --corner $(CORNER) 2>&1 | tee build/ring_$(CORNER).log
+	@tools/simreport ring $(CORNER) build/ring_$(CORNER).log $(RINGDIR)/tuning.png build/tuning_$(CORNER).png
 
 # copy the typical tuning and lock plots into the documents, after make ring and make lock
 figures:
@@ -28,11 +37,11 @@ figures:
 	cp build/lock_tt.png doc/figures/lock_tt.png
 
 # every check of the sign-off; only its last line SIGNOFF PASS is signed off
-signoff:
+signoff: venv
 	signoff run signoff/mocrel.toml
 
 # sizing tables from the kit's devices
-gmid:
+gmid: venv
 	$(PYTHON) tools/gmid_sweep.py
 
 # each block's own bench at one corner

@@ -71,13 +71,16 @@ the run was lengthened to 58.
 
 ## Use
 
-You need ngspice, Python 3 with the packages in `requirements.txt`, the SKY130
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the
-last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means
-that every failing item is listed in `signoff/pending`.
+You need ngspice, Python 3 with `venv`, the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. The Makefile builds its own Python
+environment from `requirements.txt` under `build/venv`, and every target and
+bench uses it. Only the last line `SIGNOFF PASS` of `signoff run` is a
+sign-off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`.
 
-Run the typical lock run on the whole transistor core (it leaves its
-lock-transient plot in `build/lock_tt.png`):
+Run the typical lock run on the whole transistor core, about 45 CPU-minutes.
+It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
+are missed or not measured, and fails only when the bench itself fails:
 
     make lock
 
@@ -98,7 +101,7 @@ one corner or at the crossings of the specification's ranges).
 | `benches/blocks/` | Each block's shortest bench, a plain ngspice deck |
 | `benches/behavioural/` | Behavioural stand-ins used to close the first loop |
 | `mocrel/` | Bench scripts (`ringbench.py`, `lockbench.py`) and the measurement code |
-| `tools/` | Sizing sweep (`gmid_sweep.py`), kit header and deck runner |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `tools/` | Sizing sweep (`gmid_sweep.py`), kit header, block deck runner and the make targets' log check |
+| `signoff/` | Sign-off configurations of the core and the ring, their locked limits and the pending list |
 | `doc/` | Design notes, design review, datasheet and figures |
 | `tests/` | Unit tests of the measurement code |
