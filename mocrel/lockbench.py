@@ -3,11 +3,10 @@
 import concurrent.futures
 import os
 import sys
-import time
 
 import numpy as np
 
-from mocrel import loop, measure, oscillator, spice, stimulus, waveform
+from mocrel import loop, measure, oscillator, spice, stimulus, usage, waveform
 
 VC_OFFSET = 0.06
 CYCLES = 58
@@ -379,7 +378,6 @@ def probe(header, netlist, folder, band, fine, pump, core):
 
 
 def main():
-    start = time.monotonic()
     header, netlist, folder = spice.environment()
 
     # preset band and fine code from the band map at this corner, while the pump's reference
@@ -430,7 +428,6 @@ def main():
     print(f"ms_per_step = {result.ms_per_step():.2f}")
     print(f"lock_steps = {int(result.points)}")
     print(f"lock_run_s = {result.seconds:.0f}")
-    print(f"run_s = {time.monotonic() - start:.0f}")
 
 
 if __name__ == "__main__":
@@ -439,3 +436,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, measure.MeasurementError, waveform.WaveformError) as error:
         print(f"lock: FAILED: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        usage.report()

@@ -2,11 +2,10 @@
 
 import os
 import sys
-import time
 
 import numpy as np
 
-from mocrel import measure, oscillator, spice, stimulus, waveform
+from mocrel import measure, oscillator, spice, stimulus, usage, waveform
 
 SHIFT = 20e-12
 LATE_CYCLE = 3
@@ -212,7 +211,6 @@ def plot(lows, highs, folder):
 
 
 def main():
-    start = time.monotonic()
     header, netlist, folder = spice.environment()
 
     # measure every band at both ends of its fine code
@@ -253,7 +251,6 @@ def main():
     print(f"beta_band = {band}")
     print(f"beta_fine = {fine}")
     print(f"beta_ms_per_step = {result.ms_per_step():.2f}")
-    print(f"run_s = {time.monotonic() - start:.0f}")
 
 
 if __name__ == "__main__":
@@ -262,3 +259,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, measure.MeasurementError, waveform.WaveformError) as error:
         print(f"ring: FAILED: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        usage.report()
