@@ -164,3 +164,41 @@ Cases of the second review
      - vtoi block bench for the range, ring bench for the band map. A bench
        that calibrates at one temperature and runs at the other needs the
        logic and the model, and is listed as open.
+
+Findings of the review of the first transistor loop
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The deck's ``.ic`` does not pin the flops, so the same deck started 14
+       or 23 output edges in, and ngspice only warns and exits 0 on an ``.ic``
+       for a node that does not exist.
+     - every transistor run
+     - The bench runner and the block deck runner void a run whose log holds
+       that warning, a failed measure, or a line that uses a failed measure.
+       The reset before en that pins the flops is not built yet.
+     - ``tests/test_spice.py``: a deck with a misspelt ``.ic`` node fails in
+       both runners, as do a failed measure used by a second measure and one
+       used by the control section, while the same RC deck without them gives
+       its known 0.632 V at one time constant.
+   * - R12
+     - ``make test`` on a fresh clone failed with no pytest, because only CI
+       installed the requirements, and pip into the system Python is refused
+       where that Python is externally managed. ``make lock`` ended in Error 1
+       after a whole run because ``signoff sim`` exits 1 while a row is
+       unmeasured, so its plot never reached ``build/``.
+     - the README's two commands
+     - The Makefile builds ``build/venv`` from ``requirements.txt``, and the
+       tests, the benches and CI use it. ``make lock`` judges the bench by its
+       log, keeps the plot and lists the rows still missed or not measured.
+     - ``tests/test_simreport.py`` for the target's judgement of the log. Both
+       commands were run on a fresh clone with an empty HOME (times in the
+       design notes, "Set-up on a fresh machine").

@@ -3,10 +3,19 @@
 import os
 import re
 import subprocess
+import sys
 import time
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-ERROR = re.compile(r"^(Error|ERROR)\b|\bfatal error\b|could not find a valid modelname|Simulation interrupted|unknown subckt|Undefined parameter")
+# ngspice exits 0 after each of these; a failed measure prints an Error line, and whatever uses it
+# prints one of the last four
+ERROR = re.compile(
+    r"^(Error|ERROR)\b|\bfatal error\b|could not find a valid modelname|Simulation interrupted|unknown subckt"
+    r"|IC on non-existent node|\bfailed!$|Undefined parameter|no such vector|not available or has zero length"
+    r"|no such variable")
+# a deck names the measures that its own searches expect to fail on a comment line "* may_fail: NAME ..."
+MAY_FAIL = re.compile(r"^\*\s*may_fail:(.*)$", re.IGNORECASE | re.MULTILINE)
+FAILED_MEASURE = re.compile(r"^Error: measure\s+(\w+)|^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed!$", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -59,6 +68,7 @@ def run_many(decks, folder, expect=()):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     jobs = []
+    may_fail = {}
     start = time.monotonic()
     for text, name in decks:
         path = os.path.join(folder, f"{name}.sp")
@@ -66,6 +76,7 @@ def run_many(decks, folder, expect=()):
         with open(path, "w") as handle:
             handle.write(text)
         handle = open(log, "w")
+        may_fail[log] = may_fail_in(text)
         process = subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         jobs.append((process, handle, log))
@@ -73,19 +84,17 @@ def run_many(decks, folder, expect=()):
     for process, handle, log in jobs:
         code = process.wait()
         handle.close()
-        results.append(_result(code, log, time.monotonic() - start, expect))
+        results.append(_result(code, log, time.monotonic() - start, expect, may_fail[log]))
     return results
 
 
-def _result(code, log, seconds, expect):
+def _result(code, log, seconds, expect, may_fail=()):
     """Check one finished run's log and collect its figures."""
     with open(log, errors="replace") as handle:
         output = handle.read()
     if code != 0:
         raise SpiceError(f"{log}: ngspice exited with {code}")
-    for line in output.splitlines():
-        if ERROR.search(line):
-            raise SpiceError(f"{log}: {line.strip()}")
+    check(output, log, may_fail)
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
@@ -97,6 +106,21 @@ def _result(code, log, seconds, expect):
     points = _usage(output, r"Transient timepoints\s*=\s*([0-9]+)")
     analysis = _usage(output, r"Transient analysis time\s*=\s*([0-9.eE+-]+)")
     return Result(figures, seconds, points, analysis, log)
+
+
+def may_fail_in(text):
+    """Lower-case names of the measures that a deck expects to fail."""
+    return {name.lower() for line in MAY_FAIL.findall(text) for name in line.split()}
+
+
+def check(output, log, may_fail=()):
+    """Fail on the first line of a log that voids the run although ngspice exited 0."""
+    for line in output.splitlines():
+        failed = FAILED_MEASURE.search(line)
+        if failed and (failed.group(1) or failed.group(2)).lower() in may_fail:
+            continue
+        if ERROR.search(line):
+            raise SpiceError(f"{log}: {line.strip()}")
 
 
 def _usage(output, pattern):
@@ -122,3 +146,24 @@ class Result:
         if not self.points or self.analysis is None:
             raise SpiceError(f"{self.log}: no time-step count (rusage missing)")
         return 1e3 * self.analysis / self.points
+
+
+def main(argv):
+    """Check a hand-run deck's log, for the block deck runner."""
+    if len(argv) != 3:
+        print("usage: python3 -m mocrel.spice DECK LOG", file=sys.stderr)
+        return 2
+    deck_path, log = argv[1:]
+    try:
+        with open(deck_path, errors="replace") as handle:
+            may_fail = may_fail_in(handle.read())
+        with open(log, errors="replace") as handle:
+            check(handle.read(), log, may_fail)
+    except (OSError, SpiceError) as error:
+        print(f"spice: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

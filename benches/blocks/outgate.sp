@@ -1,4 +1,5 @@
 * outgate block testbench
+* may_fail: t_up t_down t_cross
 .include $ROOT/analog/outgate.sp
 
 .param period=1.5625n

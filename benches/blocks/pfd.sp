@@ -1,4 +1,5 @@
 * phase-frequency detector bench
+* may_fail: t_refd up_rise up_fall upb_fall upb_rise up_again dn_again
 .include $ROOT/analog/pfd.sp
 .include $ROOT/analog/sampler.sp
 

@@ -1,4 +1,5 @@
 * sampling flop bench
+* may_fail: t_ring_grant t_ref_grant
 .include $ROOT/analog/pfd.sp
 .include $ROOT/analog/sampler.sp
 

@@ -1,0 +1,11 @@
+* rc step with a failed measure that a second measure uses, listed as expected
+* may_fail: t_never
+v1 a 0 pulse(0 1 0 1p 1p 1 2)
+r1 a b 1k
+c1 b 0 1p
+.ic v(b)=0
+.meas tran t_never when v(b)=2 rise=1
+.meas tran t_twice param='2*t_never'
+.meas tran v_tau find v(b) at=1n
+.tran 1p 3n
+.end
