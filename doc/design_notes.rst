@@ -221,3 +221,19 @@ jitter), so the lock run now lasts 58 cycles, and with them the loop at ss
 settled within 26 windows and held lock with 22.7 ps of jitter (CI, lock bench
 at ss). Holding the loop gain within the bandwidth row over the corners is
 open, with the model.
+
+Block benches voided on their own searches
+------------------------------------------
+
+The outgate, pfd and sampler block benches search for edges with measures
+that are expected to miss in some cases (a pulse count past the last pulse, a
+reference left out on purpose). Each such measure is preset to a value that
+the bench reads as "not found", and the bench counts any unexpected miss
+itself, but ngspice prints an ``Error: measure`` line for every miss, and the
+block deck runner voided all three at tt. Each deck now lists those measures
+on a ``* may_fail:`` comment line under its title, and the runners skip a
+failed measure only when its deck names it there. A listed measure that a
+later line uses without a preset still voids the run, because ngspice then
+prints a line of its own (``Undefined parameter`` or ``no such vector``).
+With the lists, all nine block benches run clean at tt (``make blocks``,
+2026-12-21).
