@@ -237,3 +237,24 @@ later line uses without a preset still voids the run, because ngspice then
 prints a line of its own (``Undefined parameter`` or ``no such vector``).
 With the lists, all nine block benches run clean at tt (``make blocks``,
 2026-12-21).
+
+Set-up on a fresh machine
+-------------------------
+
+On a fresh clone, ``make test`` failed with "No module named pytest", because
+only CI installed ``requirements.txt``, and pip into the system Python is
+refused where that Python is externally managed. ``make lock`` ran its whole
+bench, then stopped with Error 1 because ``signoff sim`` exits 1 while any row
+is unmeasured (agreement, until the model exists), so the plot was never
+copied. The Makefile now builds ``build/venv`` from ``requirements.txt``
+(pinned versions), the benches run under it, and ``make lock`` and
+``make ring`` judge the bench by its log: they fail only when the bench
+itself failed or left no plot, and list the rows still missed or not
+measured.
+
+Both commands were run on a fresh clone of commit 617c80b with an empty HOME
+on 2026-12-21. ``make test`` took 25 s, of which about 18 s built the
+environment. ``make lock`` took 2230 s and exited 0, left
+``build/lock_tt.png`` and listed agreement as not measured. Its figures match
+CI's earlier tt run exactly (locked 1, settled in 18 windows, 12.97 ps,
+5.073 mW, trim -9). The ring bench ran beside it for its first 454 s.

@@ -96,9 +96,11 @@ Findings of the plan review
        milliseconds a time step and its run time.
      - Lock bench in CI at tt: 54.3 ms a step, 29243 steps, 1691 s for the
        closed-loop run and 3707 s for the whole bench, beside the other
-       benches. At ff a step costs about 75 ms and the bench about 90 min.
-       CI's wall time is recorded in the closing note of each change; the run
-       on two cores is not made yet.
+       benches. CI now prints each bench's wall and CPU time and the sign-off's
+       total. In CI on a clean clone of c2d2c6f the lock bench took 3507 s
+       wall and 4033 CPU-s at tt (57.2 ms a step beside 14 other ngspice
+       runs) and reached its 90-minute limit at ff. The run on two cores is
+       not made yet.
    * - F10
      - The relock budget left out the lock count and the preset error.
      - relock

@@ -22,7 +22,7 @@ def test_each_run_gets_its_own_times():
 
 def test_total_counts_only_printed_times():
     lines = benchtimes.table(benchtimes.runs(os.path.join(CASES, "signoff_times")))
-    assert "none" in lines[1] and "stopped early" in lines[1]
+    assert "none" in lines[1] and "failed or was stopped" in lines[1]
     assert lines[-1].split()[2] == "3850"
     assert "1 runs without a time" in lines[-1]
 

@@ -47,7 +47,7 @@ def table(found):
     for run, wall, cpu in found:
         if wall is None or cpu is None:
             missing += 1
-            lines.append(f"{run:32s} {'none':>8s} {'none':>8s}  (the bench printed no time; it stopped early)")
+            lines.append(f"{run:32s} {'none':>8s} {'none':>8s}  (no time printed: the bench failed or was stopped)")
             continue
         total += cpu
         lines.append(f"{run:32s} {wall:8.0f} {cpu:8.0f}")
