@@ -258,3 +258,14 @@ environment. ``make lock`` took 2230 s and exited 0, left
 ``build/lock_tt.png`` and listed agreement as not measured. Its figures match
 CI's earlier tt run exactly (locked 1, settled in 18 windows, 12.97 ps,
 5.073 mW, trim -9). The ring bench ran beside it for its first 454 s.
+
+Lock bench at ff past its time limit in CI
+------------------------------------------
+
+In CI on a clean clone of c2d2c6f the lock bench at ff reached its 90-minute
+limit in the closed-loop run at 655 of its 727 ns, so lock and jitter
+at ff gave no value. A whole-core step costs about half as much again at ff
+as at tt, and CI ran up to 15 ngspice runs at once on 8 cores, because the
+six bench runs start together and the ring bench's band map runs four decks
+side by side. The fix is to cut the lock bench's set-up and closed-loop run,
+which is still open. The lock and dj rows stay pending with this reason.

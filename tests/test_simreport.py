@@ -42,6 +42,12 @@ def test_failed_bench_fails(tmp_path):
     assert not copy.exists()
 
 
+def test_timed_out_bench_fails(tmp_path):
+    code, output, _ = report(tmp_path, "simlog_lock_timeout.txt", corner="ff")
+    assert code == 1
+    assert "the bench failed at ff" in output
+
+
 def test_missing_log_fails(tmp_path):
     code, output, _ = report(tmp_path, None)
     assert code == 1

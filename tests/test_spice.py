@@ -23,19 +23,15 @@ def test_rc_step_gives_its_known_value(tmp_path):
     assert result["v_tau"] == pytest.approx(0.6321, abs=2e-3)
 
 
-def test_initial_condition_on_a_missing_node_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="IC on non-existent node - bb"):
-        spice.run(deck("spice_ic_misspelt.sp"), str(tmp_path), "ic", expect=["v_tau"])
-
-
-def test_failed_measure_used_by_another_measure_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="t_never"):
-        spice.run(deck("spice_measure_used.sp"), str(tmp_path), "used", expect=["v_tau"])
-
-
-def test_failed_measure_used_by_the_control_section_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="t_never"):
-        spice.run(deck("spice_measure_control.sp"), str(tmp_path), "control", expect=["v_tau"])
+@pytest.mark.parametrize("case, message", [
+    ("spice_ic_misspelt.sp", "IC on non-existent node - bb"),
+    ("spice_measure_used.sp", "t_never"),
+    ("spice_measure_control.sp", "t_never"),
+])
+def test_deck_that_ngspice_passes_with_a_warning_fails(tmp_path, case, message):
+    # each deck also prints v_tau, so only the check of the log can void it
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run(deck(case), str(tmp_path), "case", expect=["v_tau"])
 
 
 def test_missing_figure_fails(tmp_path):

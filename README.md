@@ -78,8 +78,8 @@ bench uses it. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
-Run the typical lock run on the whole transistor core, about 45 CPU-minutes.
-It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
+Run the typical lock run on the whole transistor core. It took 2230 s on a
+fresh clone (design notes, "Set-up on a fresh machine"). It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
 are missed or not measured, and fails only when the bench itself fails:
 
     make lock
