@@ -269,3 +269,72 @@ as at tt, and CI ran up to 15 ngspice runs at once on 8 cores, because the
 six bench runs start together and the ring bench's band map runs four decks
 side by side. The fix is to cut the lock bench's set-up and closed-loop run,
 which is still open. The lock and dj rows stay pending with this reason.
+
+The core from its three paths
+-----------------------------
+
+The trim and ring decks re-typed the core's wiring, and their difference (an
+ideal vmid) once put a lock run on the wrong side of lock. The core is now
+built from three subcircuits in ``analog/mocrel_core.sp``: ``ringpath``
+(reference buffer, V-to-I, ring, divider, output gate), ``replica`` (the
+detector's two timing replicas, in ``analog/replica.sp``) and ``loop``
+(detector window, detector, pump, loop capacitor, sampler, window
+comparator). The ring decks take the ring path and the replicas, the trim deck
+the loop and the replicas, and the lock deck the whole core. The replicas left
+``ring.sp`` so that the drawn ring can become a flat extracted netlist, and
+the ring's gates moved to ``analog/gates.sp``, which both use. The ring
+fixture still drives vmid from half the supply, the ladder's nominal tap, so
+that the ring path is judged apart from the loop's reference; the lock bench
+reads its lock point on the whole core.
+
+Offset trim without the ring
+----------------------------
+
+The trim search ran on a deck that carried the whole ring path, about 400 s a
+run. It now runs on the loop and the replicas alone: the reference at the
+ring's input, the ring's own edge on xp (a 640 MHz square wave whose first
+fall in each reference cycle is set off from the reference by that window's
+error), and sel and clk80 from sources timed as the core makes them. The
+timing came from the probe of the whole core at tt (detector unarmed, vc at
+1.0 V, band 1, fine 651, en rising at 20 ns, 16 cycles, 2026-12-21): the
+divider raises sel 1.07 ns before the ring's own edge (xp falling), sel falls
+0.44 ns after the reference at the ring, the stretched window closes 0.90 ns
+after it, clk80 rises 5.25 ns after it, refd rises 259 ps after it, and fbp
+251 ps after xp falls, so xp falls 8 ps after the reference at zero error. The
+first trim deck timed sel from the reference instead; the window then opened
+before the fbp edge of the ring's previous period, the detector read that
+edge, and the pump's charge fell as the error rose. sel now opens from the
+ring's edge as the divider's does, and the bench fails when the detector's
+error lies more than 100 ps off the errors set on xp.
+
+The decks also stopped with "timestep too small" at 13.1, 13.5, 13.7, 89.6,
+102.1 and 176.3 ns while their sources drove the nodes through kit buffers:
+with 50, 100 and 200 ps source edges, with or without KLU, hsa, a larger
+abstol, an RC on each source or the preset and cp_en held static, and under
+the gear rule too; the node named as trouble changed from run to run (a pump
+enable, the branch of a static source), and most stops fell on a rise of sel.
+With the sources on ref, xp, sel and clk80 directly (100 ps edges), the deck
+ran through under the trapezoidal rule, so the trim deck drives them so. The
+detector and the sampler see refd and fbp from the replicas' own buffers
+either way. The cause in the buffered runs was not found.
+
+The pump's reference settles in a run of its own. Its integrator has no DC
+path, so the operating point left it at 0.21 V and it took about 600 ns to
+settle; started at 0.9 V it settles within 100 ns at tt, so the run is 500 ns.
+At a 100 ps step it settled 1.6 mV away from the 50 ps result (0.9000 against
+0.8985 V at tt), so it keeps 50 ps.
+
+The probe from a settled vmid
+-----------------------------
+
+The probe (the whole core, detector unarmed, vc held at 1.0 V) needed 16
+cycles because its error drifted from +94 to -390 ps over ten windows at tt.
+vmid, which the ladder makes only while en is high, came up from its
+precharge at 0.872 V and settled at 0.899 V over those ten windows, and the
+ring's bias followed it (vbp 0.590 to 0.586 V). With en high from the
+operating point, vmid starts at 0.8996 V and stays within 0.1 mV, vbp settles
+within three windows, and the error reads -410, -402, -397, -397, -396 and
+-398 ps (probe at tt, 8 cycles, hsa, 2026-12-21). The probe now runs from
+that start to 3 ns past its fifth window and takes the mean of its last two
+windows. The lock run keeps en rising at 20 ns, as before, so its own start
+still carries the slow vmid; that start is the next issue's.

@@ -179,6 +179,22 @@ Findings of the review of the first transistor loop
      - Severity
      - Fix
      - Covered by
+   * - R9
+     - CI took 90 minutes on 8 cores with two benches; the lock bench spent
+       about 2,000 of its 3,707 s at tt before the closed loop, on a serial
+       band search, a trim search that carried the whole ring path (about
+       400 s a run) and a 16-cycle probe, and at ff it passed its 90-minute
+       limit.
+     - CI limit
+     - The set-up runs on small decks side by side: a preset band map of the
+       four low bands in one pass over half the cores (hsa), the pump alone,
+       the trim search on the loop and the replicas without the ring, the ring
+       path's error a volt, and a 5-cycle probe of the whole core started with
+       en high, so that vmid starts settled. The bench prints ``setup_s``.
+       The closed-loop run is unchanged in this step and is the next one's.
+     - Set-up runs by corner in the design notes ("The lock bench's set-up").
+       CI's wall and CPU times are in ``signoff/pending`` (ci-time) while CI
+       passes its 30-minute aim.
    * - R10
      - The deck's ``.ic`` does not pin the flops, so the same deck started 14
        or 23 output edges in, and ngspice only warns and exits 0 on an ``.ic``
@@ -204,3 +220,17 @@ Findings of the review of the first transistor loop
      - ``tests/test_simreport.py`` for the target's judgement of the log. Both
        commands were run on a fresh clone with an empty HOME (times in the
        design notes, "Set-up on a fresh machine").
+   * - R13
+     - The trim and ring fixtures re-typed the core's wiring, and their
+       difference (an ideal vmid) put the first lock run on the wrong side of
+       lock.
+     - lock point, every bench
+     - The core is built from three subcircuits in
+       ``analog/mocrel_core.sp`` (``ringpath``, ``loop``, and ``replica`` in
+       a file of its own), which the lock, probe, trim and ring decks
+       instantiate, so each connection is written once. The ring fixture
+       drives vmid from half the supply by design, and the lock point is read
+       on the whole core.
+     - The lock bench's set-up and closed-loop run, and the ring bench, run on
+       these subcircuits (runs in the design notes, "The core from its three
+       paths").
