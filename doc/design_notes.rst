@@ -324,17 +324,45 @@ settle; started at 0.9 V it settles within 100 ns at tt, so the run is 500 ns.
 At a 100 ps step it settled 1.6 mV away from the 50 ps result (0.9000 against
 0.8985 V at tt), so it keeps 50 ps.
 
-The probe from a settled vmid
------------------------------
+A short probe from a settled vmid (tried, not kept)
+---------------------------------------------------
 
-The probe (the whole core, detector unarmed, vc held at 1.0 V) needed 16
-cycles because its error drifted from +94 to -390 ps over ten windows at tt.
-vmid, which the ladder makes only while en is high, came up from its
-precharge at 0.872 V and settled at 0.899 V over those ten windows, and the
-ring's bias followed it (vbp 0.590 to 0.586 V). With en high from the
-operating point, vmid starts at 0.8996 V and stays within 0.1 mV, vbp settles
-within three windows, and the error reads -410, -402, -397, -397, -396 and
--398 ps (probe at tt, 8 cycles, hsa, 2026-12-21). The probe now runs from
-that start to 3 ns past its fifth window and takes the mean of its last two
-windows. The lock run keeps en rising at 20 ns, as before, so its own start
-still carries the slow vmid; that start is the next issue's.
+The probe (the whole core, detector unarmed, vc held at 1.0 V) needs 16
+cycles because its error drifts from +94 to -390 ps over ten windows at tt.
+vmid, which the ladder makes only while en is high, comes up from its
+precharge at 0.872 V and settles at 0.899 V over those ten windows, and the
+ring's bias follows it (vbp 0.590 to 0.586 V). With en high from the
+operating point, vmid started at 0.8996 V and stayed within 0.1 mV, vbp
+settled within three windows, and the error read -410, -402, -397, -397, -396
+and -398 ps (probe at tt, 8 cycles, hsa, 2026-12-21), so a probe of about
+four cycles would do. At ss the same start failed: the windows came every
+13.5 ns with no reference edge in them, and the bench stopped ("the probe lost
+the reference in its windows"). With en high at the operating point the
+divider's and the ring's flops start wherever the operating point leaves them
+(finding R10), and the old probe at ss, with en rising at 20 ns, also needed
+about eight windows to come into its window. The probe is back to en rising at
+20 ns and 16 cycles, which holds the set-up at about ten minutes; the reset
+that pins the flops (the next issue) is what lets it shrink.
+
+The lock bench's set-up
+-----------------------
+
+The set-up before the closed loop now runs in two overlapping passes. First
+the pump alone settles its reference while the preset band map measures bands
+0 to 3 at both ends of their fine code with vc at 0.9 V, in one pass over half
+the cores (two points a deck, hsa). The trim search starts as soon as the pump
+has settled: a wide ramp at trim 0, then two narrow ramps side by side at
+codes three either side of the first guess. Once the preset is known, the
+16-cycle probe of the whole core and the ring path's error a volt (vc at 0.86
+and 0.94 V, each in its own deck) run beside the trim search; the probe is the
+longest of them. With both levels of
+vc in one deck the error a volt read -2.79 ps/mV against -2.94 in two decks
+at tt, because the bias had only 6 ns to follow the step of vc; each level now
+has its own deck.
+
+The decks run side by side because signoff starts the three corners of both
+benches together. Measured resident sizes at tt: a ring path deck about
+0.78 GB (hsa), the trim deck 0.64 GB, the probe 1.26 GB, the pump 0.2 GB. With
+every deck of the old split at once, CI would have needed about 23 GB of the
+machine's 24, so the preset pass takes half the cores and the ring bench's
+band map a quarter (two decks of 16 points on 8 cores, four before).

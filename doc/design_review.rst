@@ -189,9 +189,11 @@ Findings of the review of the first transistor loop
      - The set-up runs on small decks side by side: a preset band map of the
        four low bands in one pass over half the cores (hsa), the pump alone,
        the trim search on the loop and the replicas without the ring, the ring
-       path's error a volt, and a 5-cycle probe of the whole core started with
-       en high, so that vmid starts settled. The bench prints ``setup_s``.
-       The closed-loop run is unchanged in this step and is the next one's.
+       path's error a volt, and the 16-cycle probe of the whole core beside
+       them. The bench prints ``setup_s``. The probe is the longest of these;
+       a short probe started with en high failed at ss while the flops are
+       not pinned (R10). The closed-loop run is unchanged in this step and is
+       the next one's.
      - Set-up runs by corner in the design notes ("The lock bench's set-up").
        CI's wall and CPU times are in ``signoff/pending`` (ci-time) while CI
        passes its 30-minute aim.

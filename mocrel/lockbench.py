@@ -303,18 +303,18 @@ def measured_shift(path, errors):
     return shift
 
 
-# The probe starts with en high at the operating point, so that vmid starts settled: with en
-# rising in the run, vmid took ten cycles to settle from its precharge and the probe sixteen
-# cycles. The ring's bias then settles within three windows (doc/design_notes.rst).
-# the run ends 3 ns after its fifth window opens, once both its edges are in
-PROBE_CYCLES = 4.25
+# The probe starts as the lock run does, with en rising at EN_AT, and needs sixteen cycles: vmid
+# then settles from its precharge over about ten windows, and at ss the ring takes about eight
+# windows to come into its window. Started with en high at the operating point, vmid starts
+# settled, but at ss the ring never came into its window (doc/design_notes.rst).
+PROBE_CYCLES = 16
 PROBE_LEVEL = 1.0
-PROBE_WINDOWS = 2
-PROBE_START = 3
+PROBE_WINDOWS = 4
+PROBE_START = 4
 
 
 def probe_error(path):
-    """Mean error of the probe's last windows, in seconds, once the core's start has settled."""
+    """Median error of the probe's last windows, in seconds, once the core's start has settled."""
     names = ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)"]
     wave_time, values = waveform.read_wrdata(path, names)
     _, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
@@ -322,7 +322,7 @@ def probe_error(path):
     later = errors[-PROBE_WINDOWS:]
     if len(errors) < PROBE_START + PROBE_WINDOWS or not np.all(np.isfinite(later)):
         raise measure.MeasurementError(f"{path}: the probe lost the reference in its windows")
-    return float(np.mean(later))
+    return float(np.median(later))
 
 
 def lock_level(level, error, error_per_volt):
@@ -335,11 +335,10 @@ def lock_level(level, error, error_per_volt):
     return level - error / error_per_volt
 
 
-def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True, en_at=EN_AT):
+def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True):
     """The core from preset codes with vc off lock, run for a fixed count of reference cycles.
 
-    With the detector left unarmed, vc holds its start and the run is a probe of the error.
-    With en_at None, en is high from the operating point on."""
+    With the detector left unarmed, vc holds its start and the run is a probe of the error."""
     start = 2e-9
     stop = start + cycles * oscillator.T_REF
     cp_en = stimulus.logic_step("cp_en", CP_AT, 0, 1) if detector else stimulus.logic_pin("cp_en", 0)
@@ -355,7 +354,7 @@ def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True,
         stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
         "* the ring halts in its window while en is low, waits for the first reference",
         "* edge after en rises, and the pump starts once that edge has realigned it",
-        stimulus.logic_step("en", en_at, 0, 1) if en_at is not None else stimulus.logic_pin("en", 1),
+        stimulus.logic_step("en", EN_AT, 0, 1),
         stimulus.logic_pin("stby", 0),
         stimulus.logic_pin("stby_ack", 0),
         stimulus.logic_pin("arm", 1),
@@ -441,8 +440,8 @@ def plot(figures, folder):
 
 def probe(header, netlist, folder, band, fine, pump):
     """Error of the whole core with its detector unarmed and vc held at the probe's level."""
-    body, _ = lock_body(band, fine, 0, PROBE_LEVEL, pump, cycles=PROBE_CYCLES, detector=False, en_at=None)
-    spice.run(spice.deck("probe", header, netlist, body), folder, "probe", hsa=True)
+    body, _ = lock_body(band, fine, 0, PROBE_LEVEL, pump, cycles=PROBE_CYCLES, detector=False)
+    spice.run(spice.deck("probe", header, netlist, body), folder, "probe")
     return probe_error(os.path.join(folder, "probe.txt"))
 
 

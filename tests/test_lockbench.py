@@ -139,7 +139,7 @@ def test_trim_code_rounds_and_reports_the_residual():
 
 def test_probe_error_too_short_fails(tmp_path):
     path = tmp_path / "probe.txt"
-    probe_run(path, [-100e-12] * 4)
+    probe_run(path, [-100e-12] * 7)
     with pytest.raises(measure.MeasurementError, match="lost"):
         lockbench.probe_error(str(path))
 
@@ -197,8 +197,8 @@ def probe_run(path, errors):
 
 def test_probe_error_known_value(tmp_path):
     path = tmp_path / "probe.txt"
-    # only the last two windows count
-    probe_run(path, [-400e-12, -250e-12, -180e-12, -110e-12, -100e-12])
+    # only the last four windows count
+    probe_run(path, [-400e-12, -250e-12, -180e-12, -150e-12, -120e-12, -100e-12, -110e-12, -100e-12])
     assert lockbench.probe_error(str(path)) == pytest.approx(-105e-12, abs=1e-12)
 
 
@@ -210,7 +210,7 @@ def test_probe_error_slow_ring_is_positive(tmp_path):
 
 def test_probe_error_lost_window_fails(tmp_path):
     path = tmp_path / "probe.txt"
-    probe_run(path, [-100e-12, -100e-12, -100e-12, np.nan, -100e-12])
+    probe_run(path, [-100e-12, -100e-12, -100e-12, -100e-12, -100e-12, np.nan, -100e-12, -100e-12])
     with pytest.raises(measure.MeasurementError, match="lost"):
         lockbench.probe_error(str(path))
 
