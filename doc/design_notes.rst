@@ -358,7 +358,13 @@ and 0.94 V, each in its own deck) run beside the trim search; the probe is the
 longest of them. With both levels of
 vc in one deck the error a volt read -2.79 ps/mV against -2.94 in two decks
 at tt, because the bias had only 6 ns to follow the step of vc; each level now
-has its own deck.
+has its own deck. The free-running ring path's error a volt differs from the
+realigned core's, which the old trim ramp read: -2.94 against -2.81 ps/mV at
+tt and -2.43 against -2.03 at ss. At ss the lock point so found lies about
+25 mV above the core's own (0.869 against 0.844 V from the same probe error),
+so the closed loop starts about 85 mV above lock rather than 60, still on the
+fast side where the reference restarts the ring in full. Reading the lock
+point on the core's waveform is the next issue's.
 
 The decks run side by side because signoff starts the three corners of both
 benches together. Measured resident sizes at tt: a ring path deck about
@@ -366,3 +372,19 @@ benches together. Measured resident sizes at tt: a ring path deck about
 every deck of the old split at once, CI would have needed about 23 GB of the
 machine's 24, so the preset pass takes half the cores and the ring bench's
 band map a quarter (two decks of 16 points on 8 cores, four before).
+
+Lock at tt missed with the first ring-free set-up
+-------------------------------------------------
+
+The first lock run at tt on the new set-up (signoff sim at 2af02c6 with a
+5-cycle probe from en high and the error a volt from one deck, 2026-12-21)
+chose band 1, fine 659 and trim -5 and started at vc 0.9068 V. It did not
+lock: its first three armed windows held no pair of edges, the next read
+-1844, -1529, -1040 and -511 ps, and the error then settled slowly from
+below, with the last 16 windows at -12.5 to -7.7 ps (mean -10.1 ps) and
+vc ending at 0.8561 V; 20.2 ps of jitter, 5.07 mW, duty 49.8 to 51.1 %. The
+set-up took 287 s and the whole bench 2047 s. The trim deck puts the pump's
+zero at -2.9 ps at trim -5, so the loop had not finished settling. CI's run at
+9f37adb, with the old set-up's trim -9 and a start 62 mV above its end,
+crossed into 10 ps within 18 windows and held +0.5 to +6.4 ps; its pump's
+zero lay about +5 ps.
