@@ -279,50 +279,69 @@ built from three subcircuits in ``analog/mocrel_core.sp``: ``ringpath``
 (reference buffer, V-to-I, ring, divider, output gate), ``replica`` (the
 detector's two timing replicas, in ``analog/replica.sp``) and ``loop``
 (detector window, detector, pump, loop capacitor, sampler, window
-comparator). The ring decks take the ring path and the replicas, the trim deck
-the loop and the replicas, and the lock deck the whole core. The replicas left
-``ring.sp`` so that the drawn ring can become a flat extracted netlist, and
-the ring's gates moved to ``analog/gates.sp``, which both use. The ring
-fixture still drives vmid from half the supply, the ladder's nominal tap, so
-that the ring path is judged apart from the loop's reference; the lock bench
-reads its lock point on the whole core.
+comparator). The replicas left ``ring.sp`` so that the drawn ring can become a
+flat extracted netlist, and the ring's gates moved to ``analog/gates.sp``,
+which both use. The lock and probe decks take the whole core. The ring
+fixture and the lock bench's trim deck still wire the blocks themselves (now
+with the replicas as their own instance), because the set-up built on the
+subcircuits did not yet keep the loop locked at tt (below). With the
+fixture's old wiring and the old set-up's choices (band 1, fine 651,
+trim -9, start at vc 0.9215 V), the lock run on the new core locked at tt
+within 19 windows, with 10.4 ps of jitter and its last windows at +0.4 to
++4.5 ps (a hand run of the lock deck at tt, 2026-12-21), as CI's run at
+9f37adb did on the old core (18 windows, 13.0 ps).
 
-Offset trim without the ring
-----------------------------
+A set-up on small decks (tried, not on main yet)
+------------------------------------------------
 
-The trim search ran on a deck that carried the whole ring path, about 400 s a
-run. It now runs on the loop and the replicas alone: the reference at the
-ring's input, the ring's own edge on xp (a 640 MHz square wave whose first
-fall in each reference cycle is set off from the reference by that window's
-error), and sel and clk80 from sources timed as the core makes them. The
-timing came from the probe of the whole core at tt (detector unarmed, vc at
-1.0 V, band 1, fine 651, en rising at 20 ns, 16 cycles, 2026-12-21): the
-divider raises sel 1.07 ns before the ring's own edge (xp falling), sel falls
-0.44 ns after the reference at the ring, the stretched window closes 0.90 ns
-after it, clk80 rises 5.25 ns after it, refd rises 259 ps after it, and fbp
-251 ps after xp falls, so xp falls 8 ps after the reference at zero error. The
-first trim deck timed sel from the reference instead; the window then opened
-before the fbp edge of the ring's previous period, the detector read that
-edge, and the pump's charge fell as the error rose. sel now opens from the
-ring's edge as the divider's does, and the bench fails when the detector's
-error lies more than 100 ps off the errors set on xp.
+The lock bench spent about 2,000 of its 3,707 s at tt in CI before the closed
+loop. A set-up on small decks side by side was built and run; it is kept on
+the local branch ``setup-small-decks`` (c81b012) and is not on main, because
+the lock run it led to did not lock at tt. It ran:
 
-The decks also stopped with "timestep too small" at 13.1, 13.5, 13.7, 89.6,
-102.1 and 176.3 ns while their sources drove the nodes through kit buffers:
-with 50, 100 and 200 ps source edges, with or without KLU, hsa, a larger
-abstol, an RC on each source or the preset and cp_en held static, and under
-the gear rule too; the node named as trouble changed from run to run (a pump
-enable, the branch of a static source), and most stops fell on a rise of sel.
-With the sources on ref, xp, sel and clk80 directly (100 ps edges), the deck
-ran through under the trapezoidal rule, so the trim deck drives them so. The
-detector and the sampler see refd and fbp from the replicas' own buffers
-either way. The cause in the buffered runs was not found.
+- a preset band map of bands 0 to 3 at both ends of their fine code with vc at
+  0.9 V on the ring path (with its reference buffer), in one pass over half the
+  cores, two points a deck, under hsa (about 65 s at tt);
+- the pump alone, started at 0.9 V instead of where the operating point leaves
+  its integrator (0.21 V), 500 ns at a 50 ps step (27 s; at a 100 ps step it
+  settled 1.6 mV away from the 50 ps result, 0.9000 against 0.8985 V);
+- the trim search on the loop and the replicas alone, without the ring (a wide
+  ramp, then two narrow ramps side by side, 130 and 112 s);
+- the ring path's error a volt, vc at 0.86 and 0.94 V, each in its own deck
+  (with both in one deck it read -2.79 against -2.94 ps/mV, because the bias
+  had 6 ns to follow the step of vc);
+- the probe of the whole core.
 
-The pump's reference settles in a run of its own. Its integrator has no DC
-path, so the operating point left it at 0.21 V and it took about 600 ns to
-settle; started at 0.9 V it settles within 100 ns at tt, so the run is 500 ns.
-At a 100 ps step it settled 1.6 mV away from the 50 ps result (0.9000 against
-0.8985 V at tt), so it keeps 50 ps.
+The set-up took 287 s at tt with a 5-cycle probe, and 702 s at tt and 579 s at
+ss with the 16-cycle probe (``setup_s``, runs of 2026-12-21 beside one other
+lock run). Measured resident sizes at tt: a ring path deck 0.78 GB under hsa,
+the trim deck 0.64 GB, the probe 1.26 GB, the pump 0.2 GB; with all corners
+of both benches at once, CI would have needed about 23 GB of 24 had the
+preset pass taken all the cores, so it took half and the ring bench's band
+map a quarter.
+
+The trim deck drove the reference at the ring's input, the ring's own edge on
+xp (a 640 MHz square wave whose first fall in each reference cycle is set off
+by that window's error) and sel and clk80 from sources. The timing came from
+the probe of the whole core at tt (band 1, fine 651, 16 cycles): the divider
+raises sel 1.07 ns before the ring's own edge (xp falling), sel falls 0.44 ns
+after the reference at the ring, the stretched window closes 0.90 ns after it,
+clk80 rises 5.25 ns after it, refd rises 259 ps after it and fbp 251 ps after
+xp falls. Three failures on the way:
+
+- Timing sel from the reference opened the window before the fbp edge of the
+  ring's previous period; the detector read that edge and the pump's charge
+  fell as the error rose. sel has to open from the ring's edge, as the
+  divider's does.
+- With the sources feeding kit buffers, the runs stopped with "timestep too
+  small" at 13.1, 13.5, 13.7, 89.6, 102.1 and 176.3 ns, with 50, 100 and
+  200 ps source edges, with or without KLU, hsa, a larger abstol, an RC on
+  each source or the preset and cp_en held static, under the gear rule too;
+  the node named as trouble changed from run to run and most stops fell on a
+  rise of sel. With the sources on the nodes directly (100 ps edges) the deck
+  ran through. The cause was not found.
+- The ring-free deck chose trim -5 at tt where the ring-based deck chose -9
+  (trim 0 left -8.1 against -14.9 ps), and -8 at ss against -10.
 
 A short probe from a settled vmid (tried, not kept)
 ---------------------------------------------------
@@ -336,55 +355,37 @@ operating point, vmid started at 0.8996 V and stayed within 0.1 mV, vbp
 settled within three windows, and the error read -410, -402, -397, -397, -396
 and -398 ps (probe at tt, 8 cycles, hsa, 2026-12-21), so a probe of about
 four cycles would do. At ss the same start failed: the windows came every
-13.5 ns with no reference edge in them, and the bench stopped ("the probe lost
-the reference in its windows"). With en high at the operating point the
-divider's and the ring's flops start wherever the operating point leaves them
-(finding R10), and the old probe at ss, with en rising at 20 ns, also needed
-about eight windows to come into its window. The probe is back to en rising at
-20 ns and 16 cycles, which holds the set-up at about ten minutes; the reset
-that pins the flops (the next issue) is what lets it shrink.
+13.5 ns with no reference edge in them ("the probe lost the reference in its
+windows"). With en high at the operating point the divider's and the ring's
+flops start wherever the operating point leaves them (finding R10); the old
+probe at ss, with en rising at 20 ns, also needed about eight windows to come
+into its window. The reset that pins the flops is what lets the probe shrink.
 
-The lock bench's set-up
------------------------
+Lock at tt lost on the small-deck set-up
+----------------------------------------
 
-The set-up before the closed loop now runs in two overlapping passes. First
-the pump alone settles its reference while the preset band map measures bands
-0 to 3 at both ends of their fine code with vc at 0.9 V, in one pass over half
-the cores (two points a deck, hsa). The trim search starts as soon as the pump
-has settled: a wide ramp at trim 0, then two narrow ramps side by side at
-codes three either side of the first guess. Once the preset is known, the
-16-cycle probe of the whole core and the ring path's error a volt (vc at 0.86
-and 0.94 V, each in its own deck) run beside the trim search; the probe is the
-longest of them. With both levels of
-vc in one deck the error a volt read -2.79 ps/mV against -2.94 in two decks
-at tt, because the bias had only 6 ns to follow the step of vc; each level now
-has its own deck. The free-running ring path's error a volt differs from the
-realigned core's, which the old trim ramp read: -2.94 against -2.81 ps/mV at
-tt and -2.43 against -2.03 at ss. At ss the lock point so found lies about
-25 mV above the core's own (0.869 against 0.844 V from the same probe error),
-so the closed loop starts about 85 mV above lock rather than 60, still on the
-fast side where the reference restarts the ring in full. Reading the lock
-point on the core's waveform is the next issue's.
+Two lock runs at tt on the small-deck set-up (signoff sim, 2026-12-21) did not
+lock, with the closed-loop run unchanged (58 cycles from 60 mV above the
+probe's lock point):
 
-The decks run side by side because signoff starts the three corners of both
-benches together. Measured resident sizes at tt: a ring path deck about
-0.78 GB (hsa), the trim deck 0.64 GB, the probe 1.26 GB, the pump 0.2 GB. With
-every deck of the old split at once, CI would have needed about 23 GB of the
-machine's 24, so the preset pass takes half the cores and the ring bench's
-band map a quarter (two decks of 16 points on 8 cores, four before).
+- With the 5-cycle probe and the one-deck error a volt it chose band 1,
+  fine 659 and trim -5 and started at vc 0.9068 V. Its first three armed
+  windows held no pair of edges, the next read -1844 to -511 ps, and the
+  error then settled slowly from below, the last 16 windows at -12.5 to
+  -7.7 ps (mean -10.1 ps); vc ended at 0.8561 V, 20.2 ps of jitter. The trim
+  deck put the pump's zero at -2.9 ps at trim -5, so the loop had not finished
+  settling; with trim -9 the old run's pump zero lay near +4 ps, which the
+  error crosses -10 ps on the way to, about seven windows sooner on its slow
+  tail.
+- With the 16-cycle probe and the two-deck error a volt it started at vc
+  0.9187 V (probe -415.4 ps, -2.94 ps/mV). The ring lost the reference before
+  the detector was armed, no window held a pair of edges for 24 windows, and
+  the pump drove vc to 1.58 V.
 
-Lock at tt missed with the first ring-free set-up
--------------------------------------------------
-
-The first lock run at tt on the new set-up (signoff sim at 2af02c6 with a
-5-cycle probe from en high and the error a volt from one deck, 2026-12-21)
-chose band 1, fine 659 and trim -5 and started at vc 0.9068 V. It did not
-lock: its first three armed windows held no pair of edges, the next read
--1844, -1529, -1040 and -511 ps, and the error then settled slowly from
-below, with the last 16 windows at -12.5 to -7.7 ps (mean -10.1 ps) and
-vc ending at 0.8561 V; 20.2 ps of jitter, 5.07 mW, duty 49.8 to 51.1 %. The
-set-up took 287 s and the whole bench 2047 s. The trim deck puts the pump's
-zero at -2.9 ps at trim -5, so the loop had not finished settling. CI's run at
-9f37adb, with the old set-up's trim -9 and a start 62 mV above its end,
-crossed into 10 ps within 18 windows and held +0.5 to +6.4 ps; its pump's
-zero lay about +5 ps.
+Both runs started about 50 to 62 mV above the lock point, as the locking run
+did, so the start itself decides: with en rising at 20 ns, vmid's slow settle
+makes the ring about 480 ps slower in its first windows than it will be, and a
+slow ring is pulled in by only 62 to 70 ps a cycle. Whether it stays in its
+window depends on the codes and on flops the start does not pin (finding R10).
+The small-deck set-up lands once the start is pinned and read from the
+waveform, which is the next issue's.

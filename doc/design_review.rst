@@ -186,17 +186,13 @@ Findings of the review of the first transistor loop
        400 s a run) and a 16-cycle probe, and at ff it passed its 90-minute
        limit.
      - CI limit
-     - The set-up runs on small decks side by side: a preset band map of the
-       four low bands in one pass over half the cores (hsa), the pump alone,
-       the trim search on the loop and the replicas without the ring, the ring
-       path's error a volt, and the 16-cycle probe of the whole core beside
-       them. The bench prints ``setup_s``. The probe is the longest of these;
-       a short probe started with en high failed at ss while the flops are
-       not pinned (R10). The closed-loop run is unchanged in this step and is
-       the next one's.
-     - Set-up runs by corner in the design notes ("The lock bench's set-up").
-       CI's wall and CPU times are in ``signoff/pending`` (ci-time) while CI
-       passes its 30-minute aim.
+     - Not fixed yet. A set-up on small decks side by side (preset band map
+       in one pass, pump alone, trim on the loop and the replicas without the
+       ring, the ring path's error a volt) took 287 to 702 s at tt and 579 s
+       at ss, but its lock runs at tt lost lock at the start, so it waits on
+       the pinned start of R10 (design notes, "A set-up on small decks").
+     - Set-up runs in the design notes. CI's wall and CPU times are in
+       ``signoff/pending`` (ci-time).
    * - R10
      - The deck's ``.ic`` does not pin the flops, so the same deck started 14
        or 23 output edges in, and ngspice only warns and exits 0 on an ``.ic``
@@ -227,12 +223,12 @@ Findings of the review of the first transistor loop
        difference (an ideal vmid) put the first lock run on the wrong side of
        lock.
      - lock point, every bench
-     - The core is built from three subcircuits in
+     - In part. The core is built from three subcircuits in
        ``analog/mocrel_core.sp`` (``ringpath``, ``loop``, and ``replica`` in
-       a file of its own), which the lock, probe, trim and ring decks
-       instantiate, so each connection is written once. The ring fixture
-       drives vmid from half the supply by design, and the lock point is read
-       on the whole core.
-     - The lock bench's set-up and closed-loop run, and the ring bench, run on
-       these subcircuits (runs in the design notes, "The core from its three
-       paths").
+       a file of its own, so that the drawn ring can be a flat extracted
+       netlist), and the lock and probe decks take the whole core. The ring
+       fixture and the trim deck still wire the blocks themselves until the
+       set-up built on the subcircuits keeps lock (R9).
+     - A hand run of the lock deck on the new core at tt with the old
+       set-up's codes locked as CI's run on the old core did (design notes,
+       "The core from its three paths"); CI's run of this commit.

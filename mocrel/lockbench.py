@@ -1,14 +1,8 @@
-"""Lock bench: the whole transistor core from preset codes, 60 mV off lock, at one corner.
-
-Its set-up runs on small decks side by side before the closed loop: the preset band map on the
-ring path, the pump's settling on the pump alone, the offset trim on the loop and the detector
-replicas with no ring, the ring path's error a volt, and a probe of the whole core with its
-detector unarmed."""
+"""Lock bench: the whole transistor core from preset codes, 60 mV off lock, at one corner."""
 
 import concurrent.futures
 import os
 import sys
-import time
 
 import numpy as np
 
@@ -22,64 +16,99 @@ HELD = 16
 LOCK_TOLERANCE = 10e-12
 TRIM_LSB = 2e-12
 TRIM_RANGE = (-16, 15)
-N = 8
-
-# The preset band map runs the lowest bands only: the preset was band 1 or 2 at every corner
-# (lock bench, CI at 9f37adb), and a band's fine code spans about two band steps.
-PRESET_BANDS = 4
-PRESET_VC = 0.9
-# the preset pass takes half the cores: signoff starts the three corners of this bench and of
-# the ring bench together, and each ring path deck holds about 0.8 GB
-PRESET_SHARE = 2
+TRIM_CYCLES = 11
+RAMP = 0.05
+TRIM_CENTRE = 0.87
 
 
-def preset_points():
-    """The band map points the preset needs: the low bands at both ends of their fine code, vc 0.9 V."""
-    return [(band, fine, PRESET_VC) for band in range(PRESET_BANDS) for fine in (0, oscillator.FINE_MAX)]
-
-
-def preset(header, netlist, folder):
-    """Band and fine code that put the ring path at 640 MHz with vc at 0.9 V, in one parallel pass."""
-    freqs, _ = oscillator.measure_points(preset_points(), folder, "preset", header, netlist,
-                                         processes=max(1, oscillator.cores() // PRESET_SHARE), hsa=True)
-    lows, highs = freqs[0::2], freqs[1::2]
-    for band, (low, high) in enumerate(zip(lows, highs)):
-        print(f"lock: band {band} at vc {PRESET_VC} V runs {low / 1e6:.1f} to {high / 1e6:.1f} MHz", file=sys.stderr)
-    return oscillator.operating_point(lows, highs)
-
-
-def error_per_volt(f_low, f_high, low=oscillator.VC_LOW, high=oscillator.VC_HIGH):
-    """The ring's error a volt of vc, N periods' change, from its frequency at two levels of vc.
-
-    Negative, since a higher vc speeds the ring and brings its edge in earlier."""
-    if not high > low:
-        raise measure.MeasurementError(f"the two levels of vc are not in order ({low} and {high} V)")
-    if not f_high > f_low > 0:
-        raise measure.MeasurementError(
-            f"the ring does not speed up with vc ({f_low / 1e6:.2f} MHz at {low} V, {f_high / 1e6:.2f} MHz at {high} V)")
-    return N * (1.0 / f_high - 1.0 / f_low) / (high - low)
-
-
-def ring_gain(header, netlist, folder, band, fine):
-    """The ring path's error a volt at the preset codes, from vc at the integral window's two edges.
-
-    Each level runs in a deck of its own from its own operating point: with both in one deck the
-    bias had 6 ns to follow the step of vc, and the gain read 5 % low."""
-    points = [(band, fine, oscillator.VC_LOW), (band, fine, oscillator.VC_HIGH)]
-    (f_low, f_high), _ = oscillator.measure_points(points, folder, "gain", header, netlist, processes=2, hsa=True)
-    return error_per_volt(f_low, f_high)
+def find_band(header, netlist, folder):
+    """Band by bisection at fine 512 and vc 0.9 V, then the fine code that puts 640 MHz at vc 0.9 V."""
+    low, high = 0, oscillator.BANDS - 1
+    tried = {}
+    for step in range(5):
+        band = (low + high) // 2
+        (freq,), _ = oscillator.measure_points([(band, 512, 0.9)], folder, f"band_{step}", header, netlist)
+        tried[band] = freq
+        print(f"lock: band {band} at fine 512 runs at {freq / 1e6:.1f} MHz", file=sys.stderr)
+        if freq < oscillator.F_OUT:
+            low = band + 1
+        else:
+            high = band - 1
+        if low > high:
+            break
+    band = min(tried, key=lambda key: abs(tried[key] - oscillator.F_OUT))
+    for attempt in range(3):
+        (f_low, f_high), _ = oscillator.measure_points(
+            [(band, 0, 0.9), (band, oscillator.FINE_MAX, 0.9)], folder, f"fine_{attempt}", header, netlist)
+        if f_low > oscillator.F_OUT and band > 0:
+            band -= 1
+        elif f_high < oscillator.F_OUT and band < oscillator.BANDS - 1:
+            band += 1
+        else:
+            break
+    fine = int(round(oscillator.FINE_MAX * (oscillator.F_OUT - f_low) / (f_high - f_low)))
+    if not 0 <= fine <= oscillator.FINE_MAX:
+        raise measure.MeasurementError(f"640 MHz lies outside band {band} ({f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz)")
+    return band, fine
 
 
 PUMP_NODES = ("o", "s")
-PUMP_RUN = 0.5e-6
-PUMP_GUESS = 0.9
+
+
+def trim_body(band, fine, trim, centre, pump_ic, span=RAMP):
+    """Open-loop deck: the ring's vc ramps through lock while the pump charges its own capacitor.
+
+    The pump's reference starts from its settled levels. The ring halts in its window while run
+    is low, waits for the next reference edge after run rises, and only then is the detector armed."""
+    start = 2e-9
+    run_at = EN_AT
+    arm_at = run_at + 1.2 * oscillator.T_REF
+    ramp_start = arm_at + 2 * oscillator.T_REF
+    stop = arm_at + TRIM_CYCLES * oscillator.T_REF
+    run = stimulus.logic_step("run", run_at, 0, 1)
+    fixture = oscillator.ring_fixture(vc="0.9", arm="1", ref_low=False, run=run)
+    # ramp from a fast ring down through lock, because a slow ring keeps its realignment only
+    # within the earliest-restart margin, about 62 ps a cycle
+    high, low = centre + span, centre - 0.6 * span
+    ramp = f"vvc vc 0 pwl(0 {high:.5f} {ramp_start:.4e} {high:.5f} {stop:.4e} {low:.5f})"
+    lines = [
+        f".param band={band} fine={fine} trim={trim}",
+        fixture.replace("vvc vc 0 {0.9}", ramp),
+        stimulus.reference(node="ref_in", delay=f"{start:.4e}"),
+        stimulus.signed_code("trim", 5),
+        stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
+        stimulus.logic_pin("pump_en", 1),
+        stimulus.logic_step("pfd_en", arm_at, 0, 1),
+        stimulus.logic_step("preset", arm_at, 1, 0),
+        "xrefbuf ref_in stop ref refb vdd 0 refbuf",
+        stimulus.logic_pin("stop", 0),
+        "* the detector's window as the core makes it: sel stretched, armed by pfd_en",
+        "xseld sel 0 0 vdd vdd sel_late sky130_fd_sc_hd__clkdlybuf4s50_1",
+        "xselo sel sel_late 0 0 vdd vdd sel_wide sky130_fd_sc_hd__or2_1",
+        "xselg sel_wide pfd_en 0 0 vdd vdd sel_pfd sky130_fd_sc_hd__and2_1",
+        "xpfd refd fbp sel_pfd up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 pump_en clk80 vmid vq vdd 0 chargepump",
+        "xcap vq vmid preset vdd 0 loopcap",
+        "xsamp refd fbp early vdd 0 sampler",
+    ]
+    lines.append(".ic " + " ".join(f"v(xcp.{node})={value:.5f}" for node, value in pump_ic.items()))
+    lines += [
+        ".options method=trap klu",
+        f".tran 31p {stop:.4e}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata trim.txt v(refd) v(fbp) v(sel_pfd) v(vq) v(early) v(vc) "
+        + " ".join(f"v(xcp.{node})" for node in PUMP_NODES),
+        "rusage all", ".endc",
+    ]
+    text = "\n".join(lines).replace("cdet_refd refd 0 6f", "").replace("cdet_fbp fbp 0 6f", "")
+    return text, ramp_start
+
+
+PUMP_RUN = 1.0e-6
 
 
 def pump_body():
-    """The pump alone with clk80 running and no detector pulses, long enough for its reference to settle.
-
-    The reference's integrator has no DC path, so the operating point leaves it anywhere; it starts
-    at mid-supply instead, within 0.25 V of where it settles at every corner."""
+    """The pump alone with clk80 running and no detector pulses, long enough for its reference to settle."""
     return "\n".join([
         ".param trim=0",
         stimulus.supply(),
@@ -95,7 +124,6 @@ def pump_body():
         "vck ck_src 0 pulse(0 {vdd} 1n 50p 50p 6.2n 12.5n)",
         "xck ck_src 0 0 vdrv vdrv clk80 sky130_fd_sc_hd__clkbuf_2",
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 pump_en clk80 vmid vc vdd 0 chargepump",
-        ".ic " + " ".join(f"v(xcp.{node})={PUMP_GUESS}" for node in PUMP_NODES),
         ".options method=trap klu",
         f".tran 50p {PUMP_RUN:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -105,99 +133,28 @@ def pump_body():
 
 
 def pump_levels(path):
-    """Settled levels of the pump reference's integrator over the last reference period of its run."""
+    """Settled levels of the pump reference's integrator at the end of a trim run."""
     names = [f"v(xcp.{node})" for node in PUMP_NODES]
     wave_time, values = waveform.read_wrdata(path, names)
     last = wave_time >= wave_time[-1] - oscillator.T_REF
     return {node: float(np.mean(values[f"v(xcp.{node})"][last])) for node in PUMP_NODES}
 
 
-# Timing of the core's detector inputs at the ring's replicas, from the probe of the whole core at
-# tt (see doc/design_notes.rst, "Offset trim without the ring"): the divider raises sel SEL_LEAD
-# before the ring's own edge (xp falling), sel falls SEL_CLOSE after the reference restarts the
-# ring, and clk80 rises CLK_RISE after the reference. With the deck's sources on the nodes, the
-# detector's error is zero when xp's source falls XP_LAG after the reference's rises (trim deck
-# at tt; 8 ps between the core's own edges).
-SEL_LEAD = 1.07e-9
-SEL_CLOSE = 0.44e-9
-CLK_RISE = 5.25e-9
-XP_LAG = 92e-12
-TRIM_START = 2e-9
-TRIM_LEAD = 2
-# edges of the trim deck's sources, which drive their nodes directly: through kit buffers the
-# run stopped near a source's edge (timestep too small, see doc/design_notes.rst)
-TRIM_EDGE = 100e-12
-
-
-def trim_errors(centre, span, windows):
-    """The error of each window: TRIM_LEAD windows at the ramp's fast end, then a ramp through
-    centre from +span to -span (seconds)."""
-    ramp = np.linspace(centre + span, centre - span, windows)
-    return np.concatenate([np.full(TRIM_LEAD, centre + span), ramp])
-
-
-def trim_body(trim, errors, pump_ic):
-    """The loop and the detector replicas with no ring: the reference and the ring's xp from sources,
-    xp set off from the reference by each window's error, so that the pump and the sampler see a
-    ramp of errors through lock. The loop is armed after its first window, with vc released from
-    its preset.
-
-    Returns the body and the time the ramp starts."""
-    period = oscillator.T_REF / N
-    refs = [TRIM_START + k * oscillator.T_REF for k in range(len(errors))]
-    stop = refs[-1] + oscillator.T_REF
-    arm_at = refs[0] + oscillator.T_REF / 2
-    xp_rises, xp_falls = [], []
-    for ref, error in zip(refs, errors):
-        for tap in range(N):
-            fall = ref + XP_LAG + error + tap * period
-            xp_rises.append(fall - period / 2)
-            xp_falls.append(fall)
-    lines = [
-        f".param trim={trim}",
-        stimulus.supply(),
-        stimulus.signed_code("trim", 5),
-        stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
-        "* the reference at the ring's input and the ring's own edge on xp, from sources on the nodes",
-        stimulus.logic_edges("ref", refs, [ref + oscillator.T_REF / 2 for ref in refs], edge=TRIM_EDGE, driver=None),
-        stimulus.logic_edges("xp", xp_rises, xp_falls, edge=TRIM_EDGE, driver=None),
-        "* sel and clk80 as the divider makes them",
-        stimulus.logic_edges("sel", [ref + XP_LAG + error - SEL_LEAD for ref, error in zip(refs, errors)],
-                             [ref + SEL_CLOSE for ref in refs], edge=TRIM_EDGE, driver=None),
-        f"vck clk80 0 pulse(0 {{vdd}} {TRIM_START + CLK_RISE:.4e} {TRIM_EDGE:.4e} {TRIM_EDGE:.4e} "
-        f"{oscillator.T_REF / 2 - TRIM_EDGE:.4e} {oscillator.T_REF:.4e})",
-        stimulus.logic_pin("bias_en", 1),
-        stimulus.logic_pin("comp_en", 1),
-        stimulus.logic_pin("ladder_en", 1),
-        stimulus.logic_step("cp_en", arm_at, 0, 1),
-        stimulus.logic_step("preset", arm_at, 1, 0),
-        "xrep ref xp refd fbp vdd 0 replica",
-        "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en",
-        "+ vc vmid early above below vdd 0 loop",
-        ".ic " + " ".join(f"v(xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
-        ".options method=trap klu",
-        f".tran 31p {stop:.4e}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata trim.txt v(refd) v(fbp) v(xloop.sel_pfd) v(vc) v(early)",
-        "rusage all", ".endc",
-    ]
-    return "\n".join(lines), refs[TRIM_LEAD] - oscillator.T_REF / 2
-
-
 def trim_offset(path, after=None):
-    """Error at which the pump's net charge is zero, less the error at which the sampler flips,
-    and the sampler's zero.
+    """Phase at which the pump's net charge is zero, less the phase at which the sampler flips.
 
     Only windows after `after` (seconds) count; by default those from the fourth window on."""
-    names = ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)", "v(vc)", "v(early)"]
-    wave_time, values = waveform.read_wrdata(path, names)
-    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(xloop.sel_pfd)"])
+    names = ["v(refd)", "v(fbp)", "v(sel_pfd)", "v(vq)", "v(early)"]
+    with open(path) as handle:
+        has_vc = "v(vc)" in handle.readline()
+    wave_time, values = waveform.read_wrdata(path, names + (["v(vc)"] if has_vc else []))
+    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(sel_pfd)"])
 
-    # sample the loop capacitor and the sampler half a reference period after each window
+    # sample the pump capacitor and the sampler half a reference period after each window
     probe = opened + oscillator.T_REF / 2
     keep = probe < wave_time[-1]
     opened, errors, probe = opened[keep], errors[keep], probe[keep]
-    charge = np.interp(probe, wave_time, values["v(vc)"])
+    charge = np.interp(probe, wave_time, values["v(vq)"])
     early = np.interp(probe, wave_time, values["v(early)"]) > 0.9
     steps = np.diff(charge)
     e_step = errors[1:]
@@ -221,14 +178,21 @@ def trim_offset(path, after=None):
         raise measure.MeasurementError(f"{path}: the sampler's sign is not monotonic in the error")
     k = flips[0]
     zero_sampler = 0.5 * (e_sorted[k] + e_sorted[k + 1])
+    if has_vc:
+        # vc at the sampler's zero and the ring's error a volt, from the cycles on the fast side,
+        # where the reference restarts the ring in full
+        fast = good & (e_step < 20e-12)
+        if fast.sum() < 3:
+            raise measure.MeasurementError(f"{path}: fewer than three cycles on the fast side")
+        ring_vc = np.interp(opened[1:][fast], wave_time, values["v(vc)"])
+        error_per_volt, error_at_zero = np.polyfit(ring_vc, e_step[fast], 1)
+        trim_offset.vc_at_zero = (zero_sampler - error_at_zero) / error_per_volt
+        trim_offset.error_per_volt = error_per_volt
     return zero_charge - zero_sampler, zero_sampler
 
 
 TRIM_STEP = 3
-COARSE_SPAN = 80e-12
-COARSE_WINDOWS = 9
-FINE_SPAN = 16e-12
-FINE_WINDOWS = 7
+FINE_RAMP = 0.007
 
 
 def trim_code(points):
@@ -246,71 +210,39 @@ def trim_code(points):
     return trim, offset_a + slope * (trim - code_a)
 
 
-def trim_decks(header, netlist, codes, errors, pump):
-    """Trim decks at each code over the same errors: (text, name) and the ramp's start."""
-    decks, start = [], None
-    for code in codes:
-        body, start = trim_body(code, errors, pump)
-        name = f"trim_{code:+d}".replace("+", "p").replace("-", "m")
-        decks.append((spice.deck(f"trim {code}", header, netlist, body.replace("trim.txt", f"{name}.txt")), name))
-    return decks, start
+def coarse_trim(header, netlist, folder, band, fine, pump):
+    """Offset at trim 0 from a wide ramp: the first guess, the vc at lock and the error a volt."""
+    body, ramp_start = trim_body(band, fine, 0, TRIM_CENTRE, pump)
+    spice.run(spice.deck("trim 0", header, netlist, body.replace("trim.txt", "trim_0.txt")), folder, "trim_0")
+    offset, _ = trim_offset(os.path.join(folder, "trim_0.txt"), after=ramp_start)
+    print(f"lock: trim 0 leaves {offset * 1e12:+.1f} ps on the wide ramp", file=sys.stderr)
+    return offset, trim_offset.vc_at_zero, trim_offset.error_per_volt
 
 
-def search_trim(header, netlist, folder, pump):
-    """Trim code from the loop and the replicas alone: a wide ramp at trim 0 gives the first guess
-    and the sampler's zero, then two narrow ramps about that zero side by side, at codes either
-    side of the guess."""
-    errors = trim_errors(0.0, COARSE_SPAN, COARSE_WINDOWS)
-    decks, start = trim_decks(header, netlist, [0], errors, pump)
-    spice.run_many(decks, folder, hsa=False)
-    first, sampler = trim_offset(os.path.join(folder, f"{decks[0][1]}.txt"), after=start)
-    print(f"lock: trim +0 leaves {first * 1e12:+.1f} ps on the wide ramp, sampler's zero at {sampler * 1e12:+.1f} ps",
-          file=sys.stderr)
-
-    # a step of trim lowers the offset by about TRIM_LSB; the narrow ramps are centred on the
-    # sampler's zero, in the errors as set, which the replicas shift by a constant
+def fine_trim(header, netlist, folder, band, fine, pump, first, centre):
+    """Trim code from two narrow ramps side by side, at codes either side of the first guess."""
+    # a step of trim lowers the offset by about TRIM_LSB
     guess = min(max(int(round(first / TRIM_LSB)), TRIM_RANGE[0] + TRIM_STEP), TRIM_RANGE[1] - TRIM_STEP)
     codes = (guess - TRIM_STEP, guess + TRIM_STEP)
-    shift = measured_shift(os.path.join(folder, f"{decks[0][1]}.txt"), errors)
-    decks, start = trim_decks(header, netlist, codes, trim_errors(sampler - shift, FINE_SPAN, FINE_WINDOWS), pump)
-    spice.run_many(decks, folder, hsa=False)
+    decks, starts = [], []
+    for code in codes:
+        body, ramp_start = trim_body(band, fine, code, centre, pump, span=FINE_RAMP)
+        name = f"trim_{code:+d}".replace("+", "p").replace("-", "m")
+        decks.append((spice.deck(f"trim {code}", header, netlist, body.replace("trim.txt", f"{name}.txt")), name))
+        starts.append(ramp_start)
+    spice.run_many(decks, folder)
     points = []
-    for (_, name), code in zip(decks, codes):
-        offset, sampler = trim_offset(os.path.join(folder, f"{name}.txt"), after=start)
+    for (_, name), code, ramp_start in zip(decks, codes, starts):
+        offset, sampler = trim_offset(os.path.join(folder, f"{name}.txt"), after=ramp_start)
         print(f"lock: trim {code:+d} leaves {offset * 1e12:+.1f} ps on the narrow ramp, "
               f"sampler's zero at {sampler * 1e12:+.1f} ps", file=sys.stderr)
         points.append((code, offset))
     return trim_code(points)
 
 
-SHIFT_LIMIT = 100e-12
-
-
-def measured_shift(path, errors):
-    """Median of the detector's error less the error set on xp, over the windows of a trim run."""
-    wave_time, values = waveform.read_wrdata(path, ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)"])
-    _, measured = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(xloop.sel_pfd)"])
-    # the detector is armed from the second window on
-    count = min(len(measured), len(errors) - 1)
-    difference = measured[:count] - np.asarray(errors[1:count + 1])
-    difference = difference[np.isfinite(difference)]
-    if len(difference) < 4:
-        raise measure.MeasurementError(f"{path}: fewer than four windows with both edges")
-    shift = float(np.median(difference))
-    if abs(shift) > SHIFT_LIMIT:
-        raise measure.MeasurementError(f"{path}: the detector reads {shift * 1e12:+.0f} ps off the errors set on xp, "
-                                       "so its window holds another edge")
-    return shift
-
-
-# The probe starts as the lock run does, with en rising at EN_AT, and needs sixteen cycles: vmid
-# then settles from its precharge over about ten windows, and at ss the ring takes about eight
-# windows to come into its window. Started with en high at the operating point, vmid starts
-# settled, but at ss the ring never came into its window (doc/design_notes.rst).
 PROBE_CYCLES = 16
 PROBE_LEVEL = 1.0
 PROBE_WINDOWS = 4
-PROBE_START = 4
 
 
 def probe_error(path):
@@ -320,7 +252,7 @@ def probe_error(path):
     _, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
                                    values["v(xcore.xloop.sel_wide)"])
     later = errors[-PROBE_WINDOWS:]
-    if len(errors) < PROBE_START + PROBE_WINDOWS or not np.all(np.isfinite(later)):
+    if len(errors) < 2 * PROBE_WINDOWS or not np.all(np.isfinite(later)):
         raise measure.MeasurementError(f"{path}: the probe lost the reference in its windows")
     return float(np.median(later))
 
@@ -369,7 +301,7 @@ def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True)
         "* output pin and the logic's inputs",
         "cload clk_out 0 1p",
         "clogic clk80 0 40f",
-        oscillator.ring_start("xcore." + oscillator.RING) + f" v(xcore.vc)={vc_start:.4f} "
+        oscillator.ring_start("xcore.xpath.xring") + f" v(xcore.vc)={vc_start:.4f} "
         + " ".join(f"v(xcore.xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
         ".options method=trap klu",
         f".tran 31p {stop:.4e}",
@@ -445,46 +377,32 @@ def probe(header, netlist, folder, band, fine, pump):
     return probe_error(os.path.join(folder, "probe.txt"))
 
 
-def setup(header, netlist, folder):
-    """Preset codes, pump levels, trim code and lock point from the small decks, side by side."""
-    began = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
-        # the pump's reference settles in a run of its own while the preset band map runs, so
-        # that the later runs need not wait for it
-        pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump", (), True)
-        preset_run = pool.submit(preset, header, netlist, folder)
-        pump_run.result()
-        pump = pump_levels(os.path.join(folder, "pump.txt"))
-        print("lock: pump reference settles at " + ", ".join(f"{k} {v:.4f} V" for k, v in pump.items()),
-              file=sys.stderr)
-
-        # the loop with the replicas alone finds its offset trim, which needs no ring; once the
-        # preset is known, the whole core with its detector unarmed shows its error at one level
-        # of vc, and the ring path its error a volt
-        trim_run = pool.submit(search_trim, header, netlist, folder, pump)
-        band, fine = preset_run.result()
-        print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
-        core_run = pool.submit(probe, header, netlist, folder, band, fine, pump)
-        gain_run = pool.submit(ring_gain, header, netlist, folder, band, fine)
-        trim, residual = trim_run.result()
-        gain = gain_run.result()
-        error = core_run.result()
-    vc_lock = lock_level(PROBE_LEVEL, error, gain)
-    seconds = time.monotonic() - began
-    print(f"lock: core at vc {PROBE_LEVEL:.3f} V runs {error * 1e12:+.1f} ps a cycle, ring path {gain * 1e9:.2f} ps/mV",
-          file=sys.stderr)
-    print(f"lock: trim {trim:+d}, open-loop residual {residual * 1e12:+.1f} ps, lock near vc {vc_lock:.4f} V",
-          file=sys.stderr)
-    print(f"lock: set-up took {seconds:.0f} s", file=sys.stderr)
-    return {"band": band, "fine": fine, "pump": pump, "trim": trim, "residual": residual, "gain": gain,
-            "error": error, "vc_lock": vc_lock, "seconds": seconds}
-
-
 def main():
     header, netlist, folder = spice.environment()
-    found = setup(header, netlist, folder)
-    band, fine, trim, residual = found["band"], found["fine"], found["trim"], found["residual"]
-    pump, vc_lock = found["pump"], found["vc_lock"]
+
+    # preset band and fine code from the band map at this corner, while the pump's reference
+    # settles in a run of its own, so that the loop runs need not wait for it
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump")
+        band, fine = find_band(header, netlist, folder)
+        pump_run.result()
+    print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
+    pump = pump_levels(os.path.join(folder, "pump.txt"))
+    print("lock: pump reference settles at " + ", ".join(f"{k} {v:.4f} V" for k, v in pump.items()), file=sys.stderr)
+
+    # offset trim on the detector, pump, capacitor, sampler and the ring's replica path: a wide
+    # ramp first, while the whole core with its detector unarmed shows its error at one level
+    # of vc, then two narrow ramps side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        core_run = pool.submit(probe, header, netlist, folder, band, fine, pump)
+        first, centre, error_per_volt = coarse_trim(header, netlist, folder, band, fine, pump)
+        trim, residual = fine_trim(header, netlist, folder, band, fine, pump, first, centre)
+        error = core_run.result()
+    vc_lock = lock_level(PROBE_LEVEL, error, error_per_volt)
+    print(f"lock: core at vc {PROBE_LEVEL:.3f} V runs {error * 1e12:+.1f} ps a cycle, "
+          f"{error_per_volt * 1e9:.2f} ps/mV", file=sys.stderr)
+    print(f"lock: trim {trim:+d}, open-loop residual {residual * 1e12:+.1f} ps, lock near vc {vc_lock:.4f} V",
+          file=sys.stderr)
 
     # whole core from vc 60 mV above lock
     body, t0 = lock_body(band, fine, trim, vc_lock + VC_OFFSET, pump)
@@ -496,7 +414,6 @@ def main():
 
     print(f"locked = {figures['locked']}")
     print(f"settle_cycles = {figures['settled'] if figures['settled'] is not None else -1}")
-    print(f"held_error_ps = {float(np.mean(figures['errors'][-HELD:])) * 1e12:.2f}")
     print(f"dj_pp_ps = {figures['jitter'] * 1e12:.2f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
     print(f"duty_min_pct = {float(np.min(figures['duty'])):.2f}")
@@ -510,9 +427,6 @@ def main():
     print(f"ms_per_step = {result.ms_per_step():.2f}")
     print(f"lock_steps = {int(result.points)}")
     print(f"lock_run_s = {result.seconds:.0f}")
-    print(f"setup_s = {found['seconds']:.0f}")
-    print(f"ring_gain_ps_per_mv = {found['gain'] * 1e9:.3f}")
-    print(f"probe_error_ps = {found['error'] * 1e12:.1f}")
 
 
 if __name__ == "__main__":

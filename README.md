@@ -50,18 +50,21 @@ with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
 early in another, each against the same run without the shifts. Its time step
 costs 20 to 26 ms, and it ran in 497 s (ss) to 897 s (ff) beside other runs.
 
-The lock bench first sets up on small decks side by side: a preset band map of
-bands 0 to 3 at both ends of their fine code with vc at 0.9 V (the band whose
-range holds 640 MHz nearest its middle, and the fine code by interpolation),
-the pump alone to settle its reference, the offset trim search on the loop
-and the detector replicas without the ring, the ring path's error a volt, and
-a 16-cycle probe of the whole core's error at vc 1.0 V with its detector
-unarmed. It prints the set-up's wall time as `setup_s`. It then runs the whole
-core from 60 mV above the lock point so found. The detector is armed eight
-reference cycles after en, and the run lasts 58 cycles. Lock means that each
-of the last 16 windows has an error within 10 ps and that the output's mean
-period is 1/640 MHz within 1 ps. The power excludes the logic, which is not
-built yet. SETUP_FIGURES
+The lock bench picks the band and fine code from the band map at the corner,
+finds the trim code on the transistor detector, pump, capacitor, sampler and
+replica path, measures the whole core's error at vc 1.0 V with its detector
+unarmed, and then runs the whole core from 60 mV above the lock point so
+found. The detector is armed eight reference cycles after en, and the run
+lasts 58 cycles. Lock means that each of the last 16 windows has an error
+within 10 ps and that the output's mean period is 1/640 MHz within 1 ps. At
+tt it chose band 1, fine 651 and trim -9, started at vc 0.9215 V, settled
+within 18 windows and ended at 0.8595 V. Its time step costs 54.3 ms; the
+closed-loop run took 29243 steps and 1691 s, and the whole bench 3707 s beside
+the other benches of CI. At ss it chose band 2, fine 653 and trim -10 and
+settled within 26 windows (53.1 ms a step, 1552 s, bench 3437 s). The power
+excludes the logic, which is not built yet. The ff figures come from the same
+script run outside signoff with the corner's kit header and 44 cycles, before
+the run was lengthened to 58.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
@@ -94,7 +97,7 @@ one corner or at the crossings of the specification's ranges).
 
 | Path | Contents |
 |---|---|
-| `analog/` | One subcircuit a block, and `mocrel_core.sp`, which wires them with kit gates |
+| `analog/` | One subcircuit a block; `gates.sp` holds the ring's gates, which the ring and its detector replicas (`replica.sp`) share, and `mocrel_core.sp` builds the core from its ring path, loop and replicas |
 | `benches/blocks/` | Each block's shortest bench, a plain ngspice deck |
 | `benches/behavioural/` | Behavioural stand-ins used to close the first loop |
 | `mocrel/` | Bench scripts (`ringbench.py`, `lockbench.py`) and the measurement code |
