@@ -186,11 +186,12 @@ Findings of the review of the first transistor loop
        400 s a run) and a 16-cycle probe, and at ff it passed its 90-minute
        limit.
      - CI limit
-     - Not fixed yet. A set-up on small decks side by side (preset band map
-       in one pass, pump alone, trim on the loop and the replicas without the
-       ring, the ring path's error a volt) took 287 to 702 s at tt and 579 s
-       at ss, but its lock runs at tt lost lock at the start, so it waits on
-       the pinned start of R10 (design notes, "A set-up on small decks").
+     - Not fixed on main. A set-up on small decks side by side (preset band
+       map in one pass, pump alone, trim on the loop and the replicas without
+       the ring, the ring path's error a volt) took 287 to 702 s at tt and
+       579 s at ss, but its lock runs at tt lost lock, so it waits on the
+       pinned start of R10 (design notes, "A set-up on small decks"; local
+       branch ``setup-small-decks``).
      - Set-up runs in the design notes. CI's wall and CPU times are in
        ``signoff/pending`` (ci-time).
    * - R10
@@ -223,12 +224,9 @@ Findings of the review of the first transistor loop
        difference (an ideal vmid) put the first lock run on the wrong side of
        lock.
      - lock point, every bench
-     - In part. The core is built from three subcircuits in
-       ``analog/mocrel_core.sp`` (``ringpath``, ``loop``, and ``replica`` in
-       a file of its own, so that the drawn ring can be a flat extracted
-       netlist), and the lock and probe decks take the whole core. The ring
-       fixture and the trim deck still wire the blocks themselves until the
-       set-up built on the subcircuits keeps lock (R9).
-     - A hand run of the lock deck on the new core at tt with the old
-       set-up's codes locked as CI's run on the old core did (design notes,
-       "The core from its three paths"); CI's run of this commit.
+     - Not fixed on main. A core built from its ring path, loop and replica
+       subcircuits, with the replicas in a file of their own, is on the local
+       branch ``setup-small-decks``; it locks at tt with the old set-up's
+       codes, but the benches' trim searches on it chose codes that do not
+       (design notes, "The core from its three paths").
+     - Not covered yet.

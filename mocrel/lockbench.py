@@ -247,10 +247,10 @@ PROBE_WINDOWS = 4
 
 def probe_error(path):
     """Median error of the probe's last windows, in seconds, once the core's start has settled."""
-    names = ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)"]
+    names = ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_wide)"]
     wave_time, values = waveform.read_wrdata(path, names)
     _, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
-                                   values["v(xcore.xloop.sel_wide)"])
+                                   values["v(xcore.sel_wide)"])
     later = errors[-PROBE_WINDOWS:]
     if len(errors) < 2 * PROBE_WINDOWS or not np.all(np.isfinite(later)):
         raise measure.MeasurementError(f"{path}: the probe lost the reference in its windows")
@@ -274,8 +274,8 @@ def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True)
     start = 2e-9
     stop = start + cycles * oscillator.T_REF
     cp_en = stimulus.logic_step("cp_en", CP_AT, 0, 1) if detector else stimulus.logic_pin("cp_en", 0)
-    record = ("wrdata lock.txt v(clk_out) v(xcore.refd) v(xcore.fbp) v(xcore.xloop.sel_pfd) v(xcore.vc) v(early) i(vsup)"
-              if detector else "wrdata probe.txt v(xcore.refd) v(xcore.fbp) v(xcore.xloop.sel_wide) v(xcore.vc)")
+    record = ("wrdata lock.txt v(clk_out) v(xcore.refd) v(xcore.fbp) v(xcore.sel_pfd) v(xcore.vc) v(early) i(vsup)"
+              if detector else "wrdata probe.txt v(xcore.refd) v(xcore.fbp) v(xcore.sel_wide) v(xcore.vc)")
     lines = [
         f".param band={band} fine={fine} trim={trim}",
         stimulus.supply(),
@@ -301,8 +301,8 @@ def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True)
         "* output pin and the logic's inputs",
         "cload clk_out 0 1p",
         "clogic clk80 0 40f",
-        oscillator.ring_start("xcore.xpath.xring") + f" v(xcore.vc)={vc_start:.4f} "
-        + " ".join(f"v(xcore.xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
+        oscillator.ring_start("xcore.xring") + f" v(xcore.vc)={vc_start:.4f} "
+        + " ".join(f"v(xcore.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
         ".options method=trap klu",
         f".tran 31p {stop:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -314,10 +314,10 @@ def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True)
 
 def analyse(path, start):
     """Per-cycle error, lock, jitter, duty and power of the held cycles."""
-    names = ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_pfd)", "v(xcore.vc)", "v(early)", "i(vsup)"]
+    names = ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_pfd)", "v(xcore.vc)", "v(early)", "i(vsup)"]
     wave_time, values = waveform.read_wrdata(path, names)
     opened, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
-                                       values["v(xcore.xloop.sel_pfd)"])
+                                       values["v(xcore.sel_pfd)"])
     if len(errors) < HELD + 4:
         raise measure.MeasurementError(f"{path}: only {len(errors)} windows")
     held_errors = errors[-HELD:]
@@ -370,10 +370,10 @@ def plot(figures, folder):
     return path
 
 
-def probe(header, netlist, folder, band, fine, pump):
+def probe(header, netlist, folder, band, fine, pump, core):
     """Error of the whole core with its detector unarmed and vc held at the probe's level."""
     body, _ = lock_body(band, fine, 0, PROBE_LEVEL, pump, cycles=PROBE_CYCLES, detector=False)
-    spice.run(spice.deck("probe", header, netlist, body), folder, "probe")
+    spice.run(spice.deck("probe", header, netlist, body, includes=[core]), folder, "probe")
     return probe_error(os.path.join(folder, "probe.txt"))
 
 
@@ -393,8 +393,9 @@ def main():
     # offset trim on the detector, pump, capacitor, sampler and the ring's replica path: a wide
     # ramp first, while the whole core with its detector unarmed shows its error at one level
     # of vc, then two narrow ramps side by side
+    core = os.path.join(os.getcwd(), "analog", "mocrel_core.sp")
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        core_run = pool.submit(probe, header, netlist, folder, band, fine, pump)
+        core_run = pool.submit(probe, header, netlist, folder, band, fine, pump, core)
         first, centre, error_per_volt = coarse_trim(header, netlist, folder, band, fine, pump)
         trim, residual = fine_trim(header, netlist, folder, band, fine, pump, first, centre)
         error = core_run.result()
@@ -406,7 +407,7 @@ def main():
 
     # whole core from vc 60 mV above lock
     body, t0 = lock_body(band, fine, trim, vc_lock + VC_OFFSET, pump)
-    result = spice.run(spice.deck("lock", header, netlist, body), folder, "lock")
+    result = spice.run(spice.deck("lock", header, netlist, body, includes=[core]), folder, "lock")
     figures = analyse(os.path.join(folder, "lock.txt"), t0)
     plot(figures, folder)
     for index, error in enumerate(figures["errors"]):

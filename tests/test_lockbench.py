@@ -92,7 +92,7 @@ def lock_run(path, tie_edge=None, tie=0.0, duty=0.5, cycles=24):
     fbp = piecewise(time, [(o + 0.8e-9, o + 0.8e-9 + T_RING / 2) for o in opened])
     vc = np.full_like(time, 0.9)
     current = np.full_like(time, -5e-3)
-    write(path, ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_pfd)", "v(xcore.vc)", "v(early)", "i(vsup)"],
+    write(path, ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_pfd)", "v(xcore.vc)", "v(early)", "i(vsup)"],
           [time, clk, refd, fbp, sel, vc, np.zeros_like(time), current])
 
 
@@ -198,7 +198,7 @@ def probe_run(path, errors):
     refd = piecewise(time, [(r, r + T_REF / 2) for r in refd_edges])
     fbp = piecewise(time, [(f, f + T_RING / 2) for f in fbp_edges])
     vc = np.full_like(time, 0.95)
-    write(path, ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)", "v(xcore.vc)"], [time, refd, fbp, sel, vc])
+    write(path, ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_wide)", "v(xcore.vc)"], [time, refd, fbp, sel, vc])
 
 
 def test_probe_error_known_value(tmp_path):

@@ -97,7 +97,7 @@ one corner or at the crossings of the specification's ranges).
 
 | Path | Contents |
 |---|---|
-| `analog/` | One subcircuit a block; `gates.sp` holds the ring's gates, which the ring and its detector replicas (`replica.sp`) share, and `mocrel_core.sp` builds the core from its ring path, loop and replicas |
+| `analog/` | One subcircuit a block, and `mocrel_core.sp`, which wires them with kit gates |
 | `benches/blocks/` | Each block's shortest bench, a plain ngspice deck |
 | `benches/behavioural/` | Behavioural stand-ins used to close the first loop |
 | `mocrel/` | Bench scripts (`ringbench.py`, `lockbench.py`) and the measurement code |
