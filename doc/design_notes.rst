@@ -275,9 +275,9 @@ The core from its three paths (built, not on main yet)
 
 The trim and ring decks re-type the core's wiring, and their difference (an
 ideal vmid) once put a lock run on the wrong side of lock. A core built from
-three subcircuits was written and run on the local branch
-``setup-small-decks`` (c81b012): ``ringpath`` (reference buffer, V-to-I, ring,
-divider, output gate), ``replica`` (the detector's two timing replicas, moved
+three subcircuits was written and run; it stands in main's history at
+c81b012 (local branch ``setup-small-decks``): ``ringpath`` (reference
+buffer, V-to-I, ring, divider, output gate), ``replica`` (the detector's two timing replicas, moved
 out of ``ring.sp`` into a file of their own so that the drawn ring can become
 a flat extracted netlist) and ``loop`` (detector window, detector, pump, loop
 capacitor, sampler, window comparator), with the ring's gates in a file that
@@ -285,26 +285,28 @@ the ring and the replicas share. With the old set-up's codes (band 1,
 fine 651, trim -9, start at vc 0.9215 V), the lock deck on that core locked
 at tt within 19 windows, with 10.4 ps of jitter and its last windows at +0.4
 to +4.5 ps (a hand run of the lock deck at tt, 2026-12-21), as CI's run at
-9f37adb did on the old core (18 windows, 13.0 ps). It is not on main, because
-the lock bench's own set-up on it did not keep the loop locked at tt: with the
-old benches merely rewired to it, CI's run (a963792, stopped at 2026-12-21
-18:47) chose trim -14 at tt where 9f37adb chose -9. Its wide trim ramp read
--31.8 against -14.9 ps at trim 0, one ramp step apart, so its narrow ramps sat
-elsewhere and read -6.0 against +4.7 ps at the same code -10. At about 1.4 to
-3.3 ps a code, trim -14 puts the pump's zero about 7 to 16 ps above the
-+3.5 ps at which trim -9 held the loop, at or past the 10 ps of the lock
-test, so that run was stopped. The trim search on the ring is thus sensitive
-to where its ramps fall, to within a ramp step; the split itself changes the
-circuit only in the order of its nodes.
+9f37adb did on the old core (18 windows, 13.0 ps). It is not in main's files
+because no lock bench set-up on it has yet kept the loop locked at tt. The
+small-deck set-up below lost lock twice. With the old benches merely rewired
+to it, CI's run of a963792 chose trim -14 at tt where 9f37adb chose -9: its
+wide trim ramp read -31.8 against -14.9 ps at trim 0, one ramp step apart, so
+its narrow ramps sat elsewhere and read -6.0 against +4.7 ps at the same
+code -10. At 1.35 to 3.3 ps a code (that run's narrow ramps, and 9f37adb's),
+trim -14 puts the pump's zero about 7 to 16 ps above the +3.5 ps at which
+trim -9 held the loop, at or past the lock test's 10 ps, so that CI run was
+stopped (18:45 on 2026-12-21) before its closed-loop runs ended; their lock
+was not measured. The trim search on the ring is thus sensitive to where its
+ramps fall, to within a ramp step, while the split itself changes only the
+order of the circuit's nodes.
 
 A set-up on small decks (tried, not on main yet)
 ------------------------------------------------
 
 The lock bench spent about 2,000 of its 3,707 s at tt in CI before the closed
 loop. A set-up on small decks side by side, on the core built from its three
-paths, was built and run; it is kept on the local branch
-``setup-small-decks`` (c81b012) and is not on main, because the lock runs it
-led to did not lock at tt. It ran:
+paths, was built and run; it stands in main's history at c81b012 (local
+branch ``setup-small-decks``) but not in main's files, because the lock runs
+it led to did not lock at tt. It ran:
 
 - a preset band map of bands 0 to 3 at both ends of their fine code with vc at
   0.9 V on the ring path (with its reference buffer), in one pass over half the

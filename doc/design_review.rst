@@ -190,8 +190,8 @@ Findings of the review of the first transistor loop
        map in one pass, pump alone, trim on the loop and the replicas without
        the ring, the ring path's error a volt) took 287 to 702 s at tt and
        579 s at ss, but its lock runs at tt lost lock, so it waits on the
-       pinned start of R10 (design notes, "A set-up on small decks"; local
-       branch ``setup-small-decks``).
+       pinned start of R10 (design notes, "A set-up on small decks"; commit
+       c81b012 in main's history).
      - Set-up runs in the design notes. CI's wall and CPU times are in
        ``signoff/pending`` (ci-time).
    * - R10
@@ -225,8 +225,8 @@ Findings of the review of the first transistor loop
        lock.
      - lock point, every bench
      - Not fixed on main. A core built from its ring path, loop and replica
-       subcircuits, with the replicas in a file of their own, is on the local
-       branch ``setup-small-decks``; it locks at tt with the old set-up's
+       subcircuits, with the replicas in a file of their own, stands in main's
+       history at c81b012; it locks at tt with the old set-up's
        codes, but the benches' trim searches on it chose codes that do not
        (design notes, "The core from its three paths").
      - Not covered yet.
