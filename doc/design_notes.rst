@@ -277,9 +277,9 @@ The trim and ring decks re-type the core's wiring, and their difference (an
 ideal vmid) once put a lock run on the wrong side of lock. A core built from
 three subcircuits was written and run; it stands in main's history at
 c81b012 (local branch ``setup-small-decks``): ``ringpath`` (reference
-buffer, V-to-I, ring, divider, output gate), ``replica`` (the detector's two timing replicas, moved
-out of ``ring.sp`` into a file of their own so that the drawn ring can become
-a flat extracted netlist) and ``loop`` (detector window, detector, pump, loop
+buffer, V-to-I, ring, divider, output gate), ``replica`` (the detector's
+two timing replicas, moved out of ``ring.sp`` into a file of their own so
+that the drawn ring can become a flat extracted netlist) and ``loop`` (detector window, detector, pump, loop
 capacitor, sampler, window comparator), with the ring's gates in a file that
 the ring and the replicas share. With the old set-up's codes (band 1,
 fine 651, trim -9, start at vc 0.9215 V), the lock deck on that core locked
