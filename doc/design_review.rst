@@ -226,7 +226,8 @@ Findings of the review of the first transistor loop
      - lock point, every bench
      - Not fixed on main. A core built from its ring path, loop and replica
        subcircuits, with the replicas in a file of their own, stands in main's
-       history at c81b012; it locks at tt with the old set-up's
-       codes, but the benches' trim searches on it chose codes that do not
-       (design notes, "The core from its three paths").
+       history at c81b012; it locks at tt with the old set-up's codes, but
+       the small-deck set-up on it chose codes with which it lost lock, and
+       the old trim search on it chose trim -14, whose run was stopped before
+       its lock was measured (design notes, "The core from its three paths").
      - Not covered yet.
