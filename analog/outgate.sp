@@ -1,13 +1,13 @@
 * mocrel output gate and buffer
 .subckt outgate ckp ckn out_en run clk_out vdd vss
 
-* enable request and synchroniser
+* enable request and synchroniser, both held clear while run is low so the gate starts closed
 xrequest out_en run vss vss vdd vdd request sky130_fd_sc_hd__and2_1
-xsync ckp request vss vss vdd vdd synced sky130_fd_sc_hd__dfxtp_1
+xsync ckp request run vss vss vdd vdd synced sky130_fd_sc_hd__dfrtp_1
 
 * retime on the low phase of ckp
 * The flop resolves during the high phase, so enable only moves while ckp is low.
-xretime synced ckn vss vss vdd vdd enable sky130_fd_sc_hd__dlxtp_1
+xretime synced ckn run vss vss vdd vdd enable sky130_fd_sc_hd__dlrtp_1
 
 * gate
 xgate_pa gated_b ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling output edge, sets duty with stage 1

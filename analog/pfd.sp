@@ -1,10 +1,11 @@
 * mocrel phase-frequency detector
-.subckt pfd refd fbp sel up upb dn dnb vdd vss
+.subckt pfd refd fbp sel arm up upb dn dnb vdd vss
 
 * catch the edges
 * Both flops are the same cell with the same loads, so refd to up and fbp to dn match.
-* The reference flop is cleared only by a pulse after sel falls, so a reference edge
-* before the window is kept and asserts up when sel rises.
+* The reference flop is cleared by a pulse after sel falls, so a reference edge before the
+* window is kept and asserts up when sel rises; while arm is low it is held clear, so no edge
+* caught before the loop is armed reaches the first armed window.
 xref refd vdd clear_b vss vss vdd vdd up_set sky130_fd_sc_hd__dfrtp_2
 xring fbp vdd sel vss vss vdd vdd dn_set sky130_fd_sc_hd__dfrtp_2
 
@@ -13,7 +14,9 @@ xring fbp vdd sel vss vss vdd vdd dn_set sky130_fd_sc_hd__dfrtp_2
 * stay open at least that long, or the dfrtp is only partly reset.
 xselinv sel vss vss vdd vdd sel_b sky130_fd_sc_hd__inv_1
 xseldly sel vss vss vdd vdd sel_late sky130_fd_sc_hd__clkdlybuf4s50_1
-xclear sel_b sel_late vss vss vdd vdd clear_b sky130_fd_sc_hd__nand2_1
+xarmb arm vss vss vdd vdd arm_b sky130_fd_sc_hd__inv_1
+* clear_b = arm and not (sel_b and sel_late): the nand of the window's end, with arm low forcing it
+xclear sel_b sel_late arm_b vss vss vdd vdd clear_b sky130_fd_sc_hd__a21oi_1
 
 * end both pulses a set delay after the later edge
 * The flops stay set until sel falls, so the reset also holds the outputs off for the rest of the window.

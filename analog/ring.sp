@@ -1,64 +1,6 @@
 * mocrel realigned ring
 
-* gates of the ring, full-swing, junctions from the finger width
-.subckt ring_inv a y vdd vss wn=0.5 wp=1
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends ring_inv
-
-.subckt ring_nand2 a b y vdd vss wn=1 wp=1
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn}
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={wn} ps={2*wn+0.58}
-.ends ring_nand2
-
-* nand2 with both stack orders in parallel, so either input sees the same delay
-.subckt ring_nand2s a b y vdd vss wn=1 wp=1
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xna1 y a m1 vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={0.145*wn} as={0.075*wn} pd={wn+0.58} ps={wn/2}
-xnb1 m1 b vss vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={0.075*wn} as={0.145*wn} pd={wn/2} ps={wn+0.58}
-xnb2 y b m2 vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={0.145*wn} as={0.075*wn} pd={wn+0.58} ps={wn/2}
-xna2 m2 a vss vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={0.075*wn} as={0.145*wn} pd={wn/2} ps={wn+0.58}
-.ends ring_nand2s
-
-.subckt ring_nand3 a b c y vdd vss wn=1.5 wp=1
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn}
-xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.15*wn} pd={wn} ps={wn}
-xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={wn} ps={2*wn+0.58}
-.ends ring_nand3
-
-* y = not (a or b)
-.subckt ring_nor2 a b y vdd vss wn=0.5 wp=2
-xpa pm a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.15*wp} pd={2*wp+0.58} ps={wp}
-xpb y b pm vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.15*wp} as={0.29*wp} pd={wp} ps={2*wp+0.58}
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends ring_nor2
-
-* y = not ((a or b) and c)
-.subckt ring_oai21 a b c y vdd vss wn=1 wp=2
-xpa pm a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.15*wp} pd={2*wp+0.58} ps={wp}
-xpb y b pm vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.15*wp} as={0.29*wp} pd={wp} ps={2*wp+0.58}
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a nm vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn}
-xnb y b nm vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn}
-xnc nm c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={wn} ps={2*wn+0.58}
-.ends ring_oai21
-
-* y = not (a and b or c)
-.subckt ring_aoi21 a b c y vdd vss wn=1 wp=2
-xpa pm a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.15*wp} pd={2*wp+0.58} ps={wp}
-xpb pm b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.15*wp} pd={2*wp+0.58} ps={wp}
-xpc y c pm vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.15*wp} as={0.29*wp} pd={wp} ps={2*wp+0.58}
-xna y a nm vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn}
-xnb nm b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={wn} ps={2*wn+0.58}
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends ring_aoi21
+* full-swing gates ring_* are in analog/gates.sp
 
 * starved inverter of the earliest-restart tap, lighter than a ring stage
 .subckt ring_starved_tap a y vbp vbn vdd vss
@@ -78,7 +20,7 @@ xn y a sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cload y vss 6f
 .ends ring_starved
 
-.subckt ring ref sel arm run vbp vbn ckp ckn fbp refd seen vdd vss
+.subckt ring ref sel arm run vbp vbn ckp ckn xp seen vdd vss
 
 * delay cells, three inversions around the loop
 x1 ap an bp bn vbp vbn vdd vss delaycell
@@ -214,27 +156,8 @@ xsk1 ssk hwb ss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xsk2 ssk hw ss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsout ssb seen vdd vss ring_inv wn=0.5 wp=1
 
-* detector replicas: reference restart path and the pair's input gate
-xrpre ld ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ copy of the precharge, timed by the reference itself
-xrd1 ld ref rm1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=3
-xrd2 rm1 vdd rm3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3 ps=3
-xrd3 rm3 vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=3 ps=6.58
-xrt1 ld vss rm2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.08 pd=1.58 ps=0.5
-xrt2 rm2 vss rm4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.08 as=0.08 pd=0.5 ps=0.5
-xrt3 rm4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.08 as=0.15 pd=0.5 ps=1.58
-xrl ld lrep vdd vss ring_inv wn=1 wp=2
-xrd1i ld ldd1 vdd vss ring_inv wn=0.5 wp=1
-xrd2i ldd1 ldd vdd vss ring_inv wn=1 wp=2
-xrgo vdd ldd goprep vdd vss ring_nand2 wn=1.5 wp=2
-xrgl vdd goprep dmg1 vdd vss ring_nand2s wn=2 wp=1.5
-+ $ stands for the pair gate that gop drives; iprep gets the same
-xrip xp vdd iprep vdd vss ring_nand2 wn=1.5 wp=1.5
-xril iprep vdd dmi1 vdd vss ring_nand2s wn=2 wp=1.5
-xbr1 goprep rb1 vdd vss ring_inv wn=0.5 wp=1
-xbr2 rb1 refd vdd vss ring_inv wn=1.5 wp=3
-xbf1 iprep fb1 vdd vss ring_inv wn=0.5 wp=1
-xbf2 fb1 fbp vdd vss ring_inv wn=1.5 wp=3
+* the detector replicas (analog/replica.sp) take xp and ref from the core, so that the
+* drawn ring holds no subcircuit of its own beyond its gates
 
 * tap buffers, one on every stage so the four stages stay evenly loaded
 xca ap ca1 vdd vss ring_inv wn=0.5 wp=1

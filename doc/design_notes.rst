@@ -201,10 +201,15 @@ First armed window pumps the wrong way
 
 In the lock run at tt the ring was 148 ps fast when cp_en rose, yet the first
 armed window raised vc by 36 mV before the loop pulled it down (lock bench,
-tt). The likely cause, not yet confirmed on the detector's own bench, is its
-memory of an early reference, set by a reference edge that came while it was
-unarmed and read as a slow ring in its first window. The loop recovers within
-a few cycles. Clearing the memory while cp_en is low is open.
+tt). The cause is the detector's memory of an early reference: its reference
+flop is cleared only by the pulse after a window closes, and while cp_en is
+low no window reaches it, so the first reference edge after en set it and it
+asserted up as soon as the first armed window opened. The detector now takes
+cp_en as ``arm`` and holds the reference flop clear while it is low (a kit
+a21oi in place of the nand that makes the clear), so the memory starts empty
+in the first armed window; the memory of an early reference while armed is
+kept. The detector's bench at tt, with arm high, still reads a 0.83 ps offset
+and an up pulse of 150 ps at zero error (``make blocks``, 2026-12-21).
 
 Loop too slow at ss for a 44-cycle run
 --------------------------------------
@@ -270,8 +275,8 @@ six bench runs start together and the ring bench's band map runs four decks
 side by side. The fix is to cut the lock bench's set-up and closed-loop run,
 which is still open. The lock and dj rows stay pending with this reason.
 
-The core from its three paths (built, not on main yet)
-------------------------------------------------------
+The core from its three paths
+-----------------------------
 
 The trim and ring decks re-type the core's wiring, and their difference (an
 ideal vmid) once put a lock run on the wrong side of lock. A core built from
@@ -285,9 +290,10 @@ the ring and the replicas share. With the old set-up's codes (band 1,
 fine 651, trim -9, start at vc 0.9215 V), the lock deck on that core locked
 at tt within 19 windows, with 10.4 ps of jitter and its last windows at +0.4
 to +4.5 ps (a hand run of the lock deck at tt, 2026-12-21), as CI's run at
-9f37adb did on the old core (18 windows, 13.0 ps). It is not in main's files
-because no lock bench set-up on it has yet kept the loop locked at tt. The
-small-deck set-up below lost lock twice. With the old benches merely rewired
+9f37adb did on the old core (18 windows, 13.0 ps). It was kept out of main's files
+until a set-up on it kept the loop locked at tt; it came back with the pinned
+start and the trim deck's window below. The small-deck set-up below first lost
+lock twice. With the old benches merely rewired
 to it, CI's run of a963792 chose trim -14 at tt where 9f37adb chose -9: its
 wide trim ramp read -31.8 against -14.9 ps at trim 0, one ramp step apart, so
 its narrow ramps sat elsewhere and read -6.0 against +4.7 ps at the same
@@ -299,14 +305,14 @@ was not measured. The trim search on the ring is thus sensitive to where its
 ramps fall, to within a ramp step, while the split itself changes only the
 order of the circuit's nodes.
 
-A set-up on small decks (tried, not on main yet)
-------------------------------------------------
+A set-up on small decks
+-----------------------
 
 The lock bench spent about 2,000 of its 3,707 s at tt in CI before the closed
 loop. A set-up on small decks side by side, on the core built from its three
-paths, was built and run; it stands in main's history at c81b012 (local
-branch ``setup-small-decks``) but not in main's files, because the lock runs
-it led to did not lock at tt. It ran:
+paths, was built and run; it first stood in main's history at c81b012 only, because the lock runs it led
+to did not lock at tt (see "Lock at tt lost on the small-deck set-up" and "The
+trim deck's window"). It runs:
 
 - a preset band map of bands 0 to 3 at both ends of their fine code with vc at
   0.9 V on the ring path (with its reference buffer), in one pass over half the
@@ -319,7 +325,8 @@ it led to did not lock at tt. It ran:
 - the ring path's error a volt, vc at 0.86 and 0.94 V, each in its own deck
   (with both in one deck it read -2.79 against -2.94 ps/mV, because the bias
   had 6 ns to follow the step of vc);
-- the probe of the whole core.
+- at first, the probe of the whole core, which is now folded into the lock
+  run (see "A lock run from a pinned start").
 
 The set-up took 287 s at tt with a 5-cycle probe, and 702 s at tt and 579 s at
 ss with the 16-cycle probe (``setup_s``, runs of 2026-12-21 beside one other
@@ -398,3 +405,138 @@ slow ring is pulled in by only 62 to 70 ps a cycle. Whether it stays in its
 window depends on the codes and on flops the start does not pin (finding R10).
 The small-deck set-up lands once the start is pinned and read from the
 waveform, which is the next issue's.
+
+The trim deck's window
+----------------------
+
+The ring-free trim deck chose trim -5 at tt where the lock run needed about
+-8: at trim -5 the loop held -10.1 ps, at -9 +2.5 ps (the runs of "Lock at tt
+lost on the small-deck set-up"). The deck's sel fell 0.44 ns after the
+reference, as the probe read it with the ring 400 ps fast, and the detector's
+stretched window then closed about 0.9 ns after the reference, while its up
+and down pulses were still on. The pump's zero moved with that instant: with
+trim -5 it read -1.5 ps with sel falling at 0.44 ns, -8.3 ps at 0.94 ns, and
+-7.9, -8.0 and -7.9 ps at 1.44, 1.94 and 2.44 ns; with sel at 1.94 ns it read
++1.4 ps at trim -9 (trim decks at tt on the branch's code, hand runs of
+2026-12-21, a ramp of +-40 ps over nine windows). Those match the lock runs'
+held errors at the same codes, -10.1 and +2.5 ps, within 2.1 ps. So the window
+must not end the pulses, and the deck's sel now falls 1.5 ns after the
+reference, in the flat part. Moving clk80's rise 1.5 ns later moved the zero
+by +3.7 ps, and 200 ps source edges moved the sampler's zero by +4.7 ps and
+the pump's by +5.9 ps, so the deck's clk80 timing and edge rates stay those
+read off the core at tt. The lock run now prints sel's fall and clk80's rise
+after the reference over its held windows (``sel_close_ns``,
+``clk80_rise_ns``), so that the deck's timing can be checked at each corner.
+The core's own window closes one kit delay cell after sel falls, the same
+stretch that cut the pulses in the deck with sel at 0.44 ns; how much margin
+the core keeps at each corner is read from ``sel_close_ns``, and widening the
+stretch is open.
+
+A lock run from a pinned start
+------------------------------
+
+The lock run used to start from a vc that a separate 16-cycle probe and
+arithmetic gave, with flops the operating point left anywhere (finding R10).
+It now starts as the product does after calibration. en is high at the
+operating point, so that the bias and vmid start settled, and low from 1 to
+16 ns: that reset halts the ring in its window and clears the divider, and the
+output gate's synchroniser and retiming latch, now kit cells with a reset on
+run (``dfrtp``, ``dlrtp``), so that the gate starts closed; the detector's
+reference flop is held clear while cp_en is low (see "First armed window pumps
+the wrong way"); the ring's own nodes are held by the initial conditions of
+the operating point, as before. The sampler's two flops keep no reset: they
+are overwritten at every window. After en rises, vc follows vmid through the
+loop capacitor's preset and the detector stays unarmed for ten windows; the
+median error of the last three of them is the start error, read from the
+waveform. The detector is then armed and vc released, and the run lasts as
+many windows as the loop gain measured on the small decks needs to bring
+100 ps within 5 ps (g from the pump's step a picosecond on the trim deck
+times the ring path's error a millivolt), and eight held windows more. The
+preset band map now holds vc at half the supply, where the preset leaves it,
+instead of 0.9 V at every corner.
+
+Two failures on the way:
+
+- With en low from the operating point to 20 ns and the detector armed after
+  eight unarmed windows, the ring ran 4.3, 2.1, 1.6 and 1.4 ns slow a window
+  at tt and came into its window only in the fifth, as the detector was armed;
+  its first armed window read -999 ps, and vc ran away to 1.6 V (signoff sim,
+  tt and ss, 2026-12-21). With en low from the operating point the ladder and
+  the bias start cold, and vmid comes up from the ladder's precharge.
+- Probes of the same deck with the detector never armed (tt, hand runs under
+  hsa, 2026-12-21): with en high throughout, the error read -1124, -212 and
+  then -120 to -114 ps from the third window on; with en high at the
+  operating point and low from 1 to 16 ns, the windows missed the reference
+  four times (vmid 0.892 V in the first, 0.898 V by the fourth), the fifth
+  read -937 ps and the error settled at -98 to -114 ps from the seventh. The
+  pulse of en low thus costs about five windows of settling, which the ten
+  unarmed windows cover at tt; the cause, vmid's precharge and the bias's
+  sensitivity to it, is finding R4, open.
+
+With it the loop locked at tt and ss (signoff sim at each corner, 2026-12-21).
+The ring held the reference from the fifth window after the reset at tt, the
+fourth at ss and the sixth at ff, so ff has the least margin within the ten
+unarmed windows. The start errors read -104.9, -57.7 and -66.3 ps. At tt the
+error came within 10 ps 16 armed windows in and held -3.5 ps on average; at
+ss it took 28 windows (loop gain 0.089) and held -2.1 ps; at ff it came within
+10 ps six windows after arming and then moved by 10 to 20 ps from window to
+window, so lock was not declared. At tt the error's tail closed more slowly
+than the measured gain of 0.174 gives: with the settling sized to bring
+100 ps within 5 ps (17 windows), an earlier run's held windows still read
+-12.8 to -2.4 ps, so the target is now 2.5 ps. sel fell 0.439 ns after the
+reference at lock at tt, 0.576 at ss and 0.353 at ff, as the trim deck once
+set it; that the deck with sel at 0.44 ns cut the pulses while the core's
+held errors match the deck with sel at 1.5 ns says that the deck's edges at
+the window differ from the core's, which is open with the window's margin
+(see "The trim deck's window").
+
+Jitter at a fine step (tried, not kept)
+---------------------------------------
+
+ngspice holds one largest step for a whole transient, and a source with a
+breakpoint every 7.8 ps made it cut the step after each breakpoint (notes of
+the sign-off tool). A sine on a dummy RC network apart from the circuit
+forces the step through the local truncation error instead: on an RC test
+deck with a 31 ps largest step, a 1 V sine on 100 ohm and 10 fF gave a
+median step of 8.4 ps at 16 GHz (largest 12.5 ps), 6.8 ps at 20 GHz (but
+one step of 31 ps), 5.4 ps at 25 GHz (largest 8.1 ps) and 4.2 ps at 32 GHz
+(largest 6.2 ps) (hand runs, 2026-12-21). In the lock run at tt a 28 GHz sine
+gave 10223 steps over the last four windows, a median of 4.81 ps and a
+largest of 7.12 ps, against about 585 steps a window before them (signoff
+sim, tt, 2026-12-21, the run of the first failure of "A lock run from a
+pinned start"); a 20 GHz sine gave 7437 steps, a median of 6.76 ps and a
+largest of 10.02 ps, at 46 ms a step (signoff sim, tt, 2026-12-21).
+
+In that second run the error had settled to -5.4, -4.9, -5.2 and -2.4 ps in
+the four windows before the sine started, and read -13.1, -28.8, -21.9 and
+-18.5 ps in the four with it, so lock was not declared and the jitter read
+33.3 ps. The sine's network shares only the ground with the circuit, so the
+move is the simulator's: at the fine step the loop settles about 15 to 25 ps
+away from where it settles at a 31 ps step, and it needs windows to move
+there. That puts in question every figure read at the 31 ps step to that
+accuracy, the trim deck's included. The fine step is taken out of the lock
+run again; the lock-jitter-step row stays open with this finding, and a lock
+run with the whole closed loop at a finer step, to see where it settles, is
+the next thing to run.
+
+A name given twice
+------------------
+
+The lock run's constant for its fine-step windows was named ``FINE_WINDOWS``,
+the name the trim search already used for its narrow ramps (seven windows),
+so the later definition (four) shortened the narrow ramps of every set-up
+run from then on. The first set-up at tt, before it, chose trim -8; those
+after it chose -9 from the same wide-ramp result (signoff sim, tt,
+2026-12-21); a rerun of the later narrow-ramp deck reproduced its waveform
+bit for bit. The lock run's constant is gone with the fine step, and the
+narrow ramps have seven windows again.
+
+A lock run voided by a vector name
+----------------------------------
+
+The first lock run on the pinned start at tt wrote its waveform with
+``v(xcore.ref)``, but ``ref`` is a port of the core and so a node of the
+deck's top level; ngspice ran the whole 23 minutes and then failed on the
+missing vector (signoff sim, tt, 2026-12-21). The name is now ``v(ref)``, and
+a deck whose recorded names change is first run for 3 ns (about a minute
+under hsa) before a long run.

@@ -179,6 +179,18 @@ Findings of the review of the first transistor loop
      - Severity
      - Fix
      - Covered by
+   * - R5
+     - The detector's reference flop clears only after a window closes, and
+       no window reaches it while cp_en is low, so an edge caught before the
+       loop is armed asserts up in the first armed window (36 mV the wrong
+       way at tt).
+     - lock, relock
+     - The detector takes cp_en as ``arm`` and holds its reference flop clear
+       while it is low; the memory of an early reference while armed is kept
+       (design notes, "First armed window pumps the wrong way").
+     - The lock run's first armed windows (lock bench, every corner). The
+       detector bench with a reference edge before cp_en rises is not built
+       yet.
    * - R9
      - CI took 90 minutes on 8 cores with two benches; the lock bench spent
        about 2,000 of its 3,707 s at tt before the closed loop, on a serial
@@ -186,14 +198,16 @@ Findings of the review of the first transistor loop
        400 s a run) and a 16-cycle probe, and at ff it passed its 90-minute
        limit.
      - CI limit
-     - Not fixed on main. A set-up on small decks side by side (preset band
-       map in one pass, pump alone, trim on the loop and the replicas without
-       the ring, the ring path's error a volt) took 287 to 702 s at tt and
-       579 s at ss, but its lock runs at tt lost lock, so it waits on the
-       pinned start of R10 (design notes, "A set-up on small decks"; commit
-       c81b012 in main's history).
-     - Set-up runs in the design notes. CI's wall and CPU times are in
-       ``signoff/pending`` (ci-time).
+     - The set-up runs on small decks side by side: the preset band map in
+       one pass, the pump alone, the trim search on the loop and the replicas
+       without the ring (its window now closing after the detector's pulses),
+       and the ring path's error a volt; the bench prints ``setup_s``. The
+       probe is folded into the lock run, whose length follows the measured
+       loop gain (design notes, "A set-up on small decks", "The trim deck's
+       window", "A lock run from a pinned start").
+     - ``setup_s`` and ``lock_run_s`` of the lock bench at every corner; CI's
+       wall and CPU times, printed by CI and held in ``signoff/pending``
+       (ci-time) while they exceed the aim.
    * - R10
      - The deck's ``.ic`` does not pin the flops, so the same deck started 14
        or 23 output edges in, and ngspice only warns and exits 0 on an ``.ic``
@@ -201,11 +215,16 @@ Findings of the review of the first transistor loop
      - every transistor run
      - The bench runner and the block deck runner void a run whose log holds
        that warning, a failed measure, or a line that uses a failed measure.
-       The reset before en that pins the flops is not built yet.
+       The lock run starts with en low from 1 to 16 ns after a settled
+       operating point: the divider, the output gate's synchroniser and latch
+       (now with a reset on run) and the ring in its window are reset, and the
+       detector's memory is held clear until it is armed. The sampler's flops
+       are overwritten at every window and keep no reset.
      - ``tests/test_spice.py``: a deck with a misspelt ``.ic`` node fails in
        both runners, as do a failed measure used by a second measure and one
        used by the control section, while the same RC deck without them gives
-       its known 0.632 V at one time constant.
+       its known 0.632 V at one time constant. The lock run's unarmed windows
+       and start error at every corner.
    * - R12
      - ``make test`` on a fresh clone failed with no pytest, because only CI
        installed the requirements, and pip into the system Python is refused
@@ -224,10 +243,8 @@ Findings of the review of the first transistor loop
        difference (an ideal vmid) put the first lock run on the wrong side of
        lock.
      - lock point, every bench
-     - Not fixed on main. A core built from its ring path, loop and replica
-       subcircuits, with the replicas in a file of their own, stands in main's
-       history at c81b012; it locks at tt with the old set-up's codes, but
-       the small-deck set-up on it chose codes with which it lost lock, and
-       the old trim search on it chose trim -14, whose run was stopped before
-       its lock was measured (design notes, "The core from its three paths").
-     - Not covered yet.
+     - The core is built from its ring path, loop and replica subcircuits,
+       with the replicas in a file of their own; the ring, trim and lock decks
+       instantiate them (design notes, "The core from its three paths").
+     - Lock bench at every corner, on decks that instantiate the core's
+       subcircuits; ring bench on the ring path.

@@ -1,114 +1,91 @@
-"""Lock bench: the whole transistor core from preset codes, 60 mV off lock, at one corner."""
+"""Lock bench: the whole transistor core from preset codes and vc preset, at one corner.
+
+Its set-up runs on small decks side by side before the closed loop: the preset band map on the
+ring path, the pump's settling on the pump alone, the offset trim and the pump's step on the loop
+and the detector replicas with no ring, and the ring path's error a volt. The lock run then
+starts from reset with the detector unarmed, reads its start error, arms the detector and runs
+for the windows that the measured loop gain needs."""
 
 import concurrent.futures
 import os
 import sys
+import time
 
 import numpy as np
 
 from mocrel import loop, measure, oscillator, spice, stimulus, usage, waveform
 
-VC_OFFSET = 0.06
-CYCLES = 58
-EN_AT = 20e-9
-CP_AT = EN_AT + 8 * 12.5e-9
-HELD = 16
+# en is high at the operating point, so that the bias and vmid start settled, and low from EN_FALL
+# to EN_AT: the reset that pins the divider, the output gate and the ring in its window
+EN_FALL = 1e-9
+EN_AT = 16e-9
 LOCK_TOLERANCE = 10e-12
 TRIM_LSB = 2e-12
 TRIM_RANGE = (-16, 15)
-TRIM_CYCLES = 11
-RAMP = 0.05
-TRIM_CENTRE = 0.87
+N = 8
+
+# The preset band map runs the lowest bands only: the preset was band 1 or 2 at every corner
+# (lock bench, CI at 9f37adb), and a band's fine code spans about two band steps.
+PRESET_BANDS = 4
+# the preset band map holds vc where the loop capacitor's preset leaves it, at vmid, which the
+# ladder makes at half the supply (0.899 V at tt, lock run of 2026-12-21)
+PRESET_SHARE = 2
 
 
-def find_band(header, netlist, folder):
-    """Band by bisection at fine 512 and vc 0.9 V, then the fine code that puts 640 MHz at vc 0.9 V."""
-    low, high = 0, oscillator.BANDS - 1
-    tried = {}
-    for step in range(5):
-        band = (low + high) // 2
-        (freq,), _ = oscillator.measure_points([(band, 512, 0.9)], folder, f"band_{step}", header, netlist)
-        tried[band] = freq
-        print(f"lock: band {band} at fine 512 runs at {freq / 1e6:.1f} MHz", file=sys.stderr)
-        if freq < oscillator.F_OUT:
-            low = band + 1
-        else:
-            high = band - 1
-        if low > high:
-            break
-    band = min(tried, key=lambda key: abs(tried[key] - oscillator.F_OUT))
-    for attempt in range(3):
-        (f_low, f_high), _ = oscillator.measure_points(
-            [(band, 0, 0.9), (band, oscillator.FINE_MAX, 0.9)], folder, f"fine_{attempt}", header, netlist)
-        if f_low > oscillator.F_OUT and band > 0:
-            band -= 1
-        elif f_high < oscillator.F_OUT and band < oscillator.BANDS - 1:
-            band += 1
-        else:
-            break
-    fine = int(round(oscillator.FINE_MAX * (oscillator.F_OUT - f_low) / (f_high - f_low)))
-    if not 0 <= fine <= oscillator.FINE_MAX:
-        raise measure.MeasurementError(f"640 MHz lies outside band {band} ({f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz)")
-    return band, fine
+def preset_level():
+    """vc at the preset: half the corner's supply, as vmid."""
+    return oscillator.supply_volts() / 2
+
+
+def preset_points():
+    """The band map points the preset needs: the low bands at both ends of their fine code, vc at its preset."""
+    level = preset_level()
+    return [(band, fine, level) for band in range(PRESET_BANDS) for fine in (0, oscillator.FINE_MAX)]
+
+
+def preset(header, netlist, folder):
+    """Band and fine code that put the ring path at 640 MHz with vc at its preset, in one parallel pass."""
+    freqs, _ = oscillator.measure_points(preset_points(), folder, "preset", header, netlist,
+                                         processes=max(1, oscillator.cores() // PRESET_SHARE), hsa=True)
+    lows, highs = freqs[0::2], freqs[1::2]
+    for band, (low, high) in enumerate(zip(lows, highs)):
+        print(f"lock: band {band} at vc {preset_level():.3f} V runs {low / 1e6:.1f} to {high / 1e6:.1f} MHz",
+              file=sys.stderr)
+    return oscillator.operating_point(lows, highs)
+
+
+def error_per_volt(f_low, f_high, low=oscillator.VC_LOW, high=oscillator.VC_HIGH):
+    """The ring's error a volt of vc, N periods' change, from its frequency at two levels of vc.
+
+    Negative, since a higher vc speeds the ring and brings its edge in earlier."""
+    if not high > low:
+        raise measure.MeasurementError(f"the two levels of vc are not in order ({low} and {high} V)")
+    if not f_high > f_low > 0:
+        raise measure.MeasurementError(
+            f"the ring does not speed up with vc ({f_low / 1e6:.2f} MHz at {low} V, {f_high / 1e6:.2f} MHz at {high} V)")
+    return N * (1.0 / f_high - 1.0 / f_low) / (high - low)
+
+
+def ring_gain(header, netlist, folder, band, fine):
+    """The ring path's error a volt at the preset codes, from vc at the integral window's two edges.
+
+    Each level runs in a deck of its own from its own operating point: with both in one deck the
+    bias had 6 ns to follow the step of vc, and the gain read 5 % low."""
+    points = [(band, fine, oscillator.VC_LOW), (band, fine, oscillator.VC_HIGH)]
+    (f_low, f_high), _ = oscillator.measure_points(points, folder, "gain", header, netlist, processes=2, hsa=True)
+    return error_per_volt(f_low, f_high)
 
 
 PUMP_NODES = ("o", "s")
-
-
-def trim_body(band, fine, trim, centre, pump_ic, span=RAMP):
-    """Open-loop deck: the ring's vc ramps through lock while the pump charges its own capacitor.
-
-    The pump's reference starts from its settled levels. The ring halts in its window while run
-    is low, waits for the next reference edge after run rises, and only then is the detector armed."""
-    start = 2e-9
-    run_at = EN_AT
-    arm_at = run_at + 1.2 * oscillator.T_REF
-    ramp_start = arm_at + 2 * oscillator.T_REF
-    stop = arm_at + TRIM_CYCLES * oscillator.T_REF
-    run = stimulus.logic_step("run", run_at, 0, 1)
-    fixture = oscillator.ring_fixture(vc="0.9", arm="1", ref_low=False, run=run)
-    # ramp from a fast ring down through lock, because a slow ring keeps its realignment only
-    # within the earliest-restart margin, about 62 ps a cycle
-    high, low = centre + span, centre - 0.6 * span
-    ramp = f"vvc vc 0 pwl(0 {high:.5f} {ramp_start:.4e} {high:.5f} {stop:.4e} {low:.5f})"
-    lines = [
-        f".param band={band} fine={fine} trim={trim}",
-        fixture.replace("vvc vc 0 {0.9}", ramp),
-        stimulus.reference(node="ref_in", delay=f"{start:.4e}"),
-        stimulus.signed_code("trim", 5),
-        stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
-        stimulus.logic_pin("pump_en", 1),
-        stimulus.logic_step("pfd_en", arm_at, 0, 1),
-        stimulus.logic_step("preset", arm_at, 1, 0),
-        "xrefbuf ref_in stop ref refb vdd 0 refbuf",
-        stimulus.logic_pin("stop", 0),
-        "* the detector's window as the core makes it: sel stretched, armed by pfd_en",
-        "xseld sel 0 0 vdd vdd sel_late sky130_fd_sc_hd__clkdlybuf4s50_1",
-        "xselo sel sel_late 0 0 vdd vdd sel_wide sky130_fd_sc_hd__or2_1",
-        "xselg sel_wide pfd_en 0 0 vdd vdd sel_pfd sky130_fd_sc_hd__and2_1",
-        "xpfd refd fbp sel_pfd up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 pump_en clk80 vmid vq vdd 0 chargepump",
-        "xcap vq vmid preset vdd 0 loopcap",
-        "xsamp refd fbp early vdd 0 sampler",
-    ]
-    lines.append(".ic " + " ".join(f"v(xcp.{node})={value:.5f}" for node, value in pump_ic.items()))
-    lines += [
-        ".options method=trap klu",
-        f".tran 31p {stop:.4e}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata trim.txt v(refd) v(fbp) v(sel_pfd) v(vq) v(early) v(vc) "
-        + " ".join(f"v(xcp.{node})" for node in PUMP_NODES),
-        "rusage all", ".endc",
-    ]
-    text = "\n".join(lines).replace("cdet_refd refd 0 6f", "").replace("cdet_fbp fbp 0 6f", "")
-    return text, ramp_start
-
-
-PUMP_RUN = 1.0e-6
+PUMP_RUN = 0.5e-6
+PUMP_GUESS = 0.9
 
 
 def pump_body():
-    """The pump alone with clk80 running and no detector pulses, long enough for its reference to settle."""
+    """The pump alone with clk80 running and no detector pulses, long enough for its reference to settle.
+
+    The reference's integrator has no DC path, so the operating point leaves it anywhere; it starts
+    at mid-supply instead, within 0.25 V of where it settles at every corner."""
     return "\n".join([
         ".param trim=0",
         stimulus.supply(),
@@ -124,6 +101,7 @@ def pump_body():
         "vck ck_src 0 pulse(0 {vdd} 1n 50p 50p 6.2n 12.5n)",
         "xck ck_src 0 0 vdrv vdrv clk80 sky130_fd_sc_hd__clkbuf_2",
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 pump_en clk80 vmid vc vdd 0 chargepump",
+        ".ic " + " ".join(f"v(xcp.{node})={PUMP_GUESS}" for node in PUMP_NODES),
         ".options method=trap klu",
         f".tran 50p {PUMP_RUN:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -133,28 +111,102 @@ def pump_body():
 
 
 def pump_levels(path):
-    """Settled levels of the pump reference's integrator at the end of a trim run."""
+    """Settled levels of the pump reference's integrator over the last reference period of its run."""
     names = [f"v(xcp.{node})" for node in PUMP_NODES]
     wave_time, values = waveform.read_wrdata(path, names)
     last = wave_time >= wave_time[-1] - oscillator.T_REF
     return {node: float(np.mean(values[f"v(xcp.{node})"][last])) for node in PUMP_NODES}
 
 
+# Timing of the core's detector inputs at the ring's replicas, from the probe of the whole core at
+# tt (see doc/design_notes.rst, "Offset trim without the ring"): the divider raises sel SEL_LEAD
+# before the ring's own edge (xp falling), and clk80 rises CLK_RISE after the reference. With
+# the deck's sources on the nodes, the detector's error is zero when xp's source falls XP_LAG
+# after the reference's rises (trim deck at tt; 8 ps between the core's own edges).
+# sel falls SEL_CLOSE after the reference, late enough that the window never ends the
+# detector's pulses: with sel falling 0.44 ns after the reference, as the probe read it far
+# from lock, the window cut them and the pump's zero sat 6.5 ps off; from 0.94 to 2.44 ns it
+# moved by 0.1 ps (trim decks at tt, doc/design_notes.rst, "The trim deck's window").
+SEL_LEAD = 1.07e-9
+SEL_CLOSE = 1.5e-9
+CLK_RISE = 5.25e-9
+XP_LAG = 92e-12
+TRIM_START = 2e-9
+TRIM_LEAD = 2
+# edges of the trim deck's sources, which drive their nodes directly: through kit buffers the
+# run stopped near a source's edge (timestep too small, see doc/design_notes.rst)
+TRIM_EDGE = 100e-12
+
+
+def trim_errors(centre, span, windows):
+    """The error of each window: TRIM_LEAD windows at the ramp's fast end, then a ramp through
+    centre from +span to -span (seconds)."""
+    ramp = np.linspace(centre + span, centre - span, windows)
+    return np.concatenate([np.full(TRIM_LEAD, centre + span), ramp])
+
+
+def trim_body(trim, errors, pump_ic):
+    """The loop and the detector replicas with no ring: the reference and the ring's xp from sources,
+    xp set off from the reference by each window's error, so that the pump and the sampler see a
+    ramp of errors through lock. The loop is armed after its first window, with vc released from
+    its preset.
+
+    Returns the body and the time the ramp starts."""
+    period = oscillator.T_REF / N
+    refs = [TRIM_START + k * oscillator.T_REF for k in range(len(errors))]
+    stop = refs[-1] + oscillator.T_REF
+    arm_at = refs[0] + oscillator.T_REF / 2
+    xp_rises, xp_falls = [], []
+    for ref, error in zip(refs, errors):
+        for tap in range(N):
+            fall = ref + XP_LAG + error + tap * period
+            xp_rises.append(fall - period / 2)
+            xp_falls.append(fall)
+    lines = [
+        f".param trim={trim}",
+        stimulus.supply(),
+        stimulus.signed_code("trim", 5),
+        stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
+        "* the reference at the ring's input and the ring's own edge on xp, from sources on the nodes",
+        stimulus.logic_edges("ref", refs, [ref + oscillator.T_REF / 2 for ref in refs], edge=TRIM_EDGE, driver=None),
+        stimulus.logic_edges("xp", xp_rises, xp_falls, edge=TRIM_EDGE, driver=None),
+        "* sel and clk80 as the divider makes them",
+        stimulus.logic_edges("sel", [ref + XP_LAG + error - SEL_LEAD for ref, error in zip(refs, errors)],
+                             [ref + SEL_CLOSE for ref in refs], edge=TRIM_EDGE, driver=None),
+        f"vck clk80 0 pulse(0 {{vdd}} {TRIM_START + CLK_RISE:.4e} {TRIM_EDGE:.4e} {TRIM_EDGE:.4e} "
+        f"{oscillator.T_REF / 2 - TRIM_EDGE:.4e} {oscillator.T_REF:.4e})",
+        stimulus.logic_pin("bias_en", 1),
+        stimulus.logic_pin("comp_en", 1),
+        stimulus.logic_pin("ladder_en", 1),
+        stimulus.logic_step("cp_en", arm_at, 0, 1),
+        stimulus.logic_step("preset", arm_at, 1, 0),
+        "xrep ref xp refd fbp vdd 0 replica",
+        "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en",
+        "+ vc vmid early above below vdd 0 loop",
+        ".ic " + " ".join(f"v(xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
+        ".options method=trap klu",
+        f".tran 31p {stop:.4e}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata trim.txt v(refd) v(fbp) v(xloop.sel_pfd) v(vc) v(early)",
+        "rusage all", ".endc",
+    ]
+    return "\n".join(lines), refs[TRIM_LEAD] - oscillator.T_REF / 2
+
+
 def trim_offset(path, after=None):
-    """Phase at which the pump's net charge is zero, less the phase at which the sampler flips.
+    """Error at which the pump's net charge is zero, less the error at which the sampler flips;
+    the sampler's zero; and the pump's step of vc for each second of error.
 
     Only windows after `after` (seconds) count; by default those from the fourth window on."""
-    names = ["v(refd)", "v(fbp)", "v(sel_pfd)", "v(vq)", "v(early)"]
-    with open(path) as handle:
-        has_vc = "v(vc)" in handle.readline()
-    wave_time, values = waveform.read_wrdata(path, names + (["v(vc)"] if has_vc else []))
-    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(sel_pfd)"])
+    names = ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)", "v(vc)", "v(early)"]
+    wave_time, values = waveform.read_wrdata(path, names)
+    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(xloop.sel_pfd)"])
 
-    # sample the pump capacitor and the sampler half a reference period after each window
+    # sample the loop capacitor and the sampler half a reference period after each window
     probe = opened + oscillator.T_REF / 2
     keep = probe < wave_time[-1]
     opened, errors, probe = opened[keep], errors[keep], probe[keep]
-    charge = np.interp(probe, wave_time, values["v(vq)"])
+    charge = np.interp(probe, wave_time, values["v(vc)"])
     early = np.interp(probe, wave_time, values["v(early)"]) > 0.9
     steps = np.diff(charge)
     e_step = errors[1:]
@@ -178,21 +230,14 @@ def trim_offset(path, after=None):
         raise measure.MeasurementError(f"{path}: the sampler's sign is not monotonic in the error")
     k = flips[0]
     zero_sampler = 0.5 * (e_sorted[k] + e_sorted[k + 1])
-    if has_vc:
-        # vc at the sampler's zero and the ring's error a volt, from the cycles on the fast side,
-        # where the reference restarts the ring in full
-        fast = good & (e_step < 20e-12)
-        if fast.sum() < 3:
-            raise measure.MeasurementError(f"{path}: fewer than three cycles on the fast side")
-        ring_vc = np.interp(opened[1:][fast], wave_time, values["v(vc)"])
-        error_per_volt, error_at_zero = np.polyfit(ring_vc, e_step[fast], 1)
-        trim_offset.vc_at_zero = (zero_sampler - error_at_zero) / error_per_volt
-        trim_offset.error_per_volt = error_per_volt
-    return zero_charge - zero_sampler, zero_sampler
+    return zero_charge - zero_sampler, zero_sampler, slope
 
 
 TRIM_STEP = 3
-FINE_RAMP = 0.007
+COARSE_SPAN = 80e-12
+COARSE_WINDOWS = 9
+FINE_SPAN = 16e-12
+FINE_WINDOWS = 7
 
 
 def trim_code(points):
@@ -210,88 +255,136 @@ def trim_code(points):
     return trim, offset_a + slope * (trim - code_a)
 
 
-def coarse_trim(header, netlist, folder, band, fine, pump):
-    """Offset at trim 0 from a wide ramp: the first guess, the vc at lock and the error a volt."""
-    body, ramp_start = trim_body(band, fine, 0, TRIM_CENTRE, pump)
-    spice.run(spice.deck("trim 0", header, netlist, body.replace("trim.txt", "trim_0.txt")), folder, "trim_0")
-    offset, _ = trim_offset(os.path.join(folder, "trim_0.txt"), after=ramp_start)
-    print(f"lock: trim 0 leaves {offset * 1e12:+.1f} ps on the wide ramp", file=sys.stderr)
-    return offset, trim_offset.vc_at_zero, trim_offset.error_per_volt
-
-
-def fine_trim(header, netlist, folder, band, fine, pump, first, centre):
-    """Trim code from two narrow ramps side by side, at codes either side of the first guess."""
-    # a step of trim lowers the offset by about TRIM_LSB
-    guess = min(max(int(round(first / TRIM_LSB)), TRIM_RANGE[0] + TRIM_STEP), TRIM_RANGE[1] - TRIM_STEP)
-    codes = (guess - TRIM_STEP, guess + TRIM_STEP)
-    decks, starts = [], []
+def trim_decks(header, netlist, codes, errors, pump):
+    """Trim decks at each code over the same errors: (text, name) and the ramp's start."""
+    decks, start = [], None
     for code in codes:
-        body, ramp_start = trim_body(band, fine, code, centre, pump, span=FINE_RAMP)
+        body, start = trim_body(code, errors, pump)
         name = f"trim_{code:+d}".replace("+", "p").replace("-", "m")
         decks.append((spice.deck(f"trim {code}", header, netlist, body.replace("trim.txt", f"{name}.txt")), name))
-        starts.append(ramp_start)
-    spice.run_many(decks, folder)
-    points = []
-    for (_, name), code, ramp_start in zip(decks, codes, starts):
-        offset, sampler = trim_offset(os.path.join(folder, f"{name}.txt"), after=ramp_start)
+    return decks, start
+
+
+def search_trim(header, netlist, folder, pump):
+    """Trim code from the loop and the replicas alone: a wide ramp at trim 0 gives the first guess
+    and the sampler's zero, then two narrow ramps about that zero side by side, at codes either
+    side of the guess."""
+    errors = trim_errors(0.0, COARSE_SPAN, COARSE_WINDOWS)
+    decks, start = trim_decks(header, netlist, [0], errors, pump)
+    spice.run_many(decks, folder, hsa=False)
+    first, sampler, _ = trim_offset(os.path.join(folder, f"{decks[0][1]}.txt"), after=start)
+    print(f"lock: trim +0 leaves {first * 1e12:+.1f} ps on the wide ramp, sampler's zero at {sampler * 1e12:+.1f} ps",
+          file=sys.stderr)
+
+    # a step of trim lowers the offset by about TRIM_LSB; the narrow ramps are centred on the
+    # sampler's zero, in the errors as set, which the replicas shift by a constant
+    guess = min(max(int(round(first / TRIM_LSB)), TRIM_RANGE[0] + TRIM_STEP), TRIM_RANGE[1] - TRIM_STEP)
+    codes = (guess - TRIM_STEP, guess + TRIM_STEP)
+    shift = measured_shift(os.path.join(folder, f"{decks[0][1]}.txt"), errors)
+    decks, start = trim_decks(header, netlist, codes, trim_errors(sampler - shift, FINE_SPAN, FINE_WINDOWS), pump)
+    spice.run_many(decks, folder, hsa=False)
+    points, slopes = [], []
+    for (_, name), code in zip(decks, codes):
+        offset, sampler, slope = trim_offset(os.path.join(folder, f"{name}.txt"), after=start)
         print(f"lock: trim {code:+d} leaves {offset * 1e12:+.1f} ps on the narrow ramp, "
-              f"sampler's zero at {sampler * 1e12:+.1f} ps", file=sys.stderr)
+              f"sampler's zero at {sampler * 1e12:+.1f} ps, pump step {slope * 1e-9:.3f} mV/ps", file=sys.stderr)
         points.append((code, offset))
-    return trim_code(points)
+        slopes.append(slope)
+    trim, residual = trim_code(points)
+    return trim, residual, float(np.mean(slopes))
 
 
-PROBE_CYCLES = 16
-PROBE_LEVEL = 1.0
-PROBE_WINDOWS = 4
+SHIFT_LIMIT = 100e-12
 
 
-def probe_error(path):
-    """Median error of the probe's last windows, in seconds, once the core's start has settled."""
-    names = ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_wide)"]
-    wave_time, values = waveform.read_wrdata(path, names)
-    _, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
-                                   values["v(xcore.sel_wide)"])
-    later = errors[-PROBE_WINDOWS:]
-    if len(errors) < 2 * PROBE_WINDOWS or not np.all(np.isfinite(later)):
-        raise measure.MeasurementError(f"{path}: the probe lost the reference in its windows")
-    return float(np.median(later))
+def measured_shift(path, errors):
+    """Median of the detector's error less the error set on xp, over the windows of a trim run."""
+    wave_time, values = waveform.read_wrdata(path, ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)"])
+    _, measured = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(xloop.sel_pfd)"])
+    # the detector is armed from the second window on
+    count = min(len(measured), len(errors) - 1)
+    difference = measured[:count] - np.asarray(errors[1:count + 1])
+    difference = difference[np.isfinite(difference)]
+    if len(difference) < 4:
+        raise measure.MeasurementError(f"{path}: fewer than four windows with both edges")
+    shift = float(np.median(difference))
+    if abs(shift) > SHIFT_LIMIT:
+        raise measure.MeasurementError(f"{path}: the detector reads {shift * 1e12:+.0f} ps off the errors set on xp, "
+                                       "so its window holds another edge")
+    return shift
 
 
-def lock_level(level, error, error_per_volt):
-    """vc at which the core's error is zero, from a probe on the fast side and the ring's error a volt."""
-    if error >= 0:
-        raise measure.MeasurementError(f"the core runs slow at the probe's {level:.3f} V ({error * 1e12:+.0f} ps); "
-                                       "lock lies above it")
+# The lock run starts as the product does after calibration: a pulse of en low pins the divider's
+# and the output gate's flops and halts the ring, then en rises with vc preset to vmid and the
+# detector unarmed for UNARMED windows, while vmid and the ring's bias recover from the ladder's
+# precharge (the ring came into its window in the fifth and settled by the seventh at tt,
+# doc/design_notes.rst, "A lock run from a pinned start"); the last START_WINDOWS of them give the
+# start error. The detector is then armed and vc released, and the run lasts until the error,
+# from START_ERROR, would come within SETTLE_TARGET at the loop gain measured on the small decks,
+# and then HELD windows more.
+UNARMED = 10
+START_WINDOWS = 3
+HELD = 8
+START_ERROR = 100e-12
+# a quarter of the tolerance: at tt the error's tail closed more slowly than the measured gain
+# gives, and it moves by about 3 ps from window to window (doc/design_notes.rst, "A lock run from
+# a pinned start")
+SETTLE_TARGET = LOCK_TOLERANCE / 4
+SETTLE_RANGE = (8, 32)
+REF_START = 2e-9
+
+
+def settle_windows(gain, start=START_ERROR, target=SETTLE_TARGET):
+    """Windows for an error to shrink from start to target when each window removes gain of it."""
+    if not 0 < gain < 1:
+        raise measure.MeasurementError(f"the loop gain {gain:.3f} lies outside 0 to 1")
+    if not start > target > 0:
+        raise measure.MeasurementError(f"the start {start:.3g} s must exceed the target {target:.3g} s")
+    windows = int(np.ceil(np.log(start / target) / -np.log(1 - gain)))
+    return min(max(windows, SETTLE_RANGE[0]), SETTLE_RANGE[1])
+
+
+def loop_gain(charge_per_error, error_per_volt):
+    """Share of the error that one window removes: the pump's step of vc for each second of error
+    times the ring's error a volt, both measured."""
+    if charge_per_error <= 0:
+        raise measure.MeasurementError(f"the pump's step does not rise with the error ({charge_per_error:.3g} V/s)")
     if error_per_volt >= 0:
         raise measure.MeasurementError(f"the ring does not speed up with vc ({error_per_volt * 1e12:+.0f} ps/V)")
-    return level - error / error_per_volt
+    return -charge_per_error * error_per_volt
 
 
-def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True):
-    """The core from preset codes with vc off lock, run for a fixed count of reference cycles.
+def arm_time():
+    """The detector is armed and vc released half a period before the reference edge that opens
+    the first armed window: the first edge after en rises, then UNARMED more."""
+    first = REF_START + np.ceil((EN_AT - REF_START) / oscillator.T_REF) * oscillator.T_REF
+    return first + UNARMED * oscillator.T_REF - oscillator.T_REF / 2
 
-    With the detector left unarmed, vc holds its start and the run is a probe of the error."""
-    start = 2e-9
-    stop = start + cycles * oscillator.T_REF
-    cp_en = stimulus.logic_step("cp_en", CP_AT, 0, 1) if detector else stimulus.logic_pin("cp_en", 0)
-    record = ("wrdata lock.txt v(clk_out) v(xcore.refd) v(xcore.fbp) v(xcore.sel_pfd) v(xcore.vc) v(early) i(vsup)"
-              if detector else "wrdata probe.txt v(xcore.refd) v(xcore.fbp) v(xcore.sel_wide) v(xcore.vc)")
+
+def lock_body(band, fine, trim, pump_ic, settle):
+    """The core from preset codes: reset while en is low, UNARMED windows with vc preset and the
+    detector unarmed, then settle and HELD windows of closed loop."""
+    arm_at = arm_time()
+    stop = arm_at + oscillator.T_REF / 2 + (settle + HELD) * oscillator.T_REF
     lines = [
         f".param band={band} fine={fine} trim={trim}",
         stimulus.supply(),
-        stimulus.reference(node="ref_in", delay=f"{start:.4e}"),
+        stimulus.reference(node="ref_in", delay=f"{REF_START:.4e}"),
         stimulus.code("band", 4),
         stimulus.code("fine", 10),
         stimulus.signed_code("trim", 5),
         stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
-        "* the ring halts in its window while en is low, waits for the first reference",
-        "* edge after en rises, and the pump starts once that edge has realigned it",
-        stimulus.logic_step("en", EN_AT, 0, 1),
+        "* en, high at the operating point, low from EN_FALL to EN_AT: the reset halts the ring in",
+        "* its window and clears the divider and the output gate; after en rises the ring waits for",
+        "* the first reference edge, and vc follows vmid through the preset until the loop is armed",
+        f"v_en en_src 0 pwl(0 {{vdd}} {EN_FALL:.4e} {{vdd}} {EN_FALL + 50e-12:.4e} 0 {EN_AT:.4e} 0 "
+        f"{EN_AT + 50e-12:.4e} {{vdd}})",
+        "x_en en_src 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2",
         stimulus.logic_pin("stby", 0),
         stimulus.logic_pin("stby_ack", 0),
         stimulus.logic_pin("arm", 1),
-        cp_en,
-        stimulus.logic_pin("preset", 0),
+        stimulus.logic_step("cp_en", arm_at, 0, 1),
+        stimulus.logic_step("preset", arm_at, 1, 0),
         stimulus.logic_pin("comp_en", 1),
         stimulus.logic_pin("bias_en", 1),
         stimulus.logic_pin("out_en", 1),
@@ -301,40 +394,67 @@ def lock_body(band, fine, trim, vc_start, pump_ic, cycles=CYCLES, detector=True)
         "* output pin and the logic's inputs",
         "cload clk_out 0 1p",
         "clogic clk80 0 40f",
-        oscillator.ring_start("xcore.xring") + f" v(xcore.vc)={vc_start:.4f} "
-        + " ".join(f"v(xcore.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
+        oscillator.ring_start("xcore." + oscillator.RING) + " "
+        + " ".join(f"v(xcore.xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
         ".options method=trap klu",
         f".tran 31p {stop:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        record,
+        "wrdata lock.txt v(clk_out) v(xcore.refd) v(xcore.fbp) v(xcore.xloop.sel_wide) v(xcore.vc) v(xcore.vmid)"
+        " v(early) i(vsup) v(ref) v(xcore.sel) v(clk80)",
         "rusage all", ".endc",
     ]
-    return "\n".join(lines), start
+    return "\n".join(lines), arm_at
 
 
-def analyse(path, start):
-    """Per-cycle error, lock, jitter, duty and power of the held cycles."""
-    names = ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_pfd)", "v(xcore.vc)", "v(early)", "i(vsup)"]
+def edge_lag(wave_time, first, second, direction, start, level=0.9):
+    """Median delay from each rise of `first` after start to the next `direction` edge of
+    `second`, within a reference period."""
+    rises = measure.edges(wave_time, first, level, "rise")
+    rises = rises[rises >= start]
+    later = measure.edges(wave_time, second, level, direction)
+    lags = []
+    for rise in rises:
+        following = later[(later > rise) & (later < rise + oscillator.T_REF)]
+        if following.size:
+            lags.append(following[0] - rise)
+    if not lags:
+        raise measure.MeasurementError(f"no {direction} edge follows a reference edge after {start * 1e9:.1f} ns")
+    return float(np.median(lags))
+
+
+def analyse(path, arm_at):
+    """Start error, per-window error, lock, jitter, duty and power of the held windows.
+
+    Windows that open before arm_at have the detector unarmed; the median of the last
+    START_WINDOWS of them is the start error."""
+    names = ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)", "v(xcore.vc)", "v(xcore.vmid)",
+             "i(vsup)", "v(ref)", "v(xcore.sel)", "v(clk80)"]
     wave_time, values = waveform.read_wrdata(path, names)
     opened, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
-                                       values["v(xcore.sel_pfd)"])
-    if len(errors) < HELD + 4:
-        raise measure.MeasurementError(f"{path}: only {len(errors)} windows")
-    held_errors = errors[-HELD:]
-    held_start = opened[-HELD]
+                                       values["v(xcore.xloop.sel_wide)"])
+    unarmed = errors[opened < arm_at]
+    armed_opened, armed = opened[opened > arm_at], errors[opened > arm_at]
+    if len(unarmed) < START_WINDOWS or not np.all(np.isfinite(unarmed[-START_WINDOWS:])):
+        raise measure.MeasurementError(f"{path}: the ring did not hold the reference in its last "
+                                       f"{START_WINDOWS} unarmed windows")
+    start_error = float(np.median(unarmed[-START_WINDOWS:]))
+    if len(armed) < HELD + 4:
+        raise measure.MeasurementError(f"{path}: only {len(armed)} armed windows")
+    held_start = armed_opened[-HELD]
     held_stop = held_start + HELD * oscillator.T_REF
     if held_stop > wave_time[-1]:
         held_start -= held_stop - wave_time[-1]
         held_stop = wave_time[-1]
-    finite = np.nan_to_num(errors, nan=1.0)
+    # a window that lost the reference counts as far from lock
+    finite = np.nan_to_num(armed, nan=1.0)
     settled = measure.lock_reached(finite, LOCK_TOLERANCE, HELD)
     locked = measure.locked(finite, LOCK_TOLERANCE, HELD)
 
-    # output clock over the held cycles
+    # output clock over the held windows
     rises = measure.edges(wave_time, values["v(clk_out)"], 0.9, "rise")
     rises = rises[(rises >= held_start) & (rises <= held_stop)]
     if len(rises) < 8 * HELD - 2:
-        raise measure.MeasurementError(f"{path}: {len(rises)} output edges in the held cycles")
+        raise measure.MeasurementError(f"{path}: {len(rises)} output edges in the held windows")
     jitter = measure.peak_to_peak(measure.tie(rises))
     mean_period = float(np.mean(measure.periods(rises)))
     if abs(mean_period - oscillator.T_REF / 8) > 1e-12:
@@ -344,9 +464,15 @@ def analyse(path, start):
     vdd = oscillator.supply_volts()
     power = measure.average_power(wave_time, -values["i(vsup)"], vdd, held_start, held_stop)
     return {
-        "opened": opened, "errors": errors, "settled": settled, "locked": locked, "jitter": jitter,
-        "period": mean_period, "duty": duty, "power": power, "wave_time": wave_time, "vc": values["v(xcore.vc)"],
-        "held_start": held_start,
+        "opened": opened, "errors": errors, "armed": armed, "start_error": start_error, "settled": settled,
+        "locked": locked, "jitter": jitter, "period": mean_period, "duty": duty, "power": power,
+        "held_error": float(np.mean(armed[-HELD:])), "wave_time": wave_time, "vc": values["v(xcore.vc)"],
+        "vc_start": float(np.interp(arm_at, wave_time, values["v(xcore.vc)"])),
+        "vmid_start": float(np.interp(arm_at, wave_time, values["v(xcore.vmid)"])),
+        "vc_end": float(values["v(xcore.vc)"][-1]), "held_start": held_start, "arm_at": arm_at,
+        # the divider's timing at lock, against which the trim deck's sources are set
+        "sel_close": edge_lag(wave_time, values["v(ref)"], values["v(xcore.sel)"], "fall", held_start),
+        "clk_rise": edge_lag(wave_time, values["v(ref)"], values["v(clk80)"], "rise", held_start),
     }
 
 
@@ -362,6 +488,12 @@ def plot(figures, folder):
     top.set_title(f"lock transient, {os.environ.get('SIGNOFF_CORNER', '')}")
     bottom.plot(figures["opened"] * 1e9, figures["errors"] * 1e12, "o-", markersize=3)
     bottom.axvspan(figures["held_start"] * 1e9, figures["wave_time"][-1] * 1e9, color="tab:green", alpha=0.15)
+    for axis in (top, bottom):
+        axis.axvline(figures["arm_at"] * 1e9, color="tab:gray", linewidth=0.8, linestyle="--")
+    # the scale follows the armed windows; unarmed windows far off lock are clipped
+    finite = figures["armed"][np.isfinite(figures["armed"])]
+    limit = max(50.0, 1.2 * float(np.max(np.abs(finite))) * 1e12) if finite.size else 1000.0
+    bottom.set_ylim(-limit, limit)
     bottom.set_ylabel("error e (ps)")
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
@@ -370,51 +502,56 @@ def plot(figures, folder):
     return path
 
 
-def probe(header, netlist, folder, band, fine, pump, core):
-    """Error of the whole core with its detector unarmed and vc held at the probe's level."""
-    body, _ = lock_body(band, fine, 0, PROBE_LEVEL, pump, cycles=PROBE_CYCLES, detector=False)
-    spice.run(spice.deck("probe", header, netlist, body, includes=[core]), folder, "probe")
-    return probe_error(os.path.join(folder, "probe.txt"))
+def setup(header, netlist, folder):
+    """Preset codes, pump levels, trim code and loop gain from the small decks, side by side."""
+    began = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        # the pump's reference settles in a run of its own while the preset band map runs, so
+        # that the later runs need not wait for it
+        pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump", (), True)
+        preset_run = pool.submit(preset, header, netlist, folder)
+        pump_run.result()
+        pump = pump_levels(os.path.join(folder, "pump.txt"))
+        print("lock: pump reference settles at " + ", ".join(f"{k} {v:.4f} V" for k, v in pump.items()),
+              file=sys.stderr)
+
+        # the loop with the replicas alone finds its offset trim and the pump's step, which need
+        # no ring; once the preset is known, the ring path gives its error a volt
+        trim_run = pool.submit(search_trim, header, netlist, folder, pump)
+        band, fine = preset_run.result()
+        print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
+        gain_run = pool.submit(ring_gain, header, netlist, folder, band, fine)
+        trim, residual, charge_per_error = trim_run.result()
+        error_per_volt = gain_run.result()
+    gain = loop_gain(charge_per_error, error_per_volt)
+    seconds = time.monotonic() - began
+    print(f"lock: ring path {error_per_volt * 1e9:.2f} ps/mV, pump {charge_per_error * 1e-9:.4f} mV/ps, "
+          f"loop gain {gain:.3f}", file=sys.stderr)
+    print(f"lock: trim {trim:+d}, open-loop residual {residual * 1e12:+.1f} ps", file=sys.stderr)
+    print(f"lock: set-up took {seconds:.0f} s", file=sys.stderr)
+    return {"band": band, "fine": fine, "pump": pump, "trim": trim, "residual": residual,
+            "error_per_volt": error_per_volt, "charge_per_error": charge_per_error, "gain": gain, "seconds": seconds}
 
 
 def main():
     header, netlist, folder = spice.environment()
+    found = setup(header, netlist, folder)
+    band, fine, trim = found["band"], found["fine"], found["trim"]
+    settle = settle_windows(found["gain"])
+    print(f"lock: {UNARMED} windows unarmed, then {settle} to settle and {HELD} held", file=sys.stderr)
 
-    # preset band and fine code from the band map at this corner, while the pump's reference
-    # settles in a run of its own, so that the loop runs need not wait for it
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump")
-        band, fine = find_band(header, netlist, folder)
-        pump_run.result()
-    print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
-    pump = pump_levels(os.path.join(folder, "pump.txt"))
-    print("lock: pump reference settles at " + ", ".join(f"{k} {v:.4f} V" for k, v in pump.items()), file=sys.stderr)
-
-    # offset trim on the detector, pump, capacitor, sampler and the ring's replica path: a wide
-    # ramp first, while the whole core with its detector unarmed shows its error at one level
-    # of vc, then two narrow ramps side by side
-    core = os.path.join(os.getcwd(), "analog", "mocrel_core.sp")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        core_run = pool.submit(probe, header, netlist, folder, band, fine, pump, core)
-        first, centre, error_per_volt = coarse_trim(header, netlist, folder, band, fine, pump)
-        trim, residual = fine_trim(header, netlist, folder, band, fine, pump, first, centre)
-        error = core_run.result()
-    vc_lock = lock_level(PROBE_LEVEL, error, error_per_volt)
-    print(f"lock: core at vc {PROBE_LEVEL:.3f} V runs {error * 1e12:+.1f} ps a cycle, "
-          f"{error_per_volt * 1e9:.2f} ps/mV", file=sys.stderr)
-    print(f"lock: trim {trim:+d}, open-loop residual {residual * 1e12:+.1f} ps, lock near vc {vc_lock:.4f} V",
-          file=sys.stderr)
-
-    # whole core from vc 60 mV above lock
-    body, t0 = lock_body(band, fine, trim, vc_lock + VC_OFFSET, pump)
-    result = spice.run(spice.deck("lock", header, netlist, body, includes=[core]), folder, "lock")
-    figures = analyse(os.path.join(folder, "lock.txt"), t0)
+    body, arm_at = lock_body(band, fine, trim, found["pump"], settle)
+    result = spice.run(spice.deck("lock", header, netlist, body), folder, "lock")
+    figures = analyse(os.path.join(folder, "lock.txt"), arm_at)
     plot(figures, folder)
-    for index, error in enumerate(figures["errors"]):
-        print(f"lock: cycle {index:2d} e {error * 1e12:+8.1f} ps", file=sys.stderr)
+    for index, (opened, error) in enumerate(zip(figures["opened"], figures["errors"])):
+        state = "armed" if opened > arm_at else "unarmed"
+        print(f"lock: window {index:2d} {state:7s} e {error * 1e12:+8.1f} ps", file=sys.stderr)
 
     print(f"locked = {figures['locked']}")
     print(f"settle_cycles = {figures['settled'] if figures['settled'] is not None else -1}")
+    print(f"start_error_ps = {figures['start_error'] * 1e12:.1f}")
+    print(f"held_error_ps = {figures['held_error'] * 1e12:.2f}")
     print(f"dj_pp_ps = {figures['jitter'] * 1e12:.2f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
     print(f"duty_min_pct = {float(np.min(figures['duty'])):.2f}")
@@ -422,12 +559,19 @@ def main():
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"trim = {trim}")
-    print(f"trim_residual_open_ps = {residual * 1e12:.2f}")
-    print(f"vc_start_v = {vc_lock + VC_OFFSET:.4f}")
-    print(f"vc_end_v = {float(figures['vc'][-1]):.4f}")
+    print(f"trim_residual_open_ps = {found['residual'] * 1e12:.2f}")
+    print(f"loop_gain = {found['gain']:.4f}")
+    print(f"ring_gain_ps_per_mv = {found['error_per_volt'] * 1e9:.3f}")
+    print(f"settle_windows = {settle}")
+    print(f"vc_start_v = {figures['vc_start']:.4f}")
+    print(f"vmid_start_v = {figures['vmid_start']:.4f}")
+    print(f"vc_end_v = {figures['vc_end']:.4f}")
+    print(f"sel_close_ns = {figures['sel_close'] * 1e9:.3f}")
+    print(f"clk80_rise_ns = {figures['clk_rise'] * 1e9:.3f}")
     print(f"ms_per_step = {result.ms_per_step():.2f}")
     print(f"lock_steps = {int(result.points)}")
     print(f"lock_run_s = {result.seconds:.0f}")
+    print(f"setup_s = {found['seconds']:.0f}")
 
 
 if __name__ == "__main__":

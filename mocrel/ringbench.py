@@ -12,6 +12,7 @@ LATE_CYCLE = 3
 EARLY_CYCLE = 6
 CYCLES = 8
 RUN_AT = 16e-9
+CKP = f"v({oscillator.CKP})"
 
 
 def band_points():
@@ -34,21 +35,6 @@ def overlaps(lows, highs):
     return result
 
 
-def operating_point(lows, highs):
-    """The band whose range holds 640 MHz nearest its middle, and a fine code by interpolation."""
-    best = None
-    for band, (low, high) in enumerate(zip(lows, highs)):
-        if low <= oscillator.F_OUT <= high:
-            distance = abs((oscillator.F_OUT - low) / (high - low) - 0.5)
-            if best is None or distance < best[0]:
-                best = (distance, band, low, high)
-    if best is None:
-        raise measure.MeasurementError("no band reaches 640 MHz")
-    _, band, low, high = best
-    fine = int(round(oscillator.FINE_MAX * (oscillator.F_OUT - low) / (high - low)))
-    return band, min(max(fine, 0), oscillator.FINE_MAX)
-
-
 def beta_body(band, fine, period, shifted=True):
     """Armed ring whose reference runs at eight ring periods, one edge late and one early.
 
@@ -67,14 +53,11 @@ def beta_body(band, fine, period, shifted=True):
     lines = [
         f".param band={band} fine={fine} vcv=0.9",
         oscillator.ring_fixture(arm="1", ref_low=False, run=stimulus.logic_step("run", RUN_AT, 0, 1)),
-        stimulus.reference_edges(times, node="ref_pin", width=4 * period),
-        "* kit buffer from the pin to the ring's reference input",
-        "xrb1 ref_pin 0 0 vdrv vdrv refn sky130_fd_sc_hd__inv_4",
-        "xrb2 refn 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
+        stimulus.reference_edges(times, node="ref_in", width=4 * period),
         ".options method=trap klu",
         f".tran 10p {stop:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata beta.txt v(ckp) v(ref)", "rusage all", ".endc",
+        f"wrdata beta.txt {CKP} v(ref)", "rusage all", ".endc",
     ]
     return "\n".join(lines), times
 
@@ -83,8 +66,8 @@ def beta_from(nominal, shifted, period):
     """Realigning factors from the ring's falling edges, shifted run against the nominal one."""
 
     def cycle_edges(path):
-        wave_time, values = waveform.read_wrdata(path, ["v(ckp)", "v(ref)"])
-        falls = measure.edges(wave_time, values["v(ckp)"], 0.9, "fall")
+        wave_time, values = waveform.read_wrdata(path, [CKP, "v(ref)"])
+        falls = measure.edges(wave_time, values[CKP], 0.9, "fall")
         refs = measure.edges(wave_time, values["v(ref)"], 0.9, "rise")
         if len(refs) != CYCLES:
             raise measure.MeasurementError(f"{path}: {len(refs)} reference edges, expected {CYCLES}")
@@ -135,14 +118,11 @@ def early_stop_body(band, fine, period):
     lines = [
         f".param band={band} fine={fine} vcv=0.9",
         oscillator.ring_fixture(arm="1", ref_low=False, run=stimulus.logic_step("run", RUN_AT, 0, 1)),
-        stimulus.reference_edges(times, node="ref_pin", width=widths),
-        "* kit buffer from the pin to the ring's reference input",
-        "xrb1 ref_pin 0 0 vdrv vdrv refn sky130_fd_sc_hd__inv_4",
-        "xrb2 refn 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
+        stimulus.reference_edges(times, node="ref_in", width=widths),
         ".options method=trap klu",
         f".tran 15p {stop:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata early_stop.txt v(clk_out) v(ckp) v(ref)", "rusage all", ".endc",
+        f"wrdata early_stop.txt v(clk_out) {CKP} v(ref)", "rusage all", ".endc",
     ]
     return "\n".join(lines), grid, times
 
@@ -154,11 +134,11 @@ def early_stop_from(path, grid, times, period):
     grid holds the due edges and times the edges as driven. The advance of an early rise is how
     much sooner the ring fell than its usual lag behind an on-time edge puts its fall. A ring
     that waits for the reference after run rises has no edge before the first reference edge."""
-    wave_time, values = waveform.read_wrdata(path, ["v(clk_out)", "v(ckp)", "v(ref)"])
+    wave_time, values = waveform.read_wrdata(path, ["v(clk_out)", CKP, "v(ref)"])
     refs = measure.edges(wave_time, values["v(ref)"], 0.9, "rise")
     if len(refs) != len(times):
         raise measure.MeasurementError(f"{path}: {len(refs)} reference edges, expected {len(times)}")
-    falls = measure.edges(wave_time, values["v(ckp)"], 0.9, "fall")
+    falls = measure.edges(wave_time, values[CKP], 0.9, "fall")
 
     def first_fall(after):
         later = falls[falls > after]
@@ -216,7 +196,10 @@ def main():
     # measure every band at both ends of its fine code
     print("ring: band map, 32 points", file=sys.stderr)
     points = band_points()
-    freqs, _ = oscillator.measure_points(points, folder, "bandmap", header, netlist, processes=4)
+    # a quarter of the cores: signoff starts this bench's three corners with the lock bench's,
+    # and each ring path deck holds about 0.9 GB
+    freqs, _ = oscillator.measure_points(points, folder, "bandmap", header, netlist,
+                                         processes=max(1, oscillator.cores() // 4))
     lows, highs = freqs[0::2], freqs[1::2]
     for band in range(oscillator.BANDS):
         print(f"ring: band {band:2d} {lows[band] / 1e6:7.1f} to {highs[band] / 1e6:7.1f} MHz", file=sys.stderr)
@@ -229,7 +212,7 @@ def main():
     plot(lows, highs, folder)
 
     # realigning factor at the 640 MHz band, reference 20 ps late and early
-    band, fine = operating_point(lows, highs)
+    band, fine = oscillator.operating_point(lows, highs)
     print(f"ring: beta at band {band}, fine {fine}", file=sys.stderr)
     (free,), _ = oscillator.measure_points([(band, fine, 0.9)], folder, "operating", header, netlist)
     period = 1.0 / free

@@ -46,24 +46,41 @@ def kit_cells():
     return path
 
 
+CORE = os.path.join("analog", "mocrel_core.sp")
+
+
+def core_file():
+    """The core's hierarchy (ring path, loop, whole core), from the project's root."""
+    path = os.path.abspath(CORE)
+    if not os.path.isfile(path):
+        raise SpiceError(f"{path}: no such file (benches start in the project's root)")
+    return path
+
+
 def deck(title, header, netlist, body, includes=()):
-    """Deck text: title, kit header, standard cells, cells under test, then the body."""
+    """Deck text: title, kit header, standard cells, cells under test, the core's hierarchy, then
+    the body."""
     lines = [f"* {title}", f".include {header}"]
     with open(header) as handle:
         if "sky130_fd_sc_hd.spice" not in handle.read():
             lines.append(f".include {kit_cells()}")
     lines.append(f".include {netlist}")
+    lines.append(f".include {core_file()}")
     lines += [f".include {path}" for path in includes]
     return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
 
 
-def run(text, folder, name, expect=()):
+def run(text, folder, name, expect=(), hsa=False):
     """Run one deck in batch mode; return its figures and its resource counts."""
-    return run_many([(text, name)], folder, expect)[0]
+    return run_many([(text, name)], folder, expect, hsa)[0]
 
 
-def run_many(decks, folder, expect=()):
-    """Run several (text, name) decks side by side, one ngspice thread each, in one folder."""
+def run_many(decks, folder, expect=(), hsa=False):
+    """Run several (text, name) decks side by side, one ngspice thread each, in one folder.
+
+    hsa expands each subcircuit with only the model bins that its devices' sizes need, as the
+    kit's own spinit does: parsing takes a sixth of the time but each step costs about a fifth
+    more, so it suits the short decks."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
@@ -77,7 +94,8 @@ def run_many(decks, folder, expect=()):
             handle.write(text)
         handle = open(log, "w")
         may_fail[log] = may_fail_in(text)
-        process = subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder,
+        command = ["ngspice"] + (["-D", "ngbehavior=hsa"] if hsa else []) + ["-b", os.path.basename(path)]
+        process = subprocess.Popen(command, cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         jobs.append((process, handle, log))
     results = []

@@ -68,6 +68,27 @@ def logic_step(pin, time, before, after, edge=50e-12):
     ])
 
 
+def logic_edges(pin, rises, falls, edge=50e-12, driver=BUFFER):
+    """A logic pin that starts low and follows listed rise and fall times, through a kit cell, or
+    straight from the source with driver None.
+
+    The rises and falls must alternate, a rise first."""
+    if len(rises) != len(falls) or not rises:
+        raise ValueError("logic_edges: one fall for each rise")
+    times = [time for pair in zip(rises, falls) for time in pair]
+    if any(b - a <= edge for a, b in zip(times, times[1:])):
+        raise ValueError("logic_edges: edges must alternate, a rise first, further apart than an edge")
+    points = ["0 0"]
+    for rise, fall in zip(rises, falls):
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + edge:.6e} 0"]
+    if driver is None:
+        return f"v_{pin} {pin} 0 pwl(" + " ".join(points) + ")"
+    return "\n".join([
+        f"v_{pin} {pin}_src 0 pwl(" + " ".join(points) + ")",
+        f"x_{pin} {pin}_src 0 0 vdrv vdrv {pin} {driver}",
+    ])
+
+
 def code_bits(name, width):
     """Parameters that split a code parameter into bits, most significant first."""
     lines = []

@@ -26,7 +26,7 @@ def write(path, names, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12, error_per_volt=None):
+def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12):
     """Open-loop run whose error ramps from +span to -span, with known zero points."""
     time = np.arange(0, cycles * T_REF, 5e-12)
     # held for three cycles, then ramped, as the bench's deck does
@@ -39,36 +39,32 @@ def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12, error_per_
     fbp = piecewise(time, [(f, f + T_RING / 2) for f in fbp_edges])
     # pump steps 1 mV for each 10 ps of error beyond its zero, at the window
     steps = (errors - zero_charge) / 10e-12 * 1e-3
-    vq = np.full_like(time, 0.9)
+    vc = np.full_like(time, 0.9)
     for k, o in enumerate(opened):
-        vq[time >= o + 1e-9] += steps[k]
+        vc[time >= o + 1e-9] += steps[k]
     early = np.zeros_like(time)
     for k, o in enumerate(opened):
         if errors[k] < zero_sampler:
             early[(time >= o + 1.5e-9) & (time < o + T_REF + 1.5e-9)] = 1.8
-    names, columns = ["v(refd)", "v(fbp)", "v(sel_pfd)", "v(vq)", "v(early)"], [time, refd, fbp, sel, vq, early]
-    if error_per_volt is not None:
-        # vc steps at each window so that e = error_per_volt * (vc - 0.9)
-        vc = np.full_like(time, 0.9 + errors[0] / error_per_volt)
-        for k, o in enumerate(opened):
-            vc[time >= o - 1e-9] = 0.9 + errors[k] / error_per_volt
-        names, columns = names + ["v(vc)"], columns + [vc]
-    write(path, names, columns)
+    write(path, ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)", "v(vc)", "v(early)"], [time, refd, fbp, sel, vc, early])
+    return errors
 
 
 def test_trim_offset_known_zeros(tmp_path):
     path = tmp_path / "trim.txt"
     trim_run(path, zero_charge=8e-12, zero_sampler=-3e-12, span=15e-12)
-    offset, sampler = lockbench.trim_offset(str(path))
+    offset, sampler, slope = lockbench.trim_offset(str(path))
     # the sampler's zero is known to half a ramp step, 2.1 ps here
     assert offset == pytest.approx(11e-12, abs=2.2e-12)
     assert sampler == pytest.approx(-3e-12, abs=2.2e-12)
+    # the run's pump steps 1 mV for each 10 ps of error
+    assert slope == pytest.approx(1e-3 / 10e-12, rel=1e-3)
 
 
 def test_trim_offset_other_sign(tmp_path):
     path = tmp_path / "trim.txt"
     trim_run(path, zero_charge=-8e-12, zero_sampler=5e-12, span=15e-12)
-    offset, _ = lockbench.trim_offset(str(path))
+    offset, _, _ = lockbench.trim_offset(str(path))
     assert offset == pytest.approx(-13e-12, abs=2.2e-12)
 
 
@@ -79,28 +75,39 @@ def test_trim_offset_sampler_that_never_flips_fails(tmp_path):
         lockbench.trim_offset(str(path))
 
 
-def lock_run(path, tie_edge=None, tie=0.0, duty=0.5, cycles=24):
-    """Locked core: ideal 640 MHz output, one output edge moved, errors zero."""
+ARM_AT = 2e-9 + 4 * T_REF - T_REF / 2
+
+
+def lock_run(path, tie_edge=None, tie=0.0, duty=0.5, cycles=24, errors=None):
+    """Core run: ideal 640 MHz output, one output edge moved, window errors given (zero by
+    default); the windows before ARM_AT are the unarmed ones."""
     time = np.arange(0, cycles * T_REF, 5e-12)
     starts = np.arange(int(cycles * 8)) * T_RING + 1e-9
     if tie_edge is not None:
         starts[tie_edge] += tie
     clk = piecewise(time, [(s, s + duty * T_RING) for s in starts])
     opened = np.arange(cycles) * T_REF + 2e-9
+    errors = np.zeros(cycles) if errors is None else np.asarray(errors)
     sel = piecewise(time, [(o, o + T_RING) for o in opened])
     refd = piecewise(time, [(o + 0.8e-9, o + 0.8e-9 + T_REF / 2) for o in opened])
-    fbp = piecewise(time, [(o + 0.8e-9, o + 0.8e-9 + T_RING / 2) for o in opened])
-    vc = np.full_like(time, 0.9)
+    fbp = piecewise(time, [(o + 0.8e-9 + e, o + 0.8e-9 + e + T_RING / 2) for o, e in zip(opened, errors)])
+    vc = np.interp(time, [0, ARM_AT, cycles * T_REF], [0.9, 0.9, 0.86])
+    vmid = np.full_like(time, 0.899)
     current = np.full_like(time, -5e-3)
-    write(path, ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_pfd)", "v(xcore.vc)", "v(early)", "i(vsup)"],
-          [time, clk, refd, fbp, sel, vc, np.zeros_like(time), current])
+    # the ring's reference 0.5 ns into each window, sel falling 1.2 ns after it, clk80 rising 5 ns after it
+    ref = piecewise(time, [(o + 0.5e-9, o + 0.5e-9 + T_REF / 2) for o in opened])
+    sel_div = piecewise(time, [(o, o + 1.7e-9) for o in opened])
+    clk80 = piecewise(time, [(o + 5.5e-9, o + 5.5e-9 + T_REF / 2) for o in opened])
+    write(path, ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)", "v(xcore.vc)",
+                 "v(xcore.vmid)", "i(vsup)", "v(ref)", "v(xcore.sel)", "v(clk80)"],
+          [time, clk, refd, fbp, sel, vc, vmid, current, ref, sel_div, clk80])
 
 
 def test_lock_figures_of_a_clean_clock(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "lock.txt"
     lock_run(path)
-    figures = lockbench.analyse(str(path), 2e-9)
+    figures = lockbench.analyse(str(path), ARM_AT)
     assert figures["locked"] == 1
     assert figures["jitter"] < 0.5e-12
     assert figures["power"] == pytest.approx(9e-3, rel=1e-3)
@@ -110,16 +117,25 @@ def test_lock_figures_of_a_clean_clock(tmp_path, monkeypatch):
 def test_lock_figures_see_one_moved_edge(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "lock.txt"
-    lock_run(path, tie_edge=150, tie=20e-12)
-    figures = lockbench.analyse(str(path), 2e-9)
+    # edge 170 lies in the held windows
+    lock_run(path, tie_edge=170, tie=20e-12)
+    figures = lockbench.analyse(str(path), ARM_AT)
     assert figures["jitter"] == pytest.approx(20e-12, abs=1e-12)
+
+
+def test_lock_figures_ignore_an_edge_before_the_held_windows(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    # edge 60 lies in the eighth window, before the last eight
+    lock_run(path, tie_edge=60, tie=20e-12)
+    assert lockbench.analyse(str(path), ARM_AT)["jitter"] < 0.5e-12
 
 
 def test_lock_figures_see_duty(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "lock.txt"
     lock_run(path, duty=0.45)
-    figures = lockbench.analyse(str(path), 2e-9)
+    figures = lockbench.analyse(str(path), ARM_AT)
     assert np.max(figures["duty"]) == pytest.approx(45.0, abs=0.5)
 
 
@@ -143,13 +159,6 @@ def test_trim_code_rounds_and_reports_the_residual():
     assert residual == pytest.approx(0.5e-12, abs=1e-15)
 
 
-def test_probe_error_too_short_fails(tmp_path):
-    path = tmp_path / "probe.txt"
-    probe_run(path, [-100e-12] * 5)
-    with pytest.raises(measure.MeasurementError, match="lost"):
-        lockbench.probe_error(str(path))
-
-
 def test_trim_code_clamps_to_its_range():
     trim, residual = lockbench.trim_code([(-5, 80e-12), (5, 60e-12)])
     assert trim == lockbench.TRIM_RANGE[1]
@@ -166,66 +175,185 @@ def test_trim_code_needs_two_codes():
         lockbench.trim_code([(-5, 4e-12)])
 
 
-def test_lock_level_from_a_fast_probe():
-    # -4 ps a mV: -100 ps at 1.0 V puts lock at 0.975 V
-    assert lockbench.lock_level(1.0, -100e-12, -4e-9) == pytest.approx(0.975, abs=1e-6)
-
-
-def test_lock_level_scales_with_the_gain():
-    # twice the gain, half the distance
-    assert lockbench.lock_level(1.0, -100e-12, -8e-9) == pytest.approx(0.9875, abs=1e-6)
-
-
-def test_lock_level_fails_on_the_slow_side():
-    # a slow ring is only partly realigned, so its error does not measure the distance
-    with pytest.raises(measure.MeasurementError, match="slow"):
-        lockbench.lock_level(1.0, 30e-12, -4e-9)
-
-
-def test_lock_level_fails_when_vc_slows_the_ring():
-    with pytest.raises(measure.MeasurementError, match="speed up"):
-        lockbench.lock_level(1.0, -100e-12, 4e-9)
-
-
-def probe_run(path, errors):
-    """Probe windows with the ring's edge `error` after the reference's, NaN for a lost one."""
-    cycles = len(errors)
-    time = np.arange(0, cycles * T_REF, 5e-12)
-    opened = np.arange(cycles) * T_REF + 2e-9
-    refd_edges = opened + 0.8e-9
-    fbp_edges = refd_edges + np.nan_to_num(errors, nan=2 * T_RING)
-    sel = piecewise(time, [(o, o + T_RING) for o in opened])
-    refd = piecewise(time, [(r, r + T_REF / 2) for r in refd_edges])
-    fbp = piecewise(time, [(f, f + T_RING / 2) for f in fbp_edges])
-    vc = np.full_like(time, 0.95)
-    write(path, ["v(xcore.refd)", "v(xcore.fbp)", "v(xcore.sel_wide)", "v(xcore.vc)"], [time, refd, fbp, sel, vc])
-
-
-def test_probe_error_known_value(tmp_path):
-    path = tmp_path / "probe.txt"
-    # only the last four windows count
-    probe_run(path, [-400e-12, -250e-12, -180e-12, -150e-12, -120e-12, -100e-12, -110e-12, -100e-12])
-    assert lockbench.probe_error(str(path)) == pytest.approx(-105e-12, abs=1e-12)
-
-
-def test_probe_error_slow_ring_is_positive(tmp_path):
-    path = tmp_path / "probe.txt"
-    probe_run(path, [80e-12, 70e-12, 60e-12, 60e-12, 60e-12, 60e-12, 60e-12, 60e-12])
-    assert lockbench.probe_error(str(path)) == pytest.approx(60e-12, abs=1e-12)
-
-
-def test_probe_error_lost_window_fails(tmp_path):
-    path = tmp_path / "probe.txt"
-    probe_run(path, [-100e-12, -100e-12, -100e-12, -100e-12, -100e-12, np.nan, -100e-12, -100e-12])
-    with pytest.raises(measure.MeasurementError, match="lost"):
-        lockbench.probe_error(str(path))
-
-
-def test_trim_offset_ring_gain_and_lock_vc(tmp_path):
+def test_trim_offset_garbled_run_fails(tmp_path):
     path = tmp_path / "trim.txt"
-    trim_run(path, zero_charge=8e-12, zero_sampler=-3e-12, span=15e-12, error_per_volt=-4e-9)
-    lockbench.trim_offset(str(path))
-    assert lockbench.trim_offset.error_per_volt == pytest.approx(-4e-9, rel=0.02)
-    # the sampler's zero, -3 ps, lies 0.75 mV above 0.9 V
-    # within the ramp's step of about 4 ps, 1 mV
-    assert lockbench.trim_offset.vc_at_zero == pytest.approx(0.90075, abs=5e-4)
+    trim_run(path, zero_charge=0.0, zero_sampler=0.0)
+    path.write_text(path.read_text().replace("v(vc)", "v(vq)"))
+    with pytest.raises(Exception, match="v\\(vc\\)"):
+        lockbench.trim_offset(str(path))
+
+
+def test_measured_shift_of_the_replicas(tmp_path):
+    path = tmp_path / "trim.txt"
+    errors = trim_run(path, zero_charge=0.0, zero_sampler=0.0)
+    # the detector's windows are those of the deck's armed cycles, from the second on; the run
+    # above sets fbp 0 ps off the errors, so errors set 7 ps early read 7 ps late
+    assert lockbench.measured_shift(str(path), np.concatenate([[0.0], errors - 7e-12])) == pytest.approx(7e-12, abs=0.2e-12)
+    assert lockbench.measured_shift(str(path), np.concatenate([[0.0], errors + 5e-12])) == pytest.approx(-5e-12, abs=0.2e-12)
+
+
+def test_error_per_volt_known_answer():
+    # 640 to 650 MHz over 80 mV: eight periods shrink by 8 * 24.04 ps
+    gain = lockbench.error_per_volt(640e6, 650e6, 0.86, 0.94)
+    assert gain == pytest.approx(-8 * (1 / 640e6 - 1 / 650e6) / 0.08, rel=1e-9)
+    assert gain == pytest.approx(-2.404e-9, rel=1e-3)
+
+
+def test_error_per_volt_fails_for_a_ring_that_slows():
+    with pytest.raises(measure.MeasurementError, match="speed up"):
+        lockbench.error_per_volt(650e6, 640e6, 0.86, 0.94)
+
+
+def test_error_per_volt_fails_for_levels_out_of_order():
+    with pytest.raises(measure.MeasurementError, match="order"):
+        lockbench.error_per_volt(640e6, 650e6, 0.94, 0.86)
+
+
+def test_trim_errors_ramp_down_through_the_centre():
+    errors = lockbench.trim_errors(2e-12, 10e-12, 5)
+    np.testing.assert_allclose(errors[:lockbench.TRIM_LEAD], [12e-12] * lockbench.TRIM_LEAD)
+    np.testing.assert_allclose(errors[lockbench.TRIM_LEAD:], [12e-12, 7e-12, 2e-12, -3e-12, -8e-12])
+
+
+def test_trim_body_sets_xp_off_the_reference_by_the_error(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    errors = [0.0, 10e-12, -20e-12, 0.0, 5e-12]
+    body, start = lockbench.trim_body(-3, errors, {"o": 0.9, "s": 0.9})
+    assert ".param trim=-3" in body
+    line = next(line for line in body.splitlines() if line.startswith("v_xp "))
+    values = [float(word) for word in line[line.index("(") + 1:line.rindex(")")].replace("{vdd}", "1").split()]
+    times, levels = values[0::2], values[1::2]
+    falls = [times[k] for k in range(1, len(times)) if levels[k - 1] == 1 and levels[k] == 0]
+    # the first fall of each reference cycle lies XP_LAG + error after its reference edge
+    for cycle, error in enumerate(errors):
+        ref = lockbench.TRIM_START + cycle * 12.5e-9
+        assert falls[8 * cycle] == pytest.approx(ref + lockbench.XP_LAG + error + lockbench.TRIM_EDGE, abs=1e-15)
+    assert start == pytest.approx(lockbench.TRIM_START + lockbench.TRIM_LEAD * 12.5e-9 - 6.25e-9)
+    assert "v(xloop.xcp.o)=0.90000" in body
+
+
+def test_preset_points_cover_the_low_bands_at_both_ends(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    points = lockbench.preset_points()
+    assert len(points) == 2 * lockbench.PRESET_BANDS
+    assert {point[0] for point in points} == set(range(lockbench.PRESET_BANDS))
+    assert {point[1] for point in points} == {0, 1023}
+    assert {point[2] for point in points} == {0.9}
+
+
+def test_preset_level_follows_the_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert lockbench.preset_level() == pytest.approx(0.855, abs=1e-12)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    assert [point[2] for point in lockbench.preset_points()] == [pytest.approx(0.945, abs=1e-12)] * 8
+
+
+def test_measured_shift_with_another_edge_in_the_window_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    errors = trim_run(path, zero_charge=0.0, zero_sampler=0.0)
+    with pytest.raises(measure.MeasurementError, match="another edge"):
+        lockbench.measured_shift(str(path), np.concatenate([[0.0], errors + 1.3e-9]))
+
+
+def test_lock_figures_read_the_start_and_the_held_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    # three unarmed windows at -100, -110 and -105 ps (median -105), then settling to +3 ps
+    errors = [-300e-12, -100e-12, -110e-12, -105e-12] + list(-100e-12 * 0.8 ** np.arange(1, 9)) + [3e-12] * 12
+    lock_run(path, errors=errors)
+    figures = lockbench.analyse(str(path), ARM_AT)
+    assert figures["start_error"] == pytest.approx(-105e-12, abs=0.5e-12)
+    assert figures["held_error"] == pytest.approx(3e-12, abs=0.5e-12)
+    assert figures["locked"] == 1
+    # armed windows: -80, -64, -51.2, -41, -32.8, -26.2, -21, -16.8 ps, then +3 ps from the ninth
+    assert figures["settled"] == 8
+    assert figures["vc_start"] == pytest.approx(0.9, abs=1e-4)
+    assert figures["vmid_start"] == pytest.approx(0.899, abs=1e-4)
+
+
+def test_lock_figures_slow_start_is_positive(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    errors = [0.0, 60e-12, 70e-12, 60e-12] + [0.0] * 20
+    lock_run(path, errors=errors)
+    assert lockbench.analyse(str(path), ARM_AT)["start_error"] == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_lock_figures_unlocked_when_one_held_window_is_out(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    errors = [-100e-12] * 4 + [0.0] * 17 + [-12e-12] + [0.0] * 2
+    lock_run(path, errors=errors)
+    assert lockbench.analyse(str(path), ARM_AT)["locked"] == 0
+
+
+def test_lock_figures_fail_when_the_start_lost_the_reference(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    # the third unarmed window's ring edge falls outside its window
+    errors = [0.0, 0.0, 2 * T_RING, 0.0] + [0.0] * 20
+    lock_run(path, errors=errors)
+    with pytest.raises(measure.MeasurementError, match="unarmed"):
+        lockbench.analyse(str(path), ARM_AT)
+
+
+def test_settle_windows_known_answers():
+    # 100 ps to 2.5 ps at g = 0.146: ln 40 / -ln 0.854 = 23.4, so 24
+    assert lockbench.settle_windows(0.146) == 24
+    # twice the gain, about half the windows: ln 40 / -ln 0.708 = 10.70, so 11
+    assert lockbench.settle_windows(0.292) == 11
+    assert lockbench.settle_windows(0.106, 100e-12, 10e-12) == 21
+
+
+def test_settle_windows_bounded_and_checked():
+    assert lockbench.settle_windows(0.9) == lockbench.SETTLE_RANGE[0]
+    assert lockbench.settle_windows(0.01) == lockbench.SETTLE_RANGE[1]
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        lockbench.settle_windows(-0.1)
+    with pytest.raises(measure.MeasurementError, match="exceed"):
+        lockbench.settle_windows(0.1, 5e-12, 10e-12)
+
+
+def test_loop_gain_known_answer():
+    # 0.05 mV a ps of error and -2.9 ps a mV: g = 0.145
+    assert lockbench.loop_gain(0.05e-3 / 1e-12, -2.9e-12 / 1e-3) == pytest.approx(0.145, rel=1e-9)
+
+
+def test_loop_gain_fails_on_either_wrong_sign():
+    with pytest.raises(measure.MeasurementError, match="pump"):
+        lockbench.loop_gain(-0.05e-3 / 1e-12, -2.9e-12 / 1e-3)
+    with pytest.raises(measure.MeasurementError, match="speed up"):
+        lockbench.loop_gain(0.05e-3 / 1e-12, 2.9e-12 / 1e-3)
+
+
+def test_arm_time_lies_between_reference_edges():
+    first = lockbench.REF_START + 2 * T_REF
+    assert lockbench.arm_time() == pytest.approx(first + lockbench.UNARMED * T_REF - T_REF / 2, abs=1e-15)
+
+
+def test_lock_figures_read_the_divider_timing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    lock_run(path)
+    figures = lockbench.analyse(str(path), ARM_AT)
+    # 40 ps edges cross mid-supply 20 ps in, on both the reference and the later edge
+    assert figures["sel_close"] == pytest.approx(1.2e-9, abs=1e-12)
+    assert figures["clk_rise"] == pytest.approx(5.0e-9, abs=1e-12)
+
+
+def test_edge_lag_needs_a_following_edge():
+    time = np.arange(0, 40e-9, 5e-12)
+    ref = piecewise(time, [(2e-9, 8e-9), (14.5e-9, 20e-9)])
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.MeasurementError, match="follows"):
+        lockbench.edge_lag(time, ref, flat, "fall", 0.0)
+
+
+def test_lock_body_resets_with_en_after_a_settled_operating_point(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    body, arm_at = lockbench.lock_body(1, 656, -9, {"o": 0.9, "s": 0.9}, 16)
+    # en starts high, so that the operating point holds a settled bias, and is low from 1 to 16 ns
+    assert "v_en en_src 0 pwl(0 {vdd} 1.0000e-09 {vdd} 1.0500e-09 0 1.6000e-08 0 1.6050e-08 {vdd})" in body
+    # the detector is armed and vc released at the same instant
+    assert f"v_cp_en cp_en_src 0 pwl(0 {{0*vdd}} {arm_at:.6e}" in body
+    assert f"v_preset preset_src 0 pwl(0 {{1*vdd}} {arm_at:.6e}" in body

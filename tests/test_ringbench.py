@@ -27,14 +27,14 @@ def test_band_that_does_not_rise_fails():
 def test_operating_point_takes_the_band_nearest_its_middle():
     lows = [500e6, 600e6, 630e6]
     highs = [650e6, 700e6, 900e6]
-    band, fine = ringbench.operating_point(lows, highs)
+    band, fine = oscillator.operating_point(lows, highs)
     assert band == 1
     assert fine == round(1023 * 40 / 100)
 
 
 def test_operating_point_fails_without_640():
     with pytest.raises(measure.MeasurementError, match="640"):
-        ringbench.operating_point([300e6, 400e6], [390e6, 500e6])
+        oscillator.operating_point([300e6, 400e6], [390e6, 500e6])
 
 
 def synthetic_beta(tmp_path, late_factor, early_factor, period=1.5625e-9, shifted=True, name="beta.txt", wobble=0.0):
@@ -72,7 +72,7 @@ def synthetic_beta(tmp_path, late_factor, early_factor, period=1.5625e-9, shifte
     ckp = np.interp(time, *square(ckp_points))
     path = tmp_path / name
     with open(path, "w") as handle:
-        handle.write("time v(ckp) v(ref)\n")
+        handle.write("time v(xpath.ckp) v(ref)\n")
         for row in zip(time, ckp, ref):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
     return path, [s + d for s, d in zip(starts, shifts)]
@@ -152,7 +152,7 @@ def synthetic_early_stop(tmp_path, advances, drop_ref=False, free_start=False):
         ref[wave_time > times[-1] - 1e-9] = 0.0
     path = tmp_path / "early_stop.txt"
     with open(path, "w") as handle:
-        handle.write("time v(clk_out) v(ckp) v(ref)\n")
+        handle.write("time v(clk_out) v(xpath.ckp) v(ref)\n")
         for row in zip(wave_time, ckp, ckp, ref):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
     grid, times, _, _ = ringbench.early_stop_edges(PERIOD)
@@ -188,3 +188,18 @@ def test_early_stop_counts_edges_of_a_ring_that_did_not_wait(tmp_path):
     expected = len([f for f in ringbench.RUN_AT + 0.2e-9 + PERIOD * np.arange(20)
                     if f < grid[0] + DELAY])
     assert before == expected and before >= 1
+
+
+def test_split_fills_one_pass_with_the_fewest_runs():
+    points = list(range(10))
+    assert oscillator.split(points, 8) == [[0, 1], [2, 3], [4, 5], [6, 7], [8, 9]]
+    assert oscillator.split(points, 4) == [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9]]
+    assert oscillator.split(points, 1) == [points]
+    assert oscillator.split(points[:2], 8) == [[0], [1]]
+
+
+def test_split_fails_without_points_or_processes():
+    with pytest.raises(measure.MeasurementError):
+        oscillator.split([], 8)
+    with pytest.raises(measure.MeasurementError):
+        oscillator.split([1, 2], 0)

@@ -23,6 +23,24 @@ def test_rc_step_gives_its_known_value(tmp_path):
     assert result["v_tau"] == pytest.approx(0.6321, abs=2e-3)
 
 
+def test_rc_step_under_hsa_gives_the_same_value(tmp_path):
+    result = spice.run(deck("spice_rc.sp"), str(tmp_path), "rc", expect=["v_tau"], hsa=True)
+    assert result["v_tau"] == pytest.approx(0.6321, abs=2e-3)
+    with open(result.log) as handle:
+        assert "Compatibility modes selected: hs a" in handle.read()
+
+
+def test_deck_includes_the_core_after_the_cells(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.include /kit/sky130_fd_sc_hd.spice\n")
+    text = spice.deck("t", str(header), "/cells.spice", "r1 a 0 1")
+    lines = text.splitlines()
+    assert lines.index(".include /cells.spice") + 1 == lines.index(f".include {spice.core_file()}")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(spice.SpiceError, match="mocrel_core.sp: no such file"):
+        spice.core_file()
+
+
 @pytest.mark.parametrize("case, message", [
     ("spice_ic_misspelt.sp", "IC on non-existent node - bb"),
     ("spice_measure_used.sp", "t_never"),

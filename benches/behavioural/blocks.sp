@@ -8,7 +8,7 @@ x3 ref vss vss vdd vdd refb sky130_fd_sc_hd__inv_2
 .ends refbuf
 
 * detector from kit flops, armed by sel, no early-reference memory
-.subckt pfd refd fbp sel up upb dn dnb vdd vss
+.subckt pfd refd fbp sel arm up upb dn dnb vdd vss
 xu refd vdd rstb vss vss vdd vdd up sky130_fd_sc_hd__dfrtp_1
 xd fbp vdd rstb vss vss vdd vdd dn sky130_fd_sc_hd__dfrtp_1
 xa up dn vss vss vdd vdd both sky130_fd_sc_hd__nand2_1

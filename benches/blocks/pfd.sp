@@ -36,7 +36,7 @@ vmeter_sampler_refd refd_net refd_sampler 0
 vmeter_sampler_fbp fbp_net fbp_sampler 0
 
 * detector under test, and the sampler that shares its inputs
-xdut refd_pfd fbp_pfd sel up upb dn dnb vdd 0 pfd
+xdut refd_pfd fbp_pfd sel vdd up upb dn dnb vdd 0 pfd
 xsampler refd_sampler fbp_sampler early sampler_vdd 0 sampler
 * synchroniser flop of the logic, and its wire (estimate)
 xsync sync_clk early 0 0 vdrv vdrv early_sync sky130_fd_sc_hd__dfxtp_1

@@ -31,7 +31,7 @@ csel_wire sel 0 10f
 
 * sampler under test, and the detector that shares its inputs
 xdut refd fbp early vdd 0 sampler
-xpfd refd fbp sel up upb dn dnb pfd_vdd 0 pfd
+xpfd refd fbp sel pfd_vdd up upb dn dnb pfd_vdd 0 pfd
 cup up 0 8f
 cupb upb 0 8f
 cdn dn 0 8f

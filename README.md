@@ -27,44 +27,61 @@ ref_in ──► refbuf ──ref──► ring ◄── vbp/vbn ── vtoi �
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The ring
-figures come from runs of `signoff sim signoff/mocrel.toml ring --corner
-CORNER` made on 2026-12-20, and the tt and ss lock figures from the
-`signoff run` of CI on a clean clone of this design on the same day.
+Every figure below is from the schematic (no layout is drawn yet). The lock
+figures come from runs of `signoff sim signoff/mocrel.toml lock --corner
+CORNER` made on 2026-12-21 on this design, one corner at a time beside one or
+two other runs. The ring figures at tt come from `signoff sim
+signoff/mocrel.toml ring --corner tt` on 2026-12-21 on this design; those at
+ss and ff come from runs of 2026-12-20, before the core was built from its
+three paths and the output gate's flops gained their reset, and CI's
+`signoff run` measures them again.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | at most 480 MHz | 424.2 MHz | 388.8 MHz | 460.3 MHz | ring bench |
-| Highest frequency of band 15 | at least 720 MHz | 1316.0 MHz | 1051.7 MHz | 1588.7 MHz | ring bench |
-| Least overlap of adjacent bands | at least 10 % | 54.3 % | 55.4 % | 53.7 % | ring bench |
+| Lowest frequency of band 0 | at most 480 MHz | 424.5 MHz | 388.8 MHz | 460.3 MHz | ring bench |
+| Highest frequency of band 15 | at least 720 MHz | 1318.4 MHz | 1051.7 MHz | 1588.7 MHz | ring bench |
+| Least overlap of adjacent bands | at least 10 % | 54.8 % | 55.4 % | 53.7 % | ring bench |
 | Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 0.966 | 1.125 | ring bench |
-| Shortest output pulse, reference stopping high early | at least 45 % | 48.7 % | 46.7 % | 47.2 % | ring bench |
+| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.7 % | 47.2 % | ring bench |
 | Ring edges between run rising and the first reference | 0 | 0 | 0 | 0 | ring bench |
-| Transistor loop reaches and holds lock | 1 | 1 | 1 | not locked (44 cycles) | lock bench |
-| Deterministic jitter after trim, peak to peak | at most 35 ps | 13.0 ps | 22.7 ps | 41.3 ps | lock bench |
-| Locked power of the analog core | at most 14 mW | 5.07 mW | | | lock bench |
-| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 49.8 to 50.7 % | 48.0 to 50.4 % | 51.1 to 52.2 % | lock bench |
+| Transistor loop reaches and holds lock | 1 | 1 | 1 | 0 (not locked) | lock bench |
+| Deterministic jitter after trim, peak to peak | at most 35 ps | 13.3 ps | 22.1 ps | 35.3 ps (missed) | lock bench |
+| Locked power of the analog core | at most 14 mW | 5.07 mW | 4.68 mW | 5.54 mW | lock bench |
+| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 49.8 to 50.9 % | 48.1 to 50.4 % | 51.1 to 52.1 % | lock bench |
 
 The ring bench measures every band at fine 0 with vc 0.86 V and at fine 1023
 with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
 early in another, each against the same run without the shifts. Its time step
 costs 20 to 26 ms, and it ran in 497 s (ss) to 897 s (ff) beside other runs.
 
-The lock bench picks the band and fine code from the band map at the corner,
-finds the trim code on the transistor detector, pump, capacitor, sampler and
-replica path, measures the whole core's error at vc 1.0 V with its detector
-unarmed, and then runs the whole core from 60 mV above the lock point so
-found. The detector is armed eight reference cycles after en, and the run
-lasts 58 cycles. Lock means that each of the last 16 windows has an error
-within 10 ps and that the output's mean period is 1/640 MHz within 1 ps. At
-tt it chose band 1, fine 651 and trim -9, started at vc 0.9215 V, settled
-within 18 windows and ended at 0.8595 V. Its time step costs 54.3 ms; the
-closed-loop run took 29243 steps and 1691 s, and the whole bench 3707 s beside
-the other benches of CI. At ss it chose band 2, fine 653 and trim -10 and
-settled within 26 windows (53.1 ms a step, 1552 s, bench 3437 s). The power
-excludes the logic, which is not built yet. The ff figures come from the same
-script run outside signoff with the corner's kit header and 44 cycles, before
-the run was lengthened to 58.
+The lock bench first sets up on small decks side by side: a preset band map of
+bands 0 to 3 at both ends of their fine code with vc at half the supply, where
+the loop capacitor's preset leaves it (the band whose range holds 640 MHz
+nearest its middle, and the fine code by interpolation); the pump alone, to
+settle its reference; the offset trim search on the loop and the detector
+replicas without the ring, which also measures the pump's step a picosecond of
+error; and the ring path's error a volt. It prints the set-up's wall time as
+`setup_s`. The lock run then starts from a pinned state: en is high at the
+operating point and low from 1 to 16 ns, which halts the ring in its window
+and resets the divider and the output gate; vc follows vmid through the
+preset, and the detector stays unarmed (its memory held clear) for ten
+windows, the last three of which give the start error. The detector is then
+armed, and the run lasts as many windows as the measured loop gain needs to
+bring 100 ps within 2.5 ps, and eight held windows more. Lock means that each
+of the eight held windows has an error within 10 ps and that the output's
+mean period is 1/640 MHz within 1 ps. The power excludes the logic, which is
+not built yet. At tt it chose band 1, fine 656 and trim -8 (loop gain 0.174 from
+-2.97 ps/mV and 0.0584 mV/ps), started 104.9 ps fast with vc at 0.8983 V,
+settled within 16 armed windows and held -3.5 ps on average; the set-up took
+202 s and the lock run 1057 s (47.9 ms a step), 1260 s in all. At ss it chose
+band 2, fine 688 and trim -8 (gain 0.089), started 57.7 ps fast, settled
+within 28 windows and held -2.1 ps; set-up 217 s, lock run 1329 s, 1548 s in
+all. At ff it chose band 1, fine 249 and trim -14 (gain 0.187) and started 66.3 ps fast, but the
+error kept moving by 10 to 20 ps from window to window (+14.5 to -9.5 ps over
+the held windows, mean +7.1 ps), so lock was not declared; set-up 254 s, lock
+run 1959 s at 77.9 ms a step, 2214 s in all. In each run the ring came into
+its window in the fourth to sixth window after en rose, within the ten
+unarmed ones.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
@@ -78,8 +95,10 @@ bench uses it. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
-Run the typical lock run on the whole transistor core. It took 2230 s on a
-fresh clone (design notes, "Set-up on a fresh machine"). It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
+Run the typical lock run on the whole transistor core. The bench took 1260 s
+at tt with nothing else running (`signoff sim`, 2026-12-21); on a fresh clone
+the Python environment is built first (design notes, "Set-up on a fresh
+machine"). It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
 are missed or not measured, and fails only when the bench itself fails:
 
     make lock
