@@ -90,14 +90,12 @@ Pins of the analog core
 Results
 -------
 
-All figures are from the schematic with estimated wire loads. The lock
-figures come from ``signoff sim signoff/mocrel.toml lock`` runs at each corner
-on 2026-12-21, the ring figures at tt from ``signoff sim signoff/mocrel.toml
-ring --corner tt`` on the same day, and the ring figures at ss and ff from
-runs of 2026-12-20, before the core was built from its three paths and the
-output gate's flops gained their reset. The rows of the model, the logic, the
-noise estimate and the gate and standby benches are not built yet and stand
-open.
+All figures are from the schematic with estimated wire loads, from CI's
+``signoff run`` on a clean clone of commit 754196b (2026-12-21); the lock
+figures are the same as those of ``signoff sim signoff/mocrel.toml lock`` runs
+at each corner on the same design that day. The rows of the model, the logic,
+the noise estimate and the gate and standby benches are not built yet and
+stand open.
 
 .. list-table::
    :header-rows: 1
@@ -110,28 +108,28 @@ open.
    * - Lowest frequency (band 0, fine 0, vc 0.86 V)
      - at most 480 MHz
      - 424.5 MHz
-     - 388.8 MHz
-     - 460.3 MHz
+     - 389.2 MHz
+     - 460.2 MHz
    * - Highest frequency (band 15, fine 1023, vc 0.94 V)
      - at least 720 MHz
      - 1318.4 MHz
-     - 1051.7 MHz
-     - 1588.7 MHz
+     - 1054.2 MHz
+     - 1589.1 MHz
    * - Least overlap of adjacent bands
      - at least 10 %
      - 54.8 %
      - 55.4 %
-     - 53.7 %
+     - 53.8 %
    * - Realigning factor (late, early)
      - at least 0.85
      - 1.203, 1.313
-     - 1.080, 0.966
-     - 1.216, 1.125
+     - 1.104, 0.988
+     - 1.238, 1.258
    * - Shortest output pulse, reference stopping high 100 to 600 ps early
      - at least 45 %
      - 48.8 %
-     - 46.7 %
-     - 47.2 %
+     - 46.9 %
+     - 47.3 %
    * - Lock of the transistor loop from its pinned start (start error)
      - locked
      - locked in 16 windows (-104.9 ps)

@@ -124,9 +124,10 @@ def pump_levels(path):
 # the deck's sources on the nodes, the detector's error is zero when xp's source falls XP_LAG
 # after the reference's rises (trim deck at tt; 8 ps between the core's own edges).
 # sel falls SEL_CLOSE after the reference, late enough that the window never ends the
-# detector's pulses: with sel falling 0.44 ns after the reference, as the probe read it far
-# from lock, the window cut them and the pump's zero sat 6.5 ps off; from 0.94 to 2.44 ns it
-# moved by 0.1 ps (trim decks at tt, doc/design_notes.rst, "The trim deck's window").
+# detector's pulses: with sel falling 0.44 ns after the reference, as the core's does at tt, the
+# deck's window cut them and the pump's zero sat 6.5 ps off the core's held error; from 0.94 to
+# 2.44 ns it moved by 0.1 ps and matched the core's (trim decks at tt, doc/design_notes.rst,
+# "The trim deck's window").
 SEL_LEAD = 1.07e-9
 SEL_CLOSE = 1.5e-9
 CLK_RISE = 5.25e-9

@@ -27,22 +27,18 @@ ref_in ──► refbuf ──ref──► ring ◄── vbp/vbn ── vtoi �
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The lock
-figures come from runs of `signoff sim signoff/mocrel.toml lock --corner
-CORNER` made on 2026-12-21 on this design, one corner at a time beside one or
-two other runs. The ring figures at tt come from `signoff sim
-signoff/mocrel.toml ring --corner tt` on 2026-12-21 on this design; those at
-ss and ff come from runs of 2026-12-20, before the core was built from its
-three paths and the output gate's flops gained their reset, and CI's
-`signoff run` measures them again.
+Every figure below is from the schematic (no layout is drawn yet), from CI's
+`signoff run` on a clean clone of commit 754196b (2026-12-21, 8 cores). The
+lock figures are the same, to the printed digit, as those of runs of `signoff
+sim signoff/mocrel.toml lock --corner CORNER` on the same design that day.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | at most 480 MHz | 424.5 MHz | 388.8 MHz | 460.3 MHz | ring bench |
-| Highest frequency of band 15 | at least 720 MHz | 1318.4 MHz | 1051.7 MHz | 1588.7 MHz | ring bench |
-| Least overlap of adjacent bands | at least 10 % | 54.8 % | 55.4 % | 53.7 % | ring bench |
-| Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 0.966 | 1.125 | ring bench |
-| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.7 % | 47.2 % | ring bench |
+| Lowest frequency of band 0 | at most 480 MHz | 424.5 MHz | 389.2 MHz | 460.2 MHz | ring bench |
+| Highest frequency of band 15 | at least 720 MHz | 1318.4 MHz | 1054.2 MHz | 1589.1 MHz | ring bench |
+| Least overlap of adjacent bands | at least 10 % | 54.8 % | 55.4 % | 53.8 % | ring bench |
+| Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 0.988 | 1.238 | ring bench |
+| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.9 % | 47.3 % | ring bench |
 | Ring edges between run rising and the first reference | 0 | 0 | 0 | 0 | ring bench |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 0 (not locked) | lock bench |
 | Deterministic jitter after trim, peak to peak | at most 35 ps | 13.3 ps | 22.1 ps | 35.3 ps (missed) | lock bench |
@@ -81,7 +77,9 @@ error kept moving by 10 to 20 ps from window to window (+14.5 to -9.5 ps over
 the held windows, mean +7.1 ps), so lock was not declared; set-up 254 s, lock
 run 1959 s at 77.9 ms a step, 2214 s in all. In each run the ring came into
 its window in the fourth to sixth window after en rose, within the ten
-unarmed ones.
+unarmed ones. The times above are of the runs on their own; in CI, with all
+six bench runs at once, the set-up took 464 s at tt, 475 s at ss and 538 s at
+ff, and the bench 1812, 1996 and 2646 s.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
