@@ -27,9 +27,9 @@ xril iprep vdd dmi1 vdd vss ring_nand2s wn=2 wp=1.5
 + $ stands for the pair gate that ip drives
 
 * output buffers to the detector and the sampler, the same on both sides
-xbr1 goprep rb1 vdd vss ring_inv wn=0.5 wp=1
-xbr2 rb1 refd vdd vss ring_inv wn=1.5 wp=3
-xbf1 iprep fb1 vdd vss ring_inv wn=0.5 wp=1
-xbf2 fb1 fbp vdd vss ring_inv wn=1.5 wp=3
+xbr1 goprep rb1 vdd vss ring_inv wn=0.5 wp=1 $ smallest inverter, so the copied gate's output sees about the load of the ring's own
+xbr2 rb1 refd vdd vss ring_inv wn=1.5 wp=3 $ fan-out of three, drives the detector's flop, the sampler and the wire to them
+xbf1 iprep fb1 vdd vss ring_inv wn=0.5 wp=1 $ as xbr1
+xbf2 fb1 fbp vdd vss ring_inv wn=1.5 wp=3 $ as xbr2
 
 .ends replica

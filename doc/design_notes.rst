@@ -458,7 +458,7 @@ instead of 0.9 V at every corner.
 Two failures on the way:
 
 - With en low from the operating point to 20 ns and the detector armed after
-  eight unarmed windows, the ring ran 4.3, 2.1, 1.6 and 1.4 ns slow a window
+  eight unarmed windows, the ring ran 4.1, 2.1, 1.6 and 1.4 ns slow a window
   at tt and came into its window only in the fifth, as the detector was armed;
   its first armed window read -999 ps, and vc ran away to 1.6 V (signoff sim,
   tt and ss, 2026-12-21). With en low from the operating point the ladder and
@@ -482,8 +482,9 @@ ss it took 28 windows (loop gain 0.089) and held -2.1 ps; at ff it came within
 10 ps six windows after arming and then moved by 10 to 20 ps from window to
 window, so lock was not declared. At tt the error's tail closed more slowly
 than the measured gain of 0.174 gives: with the settling sized to bring
-100 ps within 5 ps (17 windows), an earlier run's held windows still read
--12.8 to -2.4 ps, so the target is now 2.5 ps. sel fell 0.439 ns after the
+100 ps within 5 ps (17 windows), an earlier run's eight windows before its
+fine step (see "Jitter at a fine step") read -12.8 to -2.4 ps, so the target
+is now 2.5 ps. sel fell 0.439 ns after the
 reference at lock at tt, 0.576 at ss and 0.353 at ff, as the trim deck once
 set it; that the deck with sel at 0.44 ns cut the pulses while the core's
 held errors match the deck with sel at 1.5 ns says that the deck's edges at

@@ -127,7 +127,9 @@ def pump_levels(path):
 # detector's pulses: with sel falling 0.44 ns after the reference, as the core's does at tt, the
 # deck's window cut them and the pump's zero sat 6.5 ps off the core's held error; from 0.94 to
 # 2.44 ns it moved by 0.1 ps and matched the core's (trim decks at tt, doc/design_notes.rst,
-# "The trim deck's window").
+# "The trim deck's window"). So here the deck's sel does not copy the core's timing: it is set
+# where the result does not depend on it, and why the core's own window, closing as early, does
+# not cut its pulses is open.
 SEL_LEAD = 1.07e-9
 SEL_CLOSE = 1.5e-9
 CLK_RISE = 5.25e-9
@@ -423,6 +425,15 @@ def edge_lag(wave_time, first, second, direction, start, level=0.9):
     return float(np.median(lags))
 
 
+def held_mean(errors):
+    """Mean error of the held windows that saw both edges; a window that lost the reference
+    already fails lock, and a run with none that saw them has no held error."""
+    seen = errors[np.isfinite(errors)]
+    if not seen.size:
+        raise measure.MeasurementError("no held window saw both edges")
+    return float(np.mean(seen))
+
+
 def analyse(path, arm_at):
     """Start error, per-window error, lock, jitter, duty and power of the held windows.
 
@@ -467,7 +478,7 @@ def analyse(path, arm_at):
     return {
         "opened": opened, "errors": errors, "armed": armed, "start_error": start_error, "settled": settled,
         "locked": locked, "jitter": jitter, "period": mean_period, "duty": duty, "power": power,
-        "held_error": float(np.mean(armed[-HELD:])), "wave_time": wave_time, "vc": values["v(xcore.vc)"],
+        "held_error": held_mean(armed[-HELD:]), "wave_time": wave_time, "vc": values["v(xcore.vc)"],
         "vc_start": float(np.interp(arm_at, wave_time, values["v(xcore.vc)"])),
         "vmid_start": float(np.interp(arm_at, wave_time, values["v(xcore.vmid)"])),
         "vc_end": float(values["v(xcore.vc)"][-1]), "held_start": held_start, "arm_at": arm_at,

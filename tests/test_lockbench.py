@@ -357,3 +357,9 @@ def test_lock_body_resets_with_en_after_a_settled_operating_point(monkeypatch):
     # the detector is armed and vc released at the same instant
     assert f"v_cp_en cp_en_src 0 pwl(0 {{0*vdd}} {arm_at:.6e}" in body
     assert f"v_preset preset_src 0 pwl(0 {{1*vdd}} {arm_at:.6e}" in body
+
+
+def test_held_mean_skips_a_lost_window_and_fails_with_none():
+    assert lockbench.held_mean(np.array([2e-12, np.nan, 4e-12])) == pytest.approx(3e-12, abs=1e-18)
+    with pytest.raises(measure.MeasurementError, match="both edges"):
+        lockbench.held_mean(np.array([np.nan, np.nan]))

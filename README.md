@@ -47,8 +47,9 @@ sim signoff/mocrel.toml lock --corner CORNER` on the same design that day.
 
 The ring bench measures every band at fine 0 with vc 0.86 V and at fine 1023
 with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
-early in another, each against the same run without the shifts. Its time step
-costs 20 to 26 ms, and it ran in 497 s (ss) to 897 s (ff) beside other runs.
+early in another, each against the same run without the shifts. In CI's run
+of 754196b its beta deck's time step cost 32.4 ms at tt, 34.6 at ss and 22.1 at
+ff, and the bench took 1139, 1107 and 1646 s beside the other bench runs.
 
 The lock bench first sets up on small decks side by side: a preset band map of
 bands 0 to 3 at both ends of their fine code with vc at half the supply, where
