@@ -13,6 +13,9 @@ EARLY_CYCLE = 6
 CYCLES = 8
 RUN_AT = 16e-9
 CKP = f"v({oscillator.CKP})"
+# signoff starts this bench's three corners beside the lock bench's, whose set-up and closed loop
+# at ff are CI's longest path; the ring bench's runs yield the cores to them and take what is left
+NICE = 10
 
 
 def band_points():
@@ -192,6 +195,7 @@ def plot(lows, highs, folder):
 
 def main():
     header, netlist, folder = spice.environment()
+    os.nice(NICE)
 
     # measure every band at both ends of its fine code
     print("ring: band map, 32 points", file=sys.stderr)
