@@ -541,3 +541,122 @@ deck's top level; ngspice ran the whole 23 minutes and then failed on the
 missing vector (signoff sim, tt, 2026-12-21). The name is now ``v(ref)``, and
 a deck whose recorded names change is first run for 3 ns (about a minute
 under hsa) before a long run.
+
+Ring bench at ff past its time limit in CI
+------------------------------------------
+
+The project's CI of a1781ab failed: the ring bench at ff had not finished
+after signoff's default 30 minutes (exit 1 after 2974 s), where a clean clone
+of the same commit on this machine took 1676 s. Its band map runs 32 points of
+the ring path in two decks side by side, and signoff starts its three corners
+together with the lock bench's, so up to 21 ngspice runs shared 8 cores while
+the lock bench set up. The ring bench now runs at a lower priority (nice 10),
+so that the lock bench, whose run at ff is CI's longest path, takes the cores
+first, and its limit is 60 minutes.
+
+A shorter pulse of en (tried, not kept)
+---------------------------------------
+
+The ring comes into its window only five to seven windows after en rises in
+the lock run, and those windows are a quarter of its cost at ff. With en low
+for 2 ns (1 to 3 ns) instead of 15, vmid dipped less (0.38 V averaged over the
+first window at tt, 0.78 V at ff, against 0.02 V at ff with the long pulse)
+and was within 3 mV of its final level from the second window on (hand probes
+of the lock deck with the detector never armed, tt and ff, under hsa,
+2026-12-22). At tt the ring came into its window in the fourth window, but its
+error still drifted from -51 to -101 ps over the next four. At ff it never
+did in nine windows: they opened 13.34 to 13.43 ns apart, where the preset
+band map, on the ring path's own deck, puts eight periods at 12.5 ns for the
+same codes and vc (band 1, fine 249). So the wait is not vmid's recovery
+alone, and the pulse stays at 15 ns; why the core's windows come so far apart
+before the ring is captured is open with finding R4.
+
+The set-up under CI's load
+--------------------------
+
+Issue 12 asks for the lock bench's set-up within 5 minutes at every corner.
+On its own it took 202 to 254 s (signoff sim at each corner, 2026-12-21), but
+464 to 572 s in CI (clean clone of a1781ab, 8 cores), where signoff starts the
+three corners of both benches at once and up to 21 ngspice runs shared the
+cores: each corner's set-up ran the preset band map on half the cores (four
+decks) beside the pump deck, and the ring bench two band-map decks. The
+set-up's longest chain was the pump deck, then the trim search's wide ramp,
+then its two narrow ramps; at ff on its own these took 48, 193 and about
+165 s (set-up of 403 s, hand run from CI's decks, 2026-12-22), and a step of
+the trim deck cost 4.8 ms a Newton iteration at ff against 2.6 at tt.
+
+Changes (attempt 2; the small decks were attempt 1):
+
+- the ring bench runs at a lower priority (see "Ring bench at ff past its time
+  limit in CI");
+- the preset band map runs on a quarter of the cores (two decks of four
+  points), which still end before the trim search does; at tt its frequencies
+  moved by up to 2.4 MHz (band 3's low end) and the fine code from 656 to 657,
+  since each point now follows a different one in its deck;
+- the wide ramp runs beside the pump deck, with the pump's reference started
+  at 0.9 V instead of its settled level: the sampler's zero and the replicas'
+  shift, which centre the narrow ramps, do not involve the pump, and the guess
+  only picks the narrow ramps' two codes, which run with the settled
+  reference. The wide ramp then left -10.3, -19.7 and -21.0 ps at tt, ss and
+  ff (-10.3, -20.3 and -23.8 with the settled reference), which moved ff's
+  narrow codes from -15 and -9 to -13 and -7, and the trim codes stayed -8, -8
+  and -14.
+
+The set-up then took 274 s at tt, 251 s at ss and 361 s at ff (signoff sim at
+each corner, 2026-12-22; tt and ss each beside one or two other lock runs, ff
+on its own). ff is still over 5 minutes on its own: its two trim stages, each
+of about 10 windows on the trim deck, are 170 to 190 s each, and the next
+step is a single trim stage, with the narrow ramps' centre from a deck of the
+replicas and the sampler alone.
+
+The trim deck at finer steps
+----------------------------
+
+The same narrow-ramp trim deck at tt (trim -8, the ramp's errors 5.3 ps
+apart) was run at four maximum steps (hand runs of the deck the lock bench
+wrote, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Pump's zero
+     - Sampler's zero
+     - Offset
+     - Pump's step
+     - Time
+   * - 31 ps (as the bench runs it)
+     - -2.44 ps
+     - -3.27 ps
+     - +0.83 ps
+     - 0.0588 mV/ps
+     - 83 s
+   * - 15.6 ps
+     - +1.32 ps
+     - +2.47 ps
+     - -1.15 ps
+     - 0.0517 mV/ps
+     - 104 s
+   * - 7.8 ps
+     - -0.54 ps
+     - +2.63 ps
+     - -3.17 ps
+     - 0.0532 mV/ps
+     - 196 s
+   * - 3.9 ps
+     - -0.58 ps
+     - -2.47 ps
+     - +1.89 ps
+     - 0.0534 mV/ps
+     - 310 s
+
+The pump's zero and step settle from 7.8 ps down: at the bench's 31 ps the
+pump's step reads 10 % high, so the loop gain that sizes the lock run does
+too, and the pump's zero is 1.9 ps off. The sampler's zero jumps between two
+ramp points, about -3 and +2.5 ps, with the step: it lies near their midpoint,
+and the ramp resolves it only to its spacing, so the offset that sets the
+trim moves by about 5 ps (two to three codes) on a numerical detail. Both are
+open: the trim search should find the sampler's zero more finely than the
+ramp's spacing, and the trim decks should run at 7.8 ps, at 2.4 times the
+time. The lock run's 31 ps step bears on the same charge (see "Jitter at a
+fine step").

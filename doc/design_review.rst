@@ -199,12 +199,16 @@ Findings of the review of the first transistor loop
        limit.
      - CI limit
      - The set-up runs on small decks side by side: the preset band map in
-       one pass, the pump alone, the trim search on the loop and the replicas
-       without the ring (its window now closing after the detector's pulses),
-       and the ring path's error a volt; the bench prints ``setup_s``. The
-       probe is folded into the lock run, whose length follows the measured
-       loop gain (design notes, "A set-up on small decks", "The trim deck's
-       window", "A lock run from a pinned start").
+       one pass on a quarter of the cores, the pump alone, the trim search on
+       the loop and the replicas without the ring (its window now closing
+       after the detector's pulses, its wide ramp beside the pump deck), and
+       the ring path's error a volt; the bench prints ``setup_s``. The ring
+       bench runs at a lower priority than the lock bench. The probe is folded
+       into the lock run, whose length follows the measured loop gain (design
+       notes, "A set-up on small decks", "The trim deck's window", "A lock run
+       from a pinned start", "The set-up under CI's load"). Open: the set-up
+       at ff takes over 5 minutes even on its own (361 s, signoff sim, ff,
+       2026-12-22), and the lock bench at ff over 30 minutes.
      - ``setup_s`` and ``lock_run_s`` of the lock bench at every corner; CI's
        wall and CPU times, printed by CI and held in ``signoff/pending``
        (ci-time) while they exceed the aim.

@@ -28,8 +28,12 @@ N = 8
 # (lock bench, CI at 9f37adb), and a band's fine code spans about two band steps.
 PRESET_BANDS = 4
 # the preset band map holds vc where the loop capacitor's preset leaves it, at vmid, which the
-# ladder makes at half the supply (0.899 V at tt, lock run of 2026-12-21)
-PRESET_SHARE = 2
+# ladder makes at half the supply (0.899 V at tt, lock run of 2026-12-21).
+# It runs on a quarter of the cores, since signoff starts the three corners together: its runs
+# need only end before the trim search, the set-up's longest chain (pump, wide ramp, narrow
+# ramps), and with half the cores a corner the set-up's fifteen runs on eight cores took 464 to
+# 572 s in CI against 192 s alone at tt (CI of a1781ab; set-up alone, 2026-12-22).
+PRESET_SHARE = 4
 
 
 def preset_level():
@@ -268,23 +272,31 @@ def trim_decks(header, netlist, codes, errors, pump):
     return decks, start
 
 
-def search_trim(header, netlist, folder, pump):
-    """Trim code from the loop and the replicas alone: a wide ramp at trim 0 gives the first guess
-    and the sampler's zero, then two narrow ramps about that zero side by side, at codes either
-    side of the guess."""
+def wide_ramp(header, netlist, folder):
+    """The first guess of the trim code and the centre of the narrow ramps, from a wide ramp at
+    trim 0.
+
+    It runs beside the pump deck, with the pump's reference started at PUMP_GUESS: the sampler's
+    zero and the replicas' shift do not involve the pump, and the guess only picks the two codes
+    of the narrow ramps, which run with the settled reference and give the trim code."""
     errors = trim_errors(0.0, COARSE_SPAN, COARSE_WINDOWS)
-    decks, start = trim_decks(header, netlist, [0], errors, pump)
+    decks, start = trim_decks(header, netlist, [0], errors, {node: PUMP_GUESS for node in PUMP_NODES})
     spice.run_many(decks, folder, hsa=False)
-    first, sampler, _ = trim_offset(os.path.join(folder, f"{decks[0][1]}.txt"), after=start)
+    path = os.path.join(folder, f"{decks[0][1]}.txt")
+    first, sampler, _ = trim_offset(path, after=start)
     print(f"lock: trim +0 leaves {first * 1e12:+.1f} ps on the wide ramp, sampler's zero at {sampler * 1e12:+.1f} ps",
           file=sys.stderr)
-
     # a step of trim lowers the offset by about TRIM_LSB; the narrow ramps are centred on the
     # sampler's zero, in the errors as set, which the replicas shift by a constant
     guess = min(max(int(round(first / TRIM_LSB)), TRIM_RANGE[0] + TRIM_STEP), TRIM_RANGE[1] - TRIM_STEP)
+    return guess, sampler - measured_shift(path, errors)
+
+
+def narrow_ramps(header, netlist, folder, pump, guess, centre):
+    """Trim code, its predicted residual and the pump's step of vc a second of error, from two
+    narrow ramps about centre side by side, at codes either side of the guess."""
     codes = (guess - TRIM_STEP, guess + TRIM_STEP)
-    shift = measured_shift(os.path.join(folder, f"{decks[0][1]}.txt"), errors)
-    decks, start = trim_decks(header, netlist, codes, trim_errors(sampler - shift, FINE_SPAN, FINE_WINDOWS), pump)
+    decks, start = trim_decks(header, netlist, codes, trim_errors(centre, FINE_SPAN, FINE_WINDOWS), pump)
     spice.run_many(decks, folder, hsa=False)
     points, slopes = [], []
     for (_, name), code in zip(decks, codes):
@@ -517,11 +529,12 @@ def plot(figures, folder):
 def setup(header, netlist, folder):
     """Preset codes, pump levels, trim code and loop gain from the small decks, side by side."""
     began = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        # the pump's reference settles in a run of its own while the preset band map runs, so
-        # that the later runs need not wait for it
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+        # the pump's reference settles in a run of its own while the preset band map and the
+        # wide ramp run, so that the narrow ramps need not wait for it
         pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump", (), True)
         preset_run = pool.submit(preset, header, netlist, folder)
+        wide_run = pool.submit(wide_ramp, header, netlist, folder)
         pump_run.result()
         pump = pump_levels(os.path.join(folder, "pump.txt"))
         print("lock: pump reference settles at " + ", ".join(f"{k} {v:.4f} V" for k, v in pump.items()),
@@ -529,7 +542,8 @@ def setup(header, netlist, folder):
 
         # the loop with the replicas alone finds its offset trim and the pump's step, which need
         # no ring; once the preset is known, the ring path gives its error a volt
-        trim_run = pool.submit(search_trim, header, netlist, folder, pump)
+        guess, centre = wide_run.result()
+        trim_run = pool.submit(narrow_ramps, header, netlist, folder, pump, guess, centre)
         band, fine = preset_run.result()
         print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
         gain_run = pool.submit(ring_gain, header, netlist, folder, band, fine)

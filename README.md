@@ -27,10 +27,14 @@ ref_in ──► refbuf ──ref──► ring ◄── vbp/vbn ── vtoi �
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from CI's
-`signoff run` on a clean clone of commit 754196b (2026-12-21, 8 cores). The
-lock figures are the same, to the printed digit, as those of runs of `signoff
-sim signoff/mocrel.toml lock --corner CORNER` on the same design that day.
+Every figure below is from the schematic (no layout is drawn yet). The ring
+bench's figures are from CI's `signoff run` on a clean clone of commit 754196b
+(2026-12-21, 8 cores); the ring bench has not changed since but for its
+priority. The lock bench's figures are from runs of `signoff sim
+signoff/mocrel.toml lock --corner CORNER` on 2026-12-22: at ss and ff they
+are those of 754196b's CI to the printed digit, the closed-loop decks being
+the same, and at tt the preset's fine code moved from 656 to 657 (design
+notes, "The set-up under CI's load").
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -41,7 +45,7 @@ sim signoff/mocrel.toml lock --corner CORNER` on the same design that day.
 | Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.9 % | 47.3 % | ring bench |
 | Ring edges between run rising and the first reference | 0 | 0 | 0 | 0 | ring bench |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 0 (not locked) | lock bench |
-| Deterministic jitter after trim, peak to peak | at most 35 ps | 13.3 ps | 22.1 ps | 35.3 ps (missed) | lock bench |
+| Deterministic jitter after trim, peak to peak | at most 35 ps | 12.7 ps | 22.1 ps | 35.3 ps (missed) | lock bench |
 | Locked power of the analog core | at most 14 mW | 5.07 mW | 4.68 mW | 5.54 mW | lock bench |
 | Output duty cycle over the held cycles | 48 to 52 % (stretch) | 49.8 to 50.9 % | 48.1 to 50.4 % | 51.1 to 52.1 % | lock bench |
 
@@ -54,11 +58,12 @@ ff, and the bench took 1139, 1107 and 1646 s beside the other bench runs.
 The lock bench first sets up on small decks side by side: a preset band map of
 bands 0 to 3 at both ends of their fine code with vc at half the supply, where
 the loop capacitor's preset leaves it (the band whose range holds 640 MHz
-nearest its middle, and the fine code by interpolation); the pump alone, to
-settle its reference; the offset trim search on the loop and the detector
-replicas without the ring, which also measures the pump's step a picosecond of
-error; and the ring path's error a volt. It prints the set-up's wall time as
-`setup_s`. The lock run then starts from a pinned state: en is high at the
+nearest its middle, and the fine code by interpolation), on a quarter of the
+cores; the pump alone, to settle its reference; the offset trim search on the
+loop and the detector replicas without the ring, a wide ramp beside the pump
+deck and then two narrow ramps with the pump's settled reference, which also
+measure the pump's step a picosecond of error; and the ring path's error a
+volt. It prints the set-up's wall time as `setup_s`. The lock run then starts from a pinned state: en is high at the
 operating point and low from 1 to 16 ns, which halts the ring in its window
 and resets the divider and the output gate; vc follows vmid through the
 preset, and the detector stays unarmed (its memory held clear) for ten
@@ -67,20 +72,22 @@ armed, and the run lasts as many windows as the measured loop gain needs to
 bring 100 ps within 2.5 ps, and eight held windows more. Lock means that each
 of the eight held windows has an error within 10 ps and that the output's
 mean period is 1/640 MHz within 1 ps. The power excludes the logic, which is
-not built yet. At tt it chose band 1, fine 656 and trim -8 (loop gain 0.174 from
--2.97 ps/mV and 0.0584 mV/ps), started 104.9 ps fast with vc at 0.8983 V,
-settled within 16 armed windows and held -3.5 ps on average; the set-up took
-202 s and the lock run 1057 s (47.9 ms a step), 1260 s in all. At ss it chose
+not built yet. At tt it chose band 1, fine 657 and trim -8 (loop gain 0.174 from
+-2.985 ps/mV and 0.0584 mV/ps), started 107.5 ps fast with vc at 0.8983 V,
+settled within 16 armed windows and held -3.4 ps on average; the set-up took
+274 s and the lock run 1247 s (56.2 ms a step), 1523 s in all. At ss it chose
 band 2, fine 688 and trim -8 (gain 0.089), started 57.7 ps fast, settled
-within 28 windows and held -2.1 ps; set-up 217 s, lock run 1329 s, 1548 s in
-all. At ff it chose band 1, fine 249 and trim -14 (gain 0.187) and started 66.3 ps fast, but the
-error kept moving by 10 to 20 ps from window to window (+14.5 to -9.5 ps over
-the held windows, mean +7.1 ps), so lock was not declared; set-up 254 s, lock
-run 1959 s at 77.9 ms a step, 2214 s in all. In each run the ring came into
-its window in the fourth to sixth window after en rose, within the ten
-unarmed ones. The times above are of the runs on their own; in CI, with all
-six bench runs at once, the set-up took 464 s at tt, 475 s at ss and 538 s at
-ff, and the bench 1812, 1996 and 2646 s.
+within 28 windows and held -2.1 ps; set-up 251 s, lock run 1422 s, 1676 s in
+all. At ff it chose band 1, fine 249 and trim -14 (gain 0.190) and started
+66.3 ps fast, but the error kept moving by 10 to 20 ps from window to window
+(+14.5 to -9.5 ps over the held windows, mean +7.1 ps), so lock was not
+declared; set-up 361 s, lock run 2143 s at 83.7 ms a step, 2506 s in all. In
+each run the ring came into its window in the fourth to sixth window after en
+rose, within the ten unarmed ones. These runs overlapped: ff's set-up ran on
+its own, tt's and ss's beside one or two other lock runs. In CI of a1781ab
+(clean clone, 8 cores), with all six bench runs at once and before the
+set-up's changes of 2026-12-22, the set-up took 495 to 572 s and the bench
+1816, 1965 and 2532 s at tt, ss and ff.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
@@ -94,8 +101,8 @@ bench uses it. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
-Run the typical lock run on the whole transistor core. The bench took 1260 s
-at tt with nothing else running (`signoff sim`, 2026-12-21); on a fresh clone
+Run the typical lock run on the whole transistor core. The bench took 1523 s
+at tt beside the other corners' lock runs (`signoff sim`, 2026-12-22); on a fresh clone
 the Python environment is built first (design notes, "Set-up on a fresh
 machine"). It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
 are missed or not measured, and fails only when the bench itself fails:
