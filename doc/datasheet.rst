@@ -93,8 +93,8 @@ Results
 All figures are from the schematic with estimated wire loads. The ring
 bench's are from CI's ``signoff run`` on a clean clone of commit 754196b
 (2026-12-21); the lock bench's from ``signoff sim signoff/mocrel.toml lock``
-runs at each corner on 2026-12-22, which at ss and ff ran the same closed-loop
-decks as that CI and printed the same figures. The rows of the model, the logic,
+runs at each corner on 2026-12-22, with the trim decks and the lock run at
+15.6 ps steps. The rows of the model, the logic,
 the noise estimate and the gate and standby benches are not built yet and
 stand open.
 
@@ -133,38 +133,38 @@ stand open.
      - 47.3 %
    * - Lock of the transistor loop from its pinned start (start error)
      - locked
-     - locked in 16 windows (-107.5 ps)
-     - locked in 28 windows (-57.7 ps)
-     - not locked (-66.3 ps)
+     - locked in 16 windows (-126.3 ps)
+     - locked in 19 windows (-85.6 ps)
+     - locked in 13 windows (-76.6 ps)
    * - Deterministic jitter after trim, peak to peak
      - at most 35 ps
-     - 12.7 ps
-     - 22.1 ps
-     - 35.3 ps
+     - 10.9 ps
+     - 17.8 ps
+     - 6.6 ps
    * - Locked power of the analog core
      - at most 14 mW
-     - 5.07 mW
-     - 4.68 mW
-     - 5.54 mW
+     - 5.06 mW
+     - 4.67 mW
+     - 5.53 mW
    * - Output duty cycle
      - 48 to 52 % (stretch)
-     - 49.8 to 50.9 %
-     - 48.1 to 50.4 %
-     - 51.1 to 52.1 %
+     - 50.0 to 50.9 %
+     - 48.1 to 50.2 %
+     - 51.6 to 51.8 %
    * - Trim code chosen (residual of the open-loop search)
      -
-     - -8 (+0.8 ps)
-     - -8 (-1.0 ps)
-     - -14 (-0.7 ps)
+     - -8 (-0.7 ps)
+     - -9 (-0.9 ps)
+     - -8 (-0.0 ps)
 
 The jitter is read from the output's time-interval error over the last 8
-reference cycles of a noiseless run with 31 ps maximum steps, so it is
-deterministic jitter only; a run with the step forced to about 7 ps moved the
-settled error at tt by 15 to 25 ps, so the figures at 31 ps are not yet
-confirmed at a finer step (design notes, "Jitter at a fine step"); on the
-trim deck the pump's step a picosecond read 10 % high at 31 ps against 7.8 and
-3.9 ps steps, and so does the loop gain printed beside the lock figures
-(design notes, "The trim deck at finer steps"). A realigning factor above 1 means that a late or
+reference cycles of a noiseless run with 15.6 ps maximum steps (100 a period
+of the output), so it is deterministic jitter only. The plan asks for 200 a
+period; a whole run of one tt lock deck at 7.8 ps gave 11.22 ps against
+10.91 ps at 15.6 ps, while 31 ps steps, used before 2026-12-22, gave 12.73 ps,
+put the pump's step 10 % high on the trim deck and kept the loop from holding
+lock at ff (design notes, "The lock
+run at 15.6 ps", "The trim deck at finer steps"). A realigning factor above 1 means that a late or
 early reference moves the ring's following edges slightly more than itself;
 the cause, most likely the delay cells' memory of the hold, is still open.
 

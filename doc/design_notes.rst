@@ -614,7 +614,8 @@ The trim deck at finer steps
 
 The same narrow-ramp trim deck at tt (trim -8, the ramp's errors 5.3 ps
 apart) was run at four maximum steps (hand runs of the deck the lock bench
-wrote, 2026-12-22):
+wrote, 2026-12-22; they ran without the benches' one-thread setting, on two
+threads, so their times are only relative):
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +653,10 @@ wrote, 2026-12-22):
 
 The pump's zero and step settle from 7.8 ps down: at the bench's 31 ps the
 pump's step reads 10 % high, so the loop gain that sizes the lock run does
-too, and the pump's zero is 1.9 ps off. The sampler's zero jumps between two
+too, and the pump's zero is 1.9 ps off. At ff the step matters more: the wide
+ramp at trim 0 left -21.0 ps at 31 ps and -7.1 ps at 15.6 ps, and the trim
+search chose -14 and -8 (set-up of the ff lock bench at each step,
+2026-12-22). The sampler's zero jumps between two
 ramp points, about -3 and +2.5 ps, with the step: it lies near their midpoint,
 and the ramp resolves it only to its spacing, so the offset that sets the
 trim moves by about 5 ps (two to three codes) on a numerical detail. Both are
@@ -660,3 +664,100 @@ open: the trim search should find the sampler's zero more finely than the
 ramp's spacing, and the trim decks should run at 7.8 ps, at 2.4 times the
 time. The lock run's 31 ps step bears on the same charge (see "Jitter at a
 fine step").
+
+Shorter preset points and the iteration limit (tried, not kept)
+----------------------------------------------------------------
+
+Two more attempts at the set-up's and the lock run's cost at ff (attempt 3
+for the set-up's time):
+
+- The preset band map's points dwell 14 ns, of which the first 6 ns settle
+  after the codes and vc step. With 10 ns and 4 ns (two decks of four
+  points, ff, hand run under hsa, 2026-12-22) the decks took 170 and 204 s
+  against about 230 and 270 s, but the frequencies moved by up to 5.2 MHz
+  (band 3's low end, 792.6 against 797.8 MHz; band 1's 586.6 against
+  590.6 MHz) and the fine code from 249 to 265. The ring path has not
+  settled 4 ns after a step of its codes, so the dwell stays. Even at 6 ns
+  each point still carries about 2 MHz of the point before it: splitting the
+  same points over two decks instead of four moved band 3's low end at tt by
+  2.4 MHz (see "The set-up under CI's load"). The loop takes up such an
+  error through vc, but the preset's fine code is good to about 10 codes only.
+- The lock run costs about 1.5 times as much a window at ff as at tt
+  because ngspice takes 7.9 Newton iterations a step there against 5.1 and
+  rejects 16 % of its steps against 10 %, at the same 10.6 to 10.9 ms an
+  iteration (signoff sim lock runs at tt and ff, 2026-12-22). Raising the
+  iteration limit of a time point (itl4) from 10 to 30 changed nothing: the
+  first 130 ns of the ff lock deck took the same 44,289 iterations and 857
+  rejected steps either way (hand runs, 2026-12-22), so the steps are
+  rejected on their truncation error, not for want of convergence.
+
+The lock run at 15.6 ps
+-----------------------
+
+The lock deck of the tt bench run (band 1, fine 657, trim -8, set up at
+31 ps) was run whole at three maximum steps (the bench's run at 31 ps, hand
+runs at 15.6 and 7.8 ps on two threads, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Start error
+     - Settled in
+     - Held error
+     - dj_pp_ps
+     - vc at the end
+     - Steps (rejected)
+   * - 31 ps (50 a period)
+     - -107.5 ps
+     - 16 windows
+     - -3.42 ps
+     - 12.73 ps
+     - 0.8556 V
+     - 20,230 (2,035)
+   * - 15.6 ps (100 a period)
+     - -126.3 ps
+     - 16 windows
+     - -3.11 ps
+     - 10.91 ps
+     - 0.8495 V
+     - 33,597 (691)
+   * - 7.8 ps (200 a period)
+     - -136.9 ps
+     - 17 windows
+     - -3.67 ps
+     - 11.22 ps
+     - 0.8459 V
+     - 64,918 (0)
+
+The held error and the jitter agree within 0.6 and 1.8 ps at every step, and
+15.6 ps is within 0.3 ps of 7.8 ps for the jitter. What the step moves is
+the lock point: the free-running error before arming, and so vc at lock,
+shift by 29 ps and 10 mV from 31 to 7.8 ps, as the ring's simulated period
+does. That is also why forcing a fine step over the last four windows only
+moved the settled error by 15 to 25 ps (see "Jitter at a fine step"): the
+loop had to move to the new lock point within those windows. At 31 ps the
+errors also went back by up to 1.6 ps from one window to the next (-5.1 then
+-6.6 ps), where at 15.6 ps they fell in every window and at 7.8 ps went back
+by 0.2 ps at most. The trim decks and the lock run now take at most
+15.6 ps.
+
+ff's window-to-window movement came from the time step
+------------------------------------------------------
+
+At ff the loop never held lock at 31 ps steps: from a start 66.3 ps fast the
+error came within 10 ps six windows after arming and then moved by 10 to
+20 ps from window to window (+14.5 to -9.5 ps over the held windows; signoff
+sim, ff, 2026-12-21 and again 2026-12-22 on the same deck), which finding R4
+of the design review put on vmid. At 15.6 ps the same bench, from its own
+set-up at that step (trim -8 where 31 ps had chosen -14, loop gain 0.212
+where it read 0.190), started 76.6 ps fast, came within 10 ps 13 windows
+after arming and fell in nearly every window after (-8.0, -7.2, -6.2, -6.4,
+-5.3, -5.1, -2.9, -3.6, -2.8, -2.2, -1.6 ps over the last eleven), and held
+-3.75 ps on average with 6.61 ps of jitter and a duty cycle of 51.61 to
+51.82 % (signoff sim, ff, 2026-12-22). The movement was the integration's,
+not the circuit's: at ff ngspice rejected 16 % of its 31 ps steps on their
+truncation error and took 7.9 Newton iterations a step, and at 15.6 ps
+it took 30,900 steps in 1392 s (41.9 ms a step) against 23,856 in 2143 s.
+vmid's dip when clk80 starts (review case 1) is a separate matter and still
+open.

@@ -206,9 +206,11 @@ Findings of the review of the first transistor loop
        bench runs at a lower priority than the lock bench. The probe is folded
        into the lock run, whose length follows the measured loop gain (design
        notes, "A set-up on small decks", "The trim deck's window", "A lock run
-       from a pinned start", "The set-up under CI's load"). Open: the set-up
-       at ff takes over 5 minutes even on its own (361 s, signoff sim, ff,
-       2026-12-22), and the lock bench at ff over 30 minutes.
+       from a pinned start", "The set-up under CI's load"). The trim decks and
+       the lock run take at most 15.6 ps a step, at which the loop locked at
+       every corner and the bench took 1713 to 1826 s (design notes, "ff's
+       window-to-window movement came from the time step"). Open: the set-up
+       at ff takes over 5 minutes (318 s, signoff sim, ff, 2026-12-22).
      - ``setup_s`` and ``lock_run_s`` of the lock bench at every corner; CI's
        wall and CPU times, printed by CI and held in ``signoff/pending``
        (ci-time) while they exceed the aim.

@@ -80,6 +80,13 @@ def ring_gain(header, netlist, folder, band, fine):
     return error_per_volt(f_low, f_high)
 
 
+# The trim decks and the lock run take at most STEP a time step, 100 a period of the output.
+# At 31 ps (50 a period) the tt trim deck read the pump's step 10 % high and its zero 1.9 ps off
+# against 7.8 and 3.9 ps, and the trim search at ff chose -14 where it chose -8 at 15.6 ps; at
+# 15.6 ps the pump's step was within 3 % of its value at 7.8 ps, and a whole tt lock run held
+# within 0.6 ps and its jitter within 0.3 ps of the same run at 7.8 ps (doc/design_notes.rst,
+# "The trim deck at finer steps", "The lock run at 15.6 ps").
+STEP = 15.6e-12
 PUMP_NODES = ("o", "s")
 PUMP_RUN = 0.5e-6
 PUMP_GUESS = 0.9
@@ -192,7 +199,7 @@ def trim_body(trim, errors, pump_ic):
         "+ vc vmid early above below vdd 0 loop",
         ".ic " + " ".join(f"v(xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
         ".options method=trap klu",
-        f".tran 31p {stop:.4e}",
+        f".tran {STEP * 1e12:.1f}p {stop:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata trim.txt v(refd) v(fbp) v(xloop.sel_pfd) v(vc) v(early)",
         "rusage all", ".endc",
@@ -412,7 +419,7 @@ def lock_body(band, fine, trim, pump_ic, settle):
         oscillator.ring_start("xcore." + oscillator.RING) + " "
         + " ".join(f"v(xcore.xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
         ".options method=trap klu",
-        f".tran 31p {stop:.4e}",
+        f".tran {STEP * 1e12:.1f}p {stop:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata lock.txt v(clk_out) v(xcore.refd) v(xcore.fbp) v(xcore.xloop.sel_wide) v(xcore.vc) v(xcore.vmid)"
         " v(early) i(vsup) v(ref) v(xcore.sel) v(clk80)",

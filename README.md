@@ -31,10 +31,10 @@ Every figure below is from the schematic (no layout is drawn yet). The ring
 bench's figures are from CI's `signoff run` on a clean clone of commit 754196b
 (2026-12-21, 8 cores); the ring bench has not changed since but for its
 priority. The lock bench's figures are from runs of `signoff sim
-signoff/mocrel.toml lock --corner CORNER` on 2026-12-22: at ss and ff they
-are those of 754196b's CI to the printed digit, the closed-loop decks being
-the same, and at tt the preset's fine code moved from 656 to 657 (design
-notes, "The set-up under CI's load").
+signoff/mocrel.toml lock --corner CORNER` on 2026-12-22, with the trim decks
+and the lock run at 15.6 ps steps; at 31 ps, as before, the loop did not hold
+lock at ff (design notes, "ff's window-to-window movement came from the time
+step").
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -44,10 +44,10 @@ notes, "The set-up under CI's load").
 | Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 0.988 | 1.238 | ring bench |
 | Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.9 % | 47.3 % | ring bench |
 | Ring edges between run rising and the first reference | 0 | 0 | 0 | 0 | ring bench |
-| Transistor loop reaches and holds lock | 1 | 1 | 1 | 0 (not locked) | lock bench |
-| Deterministic jitter after trim, peak to peak | at most 35 ps | 12.7 ps | 22.1 ps | 35.3 ps (missed) | lock bench |
-| Locked power of the analog core | at most 14 mW | 5.07 mW | 4.68 mW | 5.54 mW | lock bench |
-| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 49.8 to 50.9 % | 48.1 to 50.4 % | 51.1 to 52.1 % | lock bench |
+| Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | lock bench |
+| Deterministic jitter after trim, peak to peak | at most 35 ps | 10.9 ps | 17.8 ps | 6.6 ps | lock bench |
+| Locked power of the analog core | at most 14 mW | 5.06 mW | 4.67 mW | 5.53 mW | lock bench |
+| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 50.0 to 50.9 % | 48.1 to 50.2 % | 51.6 to 51.8 % | lock bench |
 
 The ring bench measures every band at fine 0 with vc 0.86 V and at fine 1023
 with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
@@ -69,25 +69,24 @@ and resets the divider and the output gate; vc follows vmid through the
 preset, and the detector stays unarmed (its memory held clear) for ten
 windows, the last three of which give the start error. The detector is then
 armed, and the run lasts as many windows as the measured loop gain needs to
-bring 100 ps within 2.5 ps, and eight held windows more. Lock means that each
+bring 100 ps within 2.5 ps, and eight held windows more. The trim decks and
+the lock run take at most 15.6 ps a step, 100 a period of the output. Lock means that each
 of the eight held windows has an error within 10 ps and that the output's
 mean period is 1/640 MHz within 1 ps. The power excludes the logic, which is
-not built yet. At tt it chose band 1, fine 657 and trim -8 (loop gain 0.174 from
--2.985 ps/mV and 0.0584 mV/ps), started 107.5 ps fast with vc at 0.8983 V,
-settled within 16 armed windows and held -3.4 ps on average; the set-up took
-274 s and the lock run 1247 s (56.2 ms a step), 1523 s in all. At ss it chose
-band 2, fine 688 and trim -8 (gain 0.089), started 57.7 ps fast, settled
-within 28 windows and held -2.1 ps; set-up 251 s, lock run 1422 s, 1676 s in
-all. At ff it chose band 1, fine 249 and trim -14 (gain 0.190) and started
-66.3 ps fast, but the error kept moving by 10 to 20 ps from window to window
-(+14.5 to -9.5 ps over the held windows, mean +7.1 ps), so lock was not
-declared; set-up 361 s, lock run 2143 s at 83.7 ms a step, 2506 s in all. In
-each run the ring came into its window in the fourth to sixth window after en
-rose, within the ten unarmed ones. These runs overlapped: ff's set-up ran on
-its own, tt's and ss's beside one or two other lock runs. In CI of a1781ab
-(clean clone, 8 cores), with all six bench runs at once and before the
-set-up's changes of 2026-12-22, the set-up took 495 to 572 s and the bench
-1816, 1965 and 2532 s at tt, ss and ff.
+not built yet. At tt it chose band 1, fine 657 and trim -8 (loop gain 0.155 from
+-2.985 ps/mV and 0.0520 mV/ps), started 126.3 ps fast with vc at 0.8983 V,
+settled within 16 armed windows and held -2.3 ps on average; the set-up took
+271 s and the lock run 1453 s (38.8 ms a step), 1726 s in all. At ss it chose
+band 2, fine 688 and trim -9 (gain 0.118), started 85.6 ps fast, settled
+within 19 windows and held -1.6 ps; set-up 244 s, lock run 1581 s, 1826 s in
+all. At ff it chose band 1, fine 249 and trim -8 (gain 0.212), started 76.6 ps
+fast, settled within 13 windows and held -3.8 ps; set-up 318 s, lock run
+1392 s, 1713 s in all. In each run the ring came into its window in the fourth
+to sixth window after en rose, within the ten unarmed ones. The three runs
+overlapped (ff first, then tt and ss about 6 and 13 minutes later). In CI of
+a1781ab (clean clone, 8 cores), with all six bench runs at once, 31 ps steps
+and the set-up before the changes of 2026-12-22, the set-up took 495 to 572 s
+and the bench 1816, 1965 and 2532 s at tt, ss and ff.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
@@ -101,7 +100,7 @@ bench uses it. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
-Run the typical lock run on the whole transistor core. The bench took 1523 s
+Run the typical lock run on the whole transistor core. The bench took 1726 s
 at tt beside the other corners' lock runs (`signoff sim`, 2026-12-22); on a fresh clone
 the Python environment is built first (design notes, "Set-up on a fresh
 machine"). It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
