@@ -404,7 +404,7 @@ makes the ring about 480 ps slower in its first windows than it will be, and a
 slow ring is pulled in by only 62 to 70 ps a cycle. Whether it stays in its
 window depends on the codes and on flops the start does not pin (finding R10).
 The small-deck set-up lands once the start is pinned and read from the
-waveform, which is the next issue's.
+waveform (see "A lock run from a pinned start").
 
 The trim deck's window
 ----------------------
@@ -574,9 +574,9 @@ before the ring is captured is open with finding R4.
 The set-up under CI's load
 --------------------------
 
-Issue 12 asks for the lock bench's set-up within 5 minutes at every corner.
-On its own it took 202 to 254 s (signoff sim at each corner, 2026-12-21), but
-464 to 572 s in CI (clean clone of a1781ab, 8 cores), where signoff starts the
+The lock bench's set-up is to take at most 5 minutes at every corner. On its
+own it took 202 to 254 s (signoff sim at each corner, 2026-12-21), but
+495 to 572 s in CI (clean clone of a1781ab, 8 cores), where signoff starts the
 three corners of both benches at once and up to 21 ngspice runs shared the
 cores: each corner's set-up ran the preset band map on half the cores (four
 decks) beside the pump deck, and the ring bench two band-map decks. The
@@ -607,7 +607,10 @@ each corner, 2026-12-22; tt and ss each beside one or two other lock runs, ff
 on its own). ff is still over 5 minutes on its own: its two trim stages, each
 of about 10 windows on the trim deck, are 170 to 190 s each, and the next
 step is a single trim stage, with the narrow ramps' centre from a deck of the
-replicas and the sampler alone.
+replicas and the sampler alone. With the trim decks and the lock run at 15.6 ps
+(see "The lock run at 15.6 ps") the set-up took 271, 244 and 318 s at tt, ss
+and ff (signoff sim, 2026-12-22), and 414, 413 and 436 s in CI on a clean
+clone of 8f2c996 (8 cores), against 495 to 572 s in CI of a1781ab.
 
 The trim deck at finer steps
 ----------------------------
@@ -730,8 +733,8 @@ runs at 15.6 and 7.8 ps on two threads, 2026-12-22):
      - 0.8459 V
      - 64,918 (0)
 
-The held error and the jitter agree within 0.6 and 1.8 ps at every step, and
-15.6 ps is within 0.3 ps of 7.8 ps for the jitter. What the step moves is
+The held error and the jitter agree within 0.6 and 1.9 ps at every step, and
+15.6 ps is within 0.4 ps of 7.8 ps for the jitter. What the step moves is
 the lock point: the free-running error before arming, and so vc at lock,
 shift by 29 ps and 10 mV from 31 to 7.8 ps, as the ring's simulated period
 does. That is also why forcing a fine step over the last four windows only
@@ -742,8 +745,8 @@ errors also went back by up to 1.6 ps from one window to the next (-5.1 then
 by 0.2 ps at most. The trim decks and the lock run now take at most
 15.6 ps.
 
-ff's window-to-window movement came from the time step
-------------------------------------------------------
+ff's failure to hold lock came from the time step
+-------------------------------------------------
 
 At ff the loop never held lock at 31 ps steps: from a start 66.3 ps fast the
 error came within 10 ps six windows after arming and then moved by 10 to
@@ -755,9 +758,14 @@ where it read 0.190), started 76.6 ps fast, came within 10 ps 13 windows
 after arming and fell in nearly every window after (-8.0, -7.2, -6.2, -6.4,
 -5.3, -5.1, -2.9, -3.6, -2.8, -2.2, -1.6 ps over the last eleven), and held
 -3.75 ps on average with 6.61 ps of jitter and a duty cycle of 51.61 to
-51.82 % (signoff sim, ff, 2026-12-22). The movement was the integration's,
-not the circuit's: at ff ngspice rejected 16 % of its 31 ps steps on their
-truncation error and took 7.9 Newton iterations a step, and at 15.6 ps
-it took 30,900 steps in 1392 s (41.9 ms a step) against 23,856 in 2143 s.
-vmid's dip when clk80 starts (review case 1) is a separate matter and still
-open.
+51.82 % (signoff sim, ff, 2026-12-22). Two things changed at once, so the
+old deck (trim -14, 18 settling windows) was also run at 15.6 ps (hand run,
+one thread, 2026-12-22): it settled to a mean of +8.4 ps over the held
+windows, still moving by 3 to 6 ps from window to window (+3.5 to +11.9 ps),
+with 18.78 ps of jitter, and so did not hold lock either. Both parts came
+from the 31 ps step: the integration itself, which at ff rejected 16 % of its
+steps on their truncation error and roughly tripled the movement, and the
+trim that the 31 ps trim deck chose, about 12 ps off. At 15.6 ps the bench's
+lock run took 30,900 steps in 1392 s (41.9 ms a step) against 23,856 in
+2143 s at 31 ps. vmid's dip when clk80 starts (review case 1) is a separate
+matter and still open.

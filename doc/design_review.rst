@@ -208,9 +208,12 @@ Findings of the review of the first transistor loop
        notes, "A set-up on small decks", "The trim deck's window", "A lock run
        from a pinned start", "The set-up under CI's load"). The trim decks and
        the lock run take at most 15.6 ps a step, at which the loop locked at
-       every corner and the bench took 1713 to 1826 s (design notes, "ff's
-       window-to-window movement came from the time step"). Open: the set-up
-       at ff takes over 5 minutes (318 s, signoff sim, ff, 2026-12-22).
+       every corner and the bench took 1713 to 1826 s (signoff sim at each
+       corner, 2026-12-22) and 2064 to 2230 s in CI on a clean clone of
+       8f2c996 (design notes, "ff's failure to hold lock came from the time
+       step"). Open: the set-up
+       at ff takes over 5 minutes (318 s, signoff sim, ff, 2026-12-22; 414 to
+       436 s in that CI), and the lock bench over 30 minutes in CI.
      - ``setup_s`` and ``lock_run_s`` of the lock bench at every corner; CI's
        wall and CPU times, printed by CI and held in ``signoff/pending``
        (ci-time) while they exceed the aim.

@@ -30,9 +30,10 @@ PRESET_BANDS = 4
 # the preset band map holds vc where the loop capacitor's preset leaves it, at vmid, which the
 # ladder makes at half the supply (0.899 V at tt, lock run of 2026-12-21).
 # It runs on a quarter of the cores, since signoff starts the three corners together: its runs
-# need only end before the trim search, the set-up's longest chain (pump, wide ramp, narrow
-# ramps), and with half the cores a corner the set-up's fifteen runs on eight cores took 464 to
-# 572 s in CI against 192 s alone at tt (CI of a1781ab; set-up alone, 2026-12-22).
+# and the ring path's gain after them need only end before the trim search, the set-up's longest
+# chain (wide ramp, then narrow ramps), as they did at every corner (about 195 against 273 s at
+# tt, signoff sim, 2026-12-22). With half the cores a corner, the set-up's fifteen runs on eight
+# cores took 495 to 572 s in CI of a1781ab, against 192 s for one corner alone at tt.
 PRESET_SHARE = 4
 
 
@@ -84,7 +85,7 @@ def ring_gain(header, netlist, folder, band, fine):
 # At 31 ps (50 a period) the tt trim deck read the pump's step 10 % high and its zero 1.9 ps off
 # against 7.8 and 3.9 ps, and the trim search at ff chose -14 where it chose -8 at 15.6 ps; at
 # 15.6 ps the pump's step was within 3 % of its value at 7.8 ps, and a whole tt lock run held
-# within 0.6 ps and its jitter within 0.3 ps of the same run at 7.8 ps (doc/design_notes.rst,
+# within 0.6 ps and its jitter within 0.4 ps of the same run at 7.8 ps (doc/design_notes.rst,
 # "The trim deck at finer steps", "The lock run at 15.6 ps").
 STEP = 15.6e-12
 PUMP_NODES = ("o", "s")
@@ -94,6 +95,10 @@ PUMP_GUESS = 0.9
 
 def pump_body():
     """The pump alone with clk80 running and no detector pulses, long enough for its reference to settle.
+
+    At its 50 ps step the levels settled within 0.3 mV of a run at 31 ps at ss, where they move
+    farthest from the start (1.0912 and 0.8521 V against 1.0914 and 0.8518 V; at 100 and 200 ps
+    they were 1.3 and 3.4 mV off; hand runs, 2026-12-22), so the pump deck keeps the coarser step.
 
     The reference's integrator has no DC path, so the operating point leaves it anywhere; it starts
     at mid-supply instead, within 0.25 V of where it settles at every corner."""

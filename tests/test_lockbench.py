@@ -363,3 +363,14 @@ def test_held_mean_skips_a_lost_window_and_fails_with_none():
     assert lockbench.held_mean(np.array([2e-12, np.nan, 4e-12])) == pytest.approx(3e-12, abs=1e-18)
     with pytest.raises(measure.MeasurementError, match="both edges"):
         lockbench.held_mean(np.array([np.nan, np.nan]))
+
+
+def test_trim_and_lock_decks_take_the_fine_step(monkeypatch):
+    # 100 steps a period of the 640 MHz output: 15.6 ps, not the 31 ps that put the pump's step
+    # 10 % high on the trim deck
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    trim, _ = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9})
+    lock, _ = lockbench.lock_body(1, 600, -8, {"o": 0.9, "s": 0.9}, 8)
+    for body in (trim, lock):
+        steps = [line.split()[1] for line in body.splitlines() if line.startswith(".tran ")]
+        assert steps == ["15.6p"]

@@ -33,8 +33,7 @@ bench's figures are from CI's `signoff run` on a clean clone of commit 754196b
 priority. The lock bench's figures are from runs of `signoff sim
 signoff/mocrel.toml lock --corner CORNER` on 2026-12-22, with the trim decks
 and the lock run at 15.6 ps steps; at 31 ps, as before, the loop did not hold
-lock at ff (design notes, "ff's window-to-window movement came from the time
-step").
+lock at ff (design notes, "ff's failure to hold lock came from the time step").
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -83,10 +82,10 @@ all. At ff it chose band 1, fine 249 and trim -8 (gain 0.212), started 76.6 ps
 fast, settled within 13 windows and held -3.8 ps; set-up 318 s, lock run
 1392 s, 1713 s in all. In each run the ring came into its window in the fourth
 to sixth window after en rose, within the ten unarmed ones. The three runs
-overlapped (ff first, then tt and ss about 6 and 13 minutes later). In CI of
-a1781ab (clean clone, 8 cores), with all six bench runs at once, 31 ps steps
-and the set-up before the changes of 2026-12-22, the set-up took 495 to 572 s
-and the bench 1816, 1965 and 2532 s at tt, ss and ff.
+overlapped (ff first, then tt and ss about 6 and 13 minutes later). In CI on
+a clean clone of 8f2c996 (8 cores, 2026-12-22), with all six bench runs at
+once, the set-up took 414, 413 and 436 s and the bench 2081, 2230 and 2064 s
+at tt, ss and ff, with the same lock figures.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
