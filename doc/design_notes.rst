@@ -769,3 +769,62 @@ trim that the 31 ps trim deck chose, about 12 ps off. At 15.6 ps the bench's
 lock run took 30,900 steps in 1392 s (41.9 ms a step) against 23,856 in
 2143 s at 31 ps. vmid's dip when clk80 starts (review case 1) is a separate
 matter and still open.
+
+A set-up of fewer and shorter runs
+----------------------------------
+
+In CI of ea7bc8e the set-up took 431 to 447 s. Its runs at ff there took, in
+seconds of their own: the pump deck 62, the two preset band map decks 214 and
+272, the wide trim ramp 226, the two narrow ramps 220 and 221, the two ring
+gain decks 103 and 109, about 1,430 s in all; with three corners at once on
+eight cores, the set-ups alone needed over 500 s of the machine. Cutting the
+set-up's chain was not enough: its total had to fall (attempt 4).
+
+- The preset band map runs bands 1 and 2 only, one deck a band, and the next
+  band out where neither reaches 640 MHz; the preset was band 1 or 2 at every
+  corner. Band 1's fine code at tt moved from 657 to 656.
+- The pump deck takes a 100 ps step (1.3 mV from the 50 ps levels at ss, about
+  0.05 ps of trim).
+- The wide ramp is gone. It was there to centre the narrow ramps, but what
+  moves their centre is the replicas' shift of the error set on xp, which
+  moved from -31.5 ps at ss to +3.2 ps at tt and +22.8 ps at ff (the wide
+  ramps of that CI). A deck of the replicas alone, loaded as in the ring
+  decks, reads it in 4 s: -30.9, +3.8 and +23.6 ps at ss, tt and ff.
+- Two trim decks run at fixed codes -12 and -4, either side of the -8 and -9
+  that every corner needed, each over five windows of +-16 ps about the
+  detector's zero, the two ramps set off by a quarter of their 8 ps step. The
+  sampler does not see the trim, so both decks' windows together give its
+  zero to 2 ps, and the trim follows from the pump's zero at the two codes.
+  The pump's step at the chosen code is interpolated between the two, which
+  differed by 7 % at tt.
+
+Tried and not kept on the way:
+
+- A sampler deck of the detector and the replicas alone, ramped 2 ps a window:
+  it took 118 s at ff for 21 windows, since the detector costs about 40 % of
+  the trim deck a step, and its ramp missed the sampler's zero because the
+  replicas shifted the error by +23.6 ps there.
+- Ring gain points of 8 ns (3 ns of settling from the operating point): they
+  read -3.93 against -3.81 ps/mV at ff. A first comparison that had found the
+  two equal at tt had in fact run 14 ns points, because the hand script set the
+  module's constants after its functions had taken them as defaults.
+- The operating point of every ring path deck fails Newton's method and dynamic
+  gmin stepping and ends in true gmin stepping, 25 to 37 s of a deck; a nodeset
+  of the converged solution, tt's or the corner's own, did not avoid it, nor a
+  higher iteration limit (hand runs of the ff gain deck, 2026-12-22). Going
+  straight to source stepping took 27 against 37 s; it was not taken further.
+
+The set-up then took 107, 110 and 154 s at tt, ss and ff (signoff sim at each
+corner, 2026-12-22, started about two minutes apart), and chose trim -7 at tt
+(-8 before), -9 at ss (-9) and -7 at ff (-8), with the sampler's zero at
+-0.3, -0.7 and -1.1 ps; loop gain 0.146, 0.118 and 0.207 against 0.155, 0.118
+and 0.212.
+
+All three locked: held -3.68, -1.55 and -5.69 ps with 10.83, 17.84 and
+9.99 ps of jitter at tt, ss and ff, against -2.33, -1.55 and -3.75 ps and
+10.85, 17.84 and 6.61 ps with the old set-up's trim (same runs). One code of
+trim less moved the held error by about 1.4 ps at tt and 1.9 ps at ff, and at
+every corner the loop holds a few picoseconds below the zero that the trim
+decks predict, so the trim decks still miss something of the core (an open
+item of the trim bench).
+

@@ -198,11 +198,14 @@ Findings of the review of the first transistor loop
        400 s a run) and a 16-cycle probe, and at ff it passed its 90-minute
        limit.
      - CI limit
-     - The set-up runs on small decks side by side: the preset band map in
-       one pass on a quarter of the cores, the pump alone, the trim search on
-       the loop and the replicas without the ring (its window now closing
-       after the detector's pulses, its wide ramp beside the pump deck), and
-       the ring path's error a volt; the bench prints ``setup_s``. The ring
+     - The set-up runs on small decks side by side: the preset band map of
+       bands 1 and 2, one deck a band, the pump alone, the replicas alone for
+       their shift, the trim search on the loop and the replicas without the
+       ring (its window closing after the detector's pulses; two decks at
+       fixed codes, which also give the sampler's zero), and the ring path's
+       error a volt; the bench prints ``setup_s`` (design notes, "A set-up of
+       fewer and shorter runs": 107, 110 and 154 s at tt, ss and ff, signoff
+       sim, 2026-12-22). The ring
        bench runs at a lower priority than the lock bench. The probe is folded
        into the lock run, whose length follows the measured loop gain (design
        notes, "A set-up on small decks", "The trim deck's window", "A lock run
@@ -211,9 +214,7 @@ Findings of the review of the first transistor loop
        every corner and the bench took 1713 to 1826 s (signoff sim at each
        corner, 2026-12-22) and 2064 to 2230 s in CI on a clean clone of
        8f2c996 (design notes, "ff's failure to hold lock came from the time
-       step"). Open: the set-up
-       at ff takes over 5 minutes (318 s, signoff sim, ff, 2026-12-22; 414 to
-       436 s in that CI), and the lock bench over 30 minutes in CI.
+       step"). Open: the lock bench takes over 30 minutes in CI.
      - ``setup_s`` and ``lock_run_s`` of the lock bench at every corner; CI's
        wall and CPU times, printed by CI and held in ``signoff/pending``
        (ci-time) while they exceed the aim.

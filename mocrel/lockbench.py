@@ -1,8 +1,9 @@
 """Lock bench: the whole transistor core from preset codes and vc preset, at one corner.
 
 Its set-up runs on small decks side by side before the closed loop: the preset band map on the
-ring path, the pump's settling on the pump alone, the offset trim and the pump's step on the loop
-and the detector replicas with no ring, and the ring path's error a volt. The lock run then
+ring path, the pump's settling on the pump alone, the replicas' shift of the error on the
+replicas alone, the offset trim, the sampler's zero and the pump's step on the loop and the
+replicas with no ring, and the ring path's error a volt. The lock run then
 starts from reset with the detector unarmed, reads its start error, arms the detector and runs
 for the windows that the measured loop gain needs."""
 
@@ -24,17 +25,12 @@ TRIM_LSB = 2e-12
 TRIM_RANGE = (-16, 15)
 N = 8
 
-# The preset band map runs the lowest bands only: the preset was band 1 or 2 at every corner
-# (lock bench, CI at 9f37adb), and a band's fine code spans about two band steps.
-PRESET_BANDS = 4
-# the preset band map holds vc where the loop capacitor's preset leaves it, at vmid, which the
-# ladder makes at half the supply (0.899 V at tt, lock run of 2026-12-21).
-# It runs on a quarter of the cores, since signoff starts the three corners together: its runs
-# and the ring path's gain after them need only end before the trim search, the set-up's longest
-# chain (wide ramp, then narrow ramps), as they did at every corner (about 195 against 273 s at
-# tt, signoff sim, 2026-12-22). With half the cores a corner, the set-up's fifteen runs on eight
-# cores took 495 to 572 s in CI of a1781ab, against 192 s for one corner alone at tt.
-PRESET_SHARE = 4
+# The preset band map runs bands 1 and 2, each band's two ends of fine code in a deck of its own
+# with vc at its preset: the preset was band 1 at tt and ff and band 2 at ss (lock bench, CI of
+# ea7bc8e), and a band's fine code spans about two band steps, so that 640 MHz lies nearer the
+# middle of band 1 or 2 than of band 0 or 3 unless it lies in neither. Where it lies in neither,
+# the map runs the next band out until a band reaches it.
+PRESET_BANDS = (1, 2)
 
 
 def preset_level():
@@ -42,21 +38,47 @@ def preset_level():
     return oscillator.supply_volts() / 2
 
 
-def preset_points():
-    """The band map points the preset needs: the low bands at both ends of their fine code, vc at its preset."""
+def preset_points(bands=PRESET_BANDS):
+    """The band map points the preset needs: each band at both ends of its fine code, vc at its preset."""
     level = preset_level()
-    return [(band, fine, level) for band in range(PRESET_BANDS) for fine in (0, oscillator.FINE_MAX)]
+    return [(band, fine, level) for band in bands for fine in (0, oscillator.FINE_MAX)]
+
+
+def next_band(ranges):
+    """The band to map next where none of the mapped bands reaches 640 MHz, or None where one does.
+
+    ranges maps each mapped band to its (low, high) frequencies."""
+    bands = sorted(ranges)
+    if any(low <= oscillator.F_OUT <= high for low, high in ranges.values()):
+        return None
+    if oscillator.F_OUT < ranges[bands[0]][0]:
+        band = bands[0] - 1
+    elif oscillator.F_OUT > ranges[bands[-1]][1]:
+        band = bands[-1] + 1
+    else:
+        raise measure.MeasurementError("640 MHz falls between two mapped bands, which do not overlap")
+    if not 0 <= band < oscillator.BANDS:
+        raise measure.MeasurementError("no band reaches 640 MHz")
+    return band
 
 
 def preset(header, netlist, folder):
-    """Band and fine code that put the ring path at 640 MHz with vc at its preset, in one parallel pass."""
-    freqs, _ = oscillator.measure_points(preset_points(), folder, "preset", header, netlist,
-                                         processes=max(1, oscillator.cores() // PRESET_SHARE), hsa=True)
-    lows, highs = freqs[0::2], freqs[1::2]
-    for band, (low, high) in enumerate(zip(lows, highs)):
-        print(f"lock: band {band} at vc {preset_level():.3f} V runs {low / 1e6:.1f} to {high / 1e6:.1f} MHz",
-              file=sys.stderr)
-    return oscillator.operating_point(lows, highs)
+    """Band and fine code that put the ring path at 640 MHz with vc at its preset, one deck a band
+    where the cores allow."""
+    ranges, bands, part = {}, list(PRESET_BANDS), 0
+    while bands:
+        freqs, _ = oscillator.measure_points(preset_points(bands), folder, f"preset{part}", header, netlist,
+                                             processes=min(len(bands), oscillator.cores()), hsa=True)
+        for band, low, high in zip(bands, freqs[0::2], freqs[1::2]):
+            ranges[band] = (low, high)
+            print(f"lock: band {band} at vc {preset_level():.3f} V runs {low / 1e6:.1f} to {high / 1e6:.1f} MHz",
+                  file=sys.stderr)
+        more = next_band(ranges)
+        bands, part = ([] if more is None else [more]), part + 1
+    mapped = sorted(ranges)
+    index, fine = oscillator.operating_point([ranges[band][0] for band in mapped],
+                                             [ranges[band][1] for band in mapped])
+    return mapped[index], fine
 
 
 def error_per_volt(f_low, f_high, low=oscillator.VC_LOW, high=oscillator.VC_HIGH):
@@ -91,14 +113,17 @@ STEP = 15.6e-12
 PUMP_NODES = ("o", "s")
 PUMP_RUN = 0.5e-6
 PUMP_GUESS = 0.9
+PUMP_STEP = 100e-12
 
 
 def pump_body():
     """The pump alone with clk80 running and no detector pulses, long enough for its reference to settle.
 
-    At its 50 ps step the levels settled within 0.3 mV of a run at 31 ps at ss, where they move
-    farthest from the start (1.0912 and 0.8521 V against 1.0914 and 0.8518 V; at 100 and 200 ps
-    they were 1.3 and 3.4 mV off; hand runs, 2026-12-22), so the pump deck keeps the coarser step.
+    At ss, where the levels move farthest from the start, a 50 ps step settled them within 0.3 mV
+    of a run at 31 ps, and a 100 ps step within 1.3 mV (hand runs, 2026-12-22). The trim decks
+    start from these levels, and 80 mV on them moved the wide ramp's offset at ff by 2.8 ps
+    (0.035 ps a mV; design notes, "The set-up under CI's load"), so 1.3 mV moves the trim by
+    about 0.05 ps, and the pump deck takes the 100 ps step.
 
     The reference's integrator has no DC path, so the operating point leaves it anywhere; it starts
     at mid-supply instead, within 0.25 V of where it settles at every corner."""
@@ -119,7 +144,7 @@ def pump_body():
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 pump_en clk80 vmid vc vdd 0 chargepump",
         ".ic " + " ".join(f"v(xcp.{node})={PUMP_GUESS}" for node in PUMP_NODES),
         ".options method=trap klu",
-        f".tran 50p {PUMP_RUN:.4e}",
+        f".tran {PUMP_STEP * 1e12:.0f}p {PUMP_RUN:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata pump.txt " + " ".join(f"v(xcp.{node})" for node in PUMP_NODES),
         "rusage all", ".endc",
@@ -164,16 +189,14 @@ def trim_errors(centre, span, windows):
     return np.concatenate([np.full(TRIM_LEAD, centre + span), ramp])
 
 
-def trim_body(trim, errors, pump_ic):
-    """The loop and the detector replicas with no ring: the reference and the ring's xp from sources,
-    xp set off from the reference by each window's error, so that the pump and the sampler see a
-    ramp of errors through lock. The loop is armed after its first window, with vc released from
-    its preset.
+def detector_sources(errors):
+    """The reference at the ring's input, the ring's own edge on xp, sel and clk80 from sources on
+    the nodes, xp set off from the reference by each window's error, and the detector armed after
+    the first window.
 
-    Returns the body and the time the ramp starts."""
+    Returns the lines, the time the deck stops and the time the ramp starts."""
     period = oscillator.T_REF / N
     refs = [TRIM_START + k * oscillator.T_REF for k in range(len(errors))]
-    stop = refs[-1] + oscillator.T_REF
     arm_at = refs[0] + oscillator.T_REF / 2
     xp_rises, xp_falls = [], []
     for ref, error in zip(refs, errors):
@@ -182,10 +205,6 @@ def trim_body(trim, errors, pump_ic):
             xp_rises.append(fall - period / 2)
             xp_falls.append(fall)
     lines = [
-        f".param trim={trim}",
-        stimulus.supply(),
-        stimulus.signed_code("trim", 5),
-        stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
         "* the reference at the ring's input and the ring's own edge on xp, from sources on the nodes",
         stimulus.logic_edges("ref", refs, [ref + oscillator.T_REF / 2 for ref in refs], edge=TRIM_EDGE, driver=None),
         stimulus.logic_edges("xp", xp_rises, xp_falls, edge=TRIM_EDGE, driver=None),
@@ -194,10 +213,27 @@ def trim_body(trim, errors, pump_ic):
                              [ref + SEL_CLOSE for ref in refs], edge=TRIM_EDGE, driver=None),
         f"vck clk80 0 pulse(0 {{vdd}} {TRIM_START + CLK_RISE:.4e} {TRIM_EDGE:.4e} {TRIM_EDGE:.4e} "
         f"{oscillator.T_REF / 2 - TRIM_EDGE:.4e} {oscillator.T_REF:.4e})",
+        stimulus.logic_step("cp_en", arm_at, 0, 1),
+    ]
+    return lines, refs[-1] + oscillator.T_REF, refs[TRIM_LEAD] - oscillator.T_REF / 2
+
+
+def trim_body(trim, errors, pump_ic):
+    """The loop and the detector replicas with no ring, so that the pump sees a ramp of errors
+    through lock. vc is released from its preset when the detector is armed.
+
+    Returns the body and the time the ramp starts."""
+    sources, stop, start = detector_sources(errors)
+    arm_at = TRIM_START + oscillator.T_REF / 2
+    lines = [
+        f".param trim={trim}",
+        stimulus.supply(),
+        stimulus.signed_code("trim", 5),
+        stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
+        *sources,
         stimulus.logic_pin("bias_en", 1),
         stimulus.logic_pin("comp_en", 1),
         stimulus.logic_pin("ladder_en", 1),
-        stimulus.logic_step("cp_en", arm_at, 0, 1),
         stimulus.logic_step("preset", arm_at, 1, 0),
         "xrep ref xp refd fbp vdd 0 replica",
         "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en",
@@ -209,54 +245,71 @@ def trim_body(trim, errors, pump_ic):
         "wrdata trim.txt v(refd) v(fbp) v(xloop.sel_pfd) v(vc) v(early)",
         "rusage all", ".endc",
     ]
-    return "\n".join(lines), refs[TRIM_LEAD] - oscillator.T_REF / 2
+    return "\n".join(lines), start
 
 
-def trim_offset(path, after=None):
-    """Error at which the pump's net charge is zero, less the error at which the sampler flips;
-    the sampler's zero; and the pump's step of vc for each second of error.
+def replica_body(errors):
+    """The detector replicas alone, loaded as in the ring decks, with the trim deck's sources.
 
-    Only windows after `after` (seconds) count; by default those from the fourth window on."""
-    names = ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)", "v(vc)", "v(early)"]
-    wave_time, values = waveform.read_wrdata(path, names)
-    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(xloop.sel_pfd)"])
+    Returns the body and the time the ramp starts."""
+    sources, stop, start = detector_sources(errors)
+    lines = [
+        stimulus.supply(),
+        *sources,
+        "xrep ref xp refd fbp vdd 0 replica",
+        *oscillator.detector_loads(),
+        ".options method=trap klu",
+        f".tran {STEP * 1e12:.1f}p {stop:.4e}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata replica.txt v(refd) v(fbp) v(sel)",
+        "rusage all", ".endc",
+    ]
+    return "\n".join(lines), start
 
-    # sample the loop capacitor and the sampler half a reference period after each window
+
+def window_samples(wave_time, values, window, levels):
+    """Each window's opening and error, and the listed levels half a reference period after it,
+    for the windows whose sample falls inside the run."""
+    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values[window])
     probe = opened + oscillator.T_REF / 2
     keep = probe < wave_time[-1]
-    opened, errors, probe = opened[keep], errors[keep], probe[keep]
-    charge = np.interp(probe, wave_time, values["v(vc)"])
-    early = np.interp(probe, wave_time, values["v(early)"]) > 0.9
+    samples = [np.interp(probe[keep], wave_time, values[level]) for level in levels]
+    return opened[keep], errors[keep], samples
+
+
+def sampler_flip(errors, early):
+    """The error at which the sampler flips: midway between the last early and the first late
+    window, ordered by error."""
+    order = np.argsort(errors)
+    e_sorted, early_sorted = errors[order], early[order]
+    if early_sorted.all() or not early_sorted.any():
+        raise measure.MeasurementError("the sampler never flips over the ramp")
+    # early below the zero and late above it, with one flip between
+    k = int(np.count_nonzero(early_sorted)) - 1
+    if not (early_sorted[:k + 1].all() and not early_sorted[k + 1:].any()):
+        raise measure.MeasurementError("the sampler's sign is not monotonic in the error")
+    return 0.5 * (e_sorted[k] + e_sorted[k + 1])
+
+
+def pump_zero(path, after):
+    """The error at which the pump's net charge is zero, the pump's step of vc for each second of
+    error, the span of errors the fit saw, and each window's error and whether the sampler read
+    the ring early, from the windows of a trim run that open after `after` (seconds)."""
+    names = ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)", "v(vc)", "v(early)"]
+    wave_time, values = waveform.read_wrdata(path, names)
+    opened, errors, (charge, early) = window_samples(wave_time, values, "v(xloop.sel_pfd)", ["v(vc)", "v(early)"])
+    # the loop capacitor's step in each window, against that window's error
     steps = np.diff(charge)
     e_step = errors[1:]
-    early_step = early[1:]
-    first = opened[0] + 3 * oscillator.T_REF if after is None else after
-    good = np.isfinite(e_step) & (opened[1:] > first)
+    good = np.isfinite(e_step) & (opened[1:] > after)
     if good.sum() < 4:
         raise measure.MeasurementError(f"{path}: fewer than four usable cycles")
     slope, intercept = np.polyfit(e_step[good], steps[good], 1)
     if slope <= 0:
         raise measure.MeasurementError(f"{path}: pump charge does not rise with the error (slope {slope:.3g})")
-    zero_charge = -intercept / slope
-
-    # the sampler flips between the last early and the first late cycle, ordered by error
-    order = np.argsort(e_step[good])
-    e_sorted, early_sorted = e_step[good][order], early_step[good][order]
-    if early_sorted.all() or not early_sorted.any():
-        raise measure.MeasurementError(f"{path}: the sampler never flips over the ramp")
-    flips = [k for k in range(len(e_sorted) - 1) if early_sorted[k] and not early_sorted[k + 1]]
-    if not flips:
-        raise measure.MeasurementError(f"{path}: the sampler's sign is not monotonic in the error")
-    k = flips[0]
-    zero_sampler = 0.5 * (e_sorted[k] + e_sorted[k + 1])
-    return zero_charge - zero_sampler, zero_sampler, slope
-
-
-TRIM_STEP = 3
-COARSE_SPAN = 80e-12
-COARSE_WINDOWS = 9
-FINE_SPAN = 16e-12
-FINE_WINDOWS = 7
+    span = (float(np.min(e_step[good])), float(np.max(e_step[good])))
+    sampled = early[1:][good] > oscillator.supply_volts() / 2
+    return -intercept / slope, slope, span, (e_step[good], sampled)
 
 
 def trim_code(points):
@@ -274,60 +327,95 @@ def trim_code(points):
     return trim, offset_a + slope * (trim - code_a)
 
 
-def trim_decks(header, netlist, codes, errors, pump):
-    """Trim decks at each code over the same errors: (text, name) and the ramp's start."""
+# The replicas' shift of the error set on xp moved from -31.5 ps at ss to +3.2 ps at tt and
+# +22.8 ps at ff (the wide trim ramps of CI of ea7bc8e), more than a trim ramp's width, so a deck
+# of the replicas alone reads it first, over REPLICA_WINDOWS windows at the error set to zero.
+REPLICA_WINDOWS = 4
+# The trim decks run the pump at two fixed codes either side of -8 and -9, the codes that the
+# pump's offset needed at every corner (signoff sim and CI of ea7bc8e), over five windows each
+# about the detector's zero, the two ramps set off by a quarter of their step so that together
+# they read the sampler's zero at half of it; between and near the two codes the trim follows
+# from the pump's zero at each, which moved by 1.35 to 3.3 ps a code at negative codes (design
+# notes, "Offset trim steps not uniform", "The core from its three paths"). The sampler's zero
+# had lain within -8 to +3 ps of the detector's zero, and the pump's zeros at these codes would
+# lie within about 15 ps of it.
+TRIM_CODES = (-12, -4)
+TRIM_SPAN = 16e-12
+TRIM_WINDOWS = 5
+
+
+def replica_shift(header, netlist, folder):
+    """The detector's error less the error set on xp, from the replicas alone."""
+    errors = np.zeros(TRIM_LEAD + REPLICA_WINDOWS)
+    body, _ = replica_body(errors)
+    spice.run(spice.deck("replica", header, netlist, body), folder, "replica")
+    # sel from its source opens the window, which holds both edges
+    shift = measured_shift(os.path.join(folder, "replica.txt"), errors, "v(sel)")
+    print(f"lock: the replicas shift the error by {shift * 1e12:+.1f} ps", file=sys.stderr)
+    return shift
+
+
+def trim_ramps(centre):
+    """The errors set on xp in each trim deck: ramps about centre, set off from each other by a
+    quarter of their step."""
+    step = 2 * TRIM_SPAN / (TRIM_WINDOWS - 1)
+    offsets = np.linspace(step / 4, -step / 4, len(TRIM_CODES))
+    return [trim_errors(centre + offset, TRIM_SPAN, TRIM_WINDOWS) for offset in offsets]
+
+
+def trim_search(header, netlist, folder, pump, shift):
+    """Trim code, its predicted residual, the pump's step of vc a second of error and the
+    sampler's zero, from the pump's zero at the two codes, each on a ramp about the detector's
+    zero, side by side."""
     decks, start = [], None
-    for code in codes:
+    for code, errors in zip(TRIM_CODES, trim_ramps(-shift)):
         body, start = trim_body(code, errors, pump)
         name = f"trim_{code:+d}".replace("+", "p").replace("-", "m")
         decks.append((spice.deck(f"trim {code}", header, netlist, body.replace("trim.txt", f"{name}.txt")), name))
-    return decks, start
-
-
-def wide_ramp(header, netlist, folder):
-    """The first guess of the trim code and the centre of the narrow ramps, from a wide ramp at
-    trim 0.
-
-    It runs beside the pump deck, with the pump's reference started at PUMP_GUESS: the sampler's
-    zero and the replicas' shift do not involve the pump, and the guess only picks the two codes
-    of the narrow ramps, which run with the settled reference and give the trim code."""
-    errors = trim_errors(0.0, COARSE_SPAN, COARSE_WINDOWS)
-    decks, start = trim_decks(header, netlist, [0], errors, {node: PUMP_GUESS for node in PUMP_NODES})
     spice.run_many(decks, folder, hsa=False)
-    path = os.path.join(folder, f"{decks[0][1]}.txt")
-    first, sampler, _ = trim_offset(path, after=start)
-    print(f"lock: trim +0 leaves {first * 1e12:+.1f} ps on the wide ramp, sampler's zero at {sampler * 1e12:+.1f} ps",
-          file=sys.stderr)
-    # a step of trim lowers the offset by about TRIM_LSB; the narrow ramps are centred on the
-    # sampler's zero, in the errors as set, which the replicas shift by a constant
-    guess = min(max(int(round(first / TRIM_LSB)), TRIM_RANGE[0] + TRIM_STEP), TRIM_RANGE[1] - TRIM_STEP)
-    return guess, sampler - measured_shift(path, errors)
-
-
-def narrow_ramps(header, netlist, folder, pump, guess, centre):
-    """Trim code, its predicted residual and the pump's step of vc a second of error, from two
-    narrow ramps about centre side by side, at codes either side of the guess."""
-    codes = (guess - TRIM_STEP, guess + TRIM_STEP)
-    decks, start = trim_decks(header, netlist, codes, trim_errors(centre, FINE_SPAN, FINE_WINDOWS), pump)
-    spice.run_many(decks, folder, hsa=False)
-    points, slopes = [], []
-    for (_, name), code in zip(decks, codes):
-        offset, sampler, slope = trim_offset(os.path.join(folder, f"{name}.txt"), after=start)
-        print(f"lock: trim {code:+d} leaves {offset * 1e12:+.1f} ps on the narrow ramp, "
-              f"sampler's zero at {sampler * 1e12:+.1f} ps, pump step {slope * 1e-9:.3f} mV/ps", file=sys.stderr)
-        points.append((code, offset))
+    zeros, slopes, seen, early = [], [], [], []
+    for (_, name), code in zip(decks, TRIM_CODES):
+        path = os.path.join(folder, f"{name}.txt")
+        zero, slope, (low, high), (errors, sampled) = pump_zero(path, start)
+        # the fit may reach past its ramp by one ramp's width, no further
+        width = high - low
+        if not low - width <= zero <= high + width:
+            raise measure.MeasurementError(f"{path}: the pump's zero at {zero * 1e12:+.1f} ps lies far outside "
+                                           f"its ramp ({low * 1e12:+.1f} to {high * 1e12:+.1f} ps)")
+        zeros.append(zero)
         slopes.append(slope)
+        seen.append(errors)
+        early.append(sampled)
+    # the sampler does not see the trim, so both ramps' windows find its zero
+    try:
+        sampler = sampler_flip(np.concatenate(seen), np.concatenate(early))
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"trim decks: {error}") from None
+    points = []
+    for code, zero, slope in zip(TRIM_CODES, zeros, slopes):
+        print(f"lock: trim {code:+d} puts the pump's zero at {zero * 1e12:+.1f} ps, {(zero - sampler) * 1e12:+.1f} ps "
+              f"from the sampler's at {sampler * 1e12:+.1f} ps, pump step {slope * 1e-9:.4f} mV/ps", file=sys.stderr)
+        points.append((code, zero - sampler))
     trim, residual = trim_code(points)
-    return trim, residual, float(np.mean(slopes))
+    return trim, residual, pump_step_at(trim, slopes), sampler
+
+
+def pump_step_at(trim, slopes):
+    """The pump's step of vc a second of error at the trim code, between its steps at TRIM_CODES:
+    the trim moves the up source's current, so the step moved by 7 % from code -12 to -4 at tt
+    (set-up at tt, 2026-12-22)."""
+    (code_a, code_b), (slope_a, slope_b) = TRIM_CODES, slopes
+    return float(slope_a + (slope_b - slope_a) * (trim - code_a) / (code_b - code_a))
 
 
 SHIFT_LIMIT = 100e-12
 
 
-def measured_shift(path, errors):
-    """Median of the detector's error less the error set on xp, over the windows of a trim run."""
-    wave_time, values = waveform.read_wrdata(path, ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)"])
-    _, measured = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values["v(xloop.sel_pfd)"])
+def measured_shift(path, errors, window="v(xloop.sel_pfd)"):
+    """Median of the detector's error less the error set on xp, over the windows of a run from
+    detector_sources."""
+    wave_time, values = waveform.read_wrdata(path, ["v(refd)", "v(fbp)", window])
+    _, measured = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values[window])
     # the detector is armed from the second window on
     count = min(len(measured), len(errors) - 1)
     difference = measured[:count] - np.asarray(errors[1:count + 1])
@@ -541,12 +629,12 @@ def plot(figures, folder):
 def setup(header, netlist, folder):
     """Preset codes, pump levels, trim code and loop gain from the small decks, side by side."""
     began = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
-        # the pump's reference settles in a run of its own while the preset band map and the
-        # wide ramp run, so that the narrow ramps need not wait for it
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        # the pump's reference settles, and the replicas' shift is read, in decks of their own
+        # while the preset band map runs
         pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump", (), True)
+        shift_run = pool.submit(replica_shift, header, netlist, folder)
         preset_run = pool.submit(preset, header, netlist, folder)
-        wide_run = pool.submit(wide_ramp, header, netlist, folder)
         pump_run.result()
         pump = pump_levels(os.path.join(folder, "pump.txt"))
         print("lock: pump reference settles at " + ", ".join(f"{k} {v:.4f} V" for k, v in pump.items()),
@@ -554,12 +642,11 @@ def setup(header, netlist, folder):
 
         # the loop with the replicas alone finds its offset trim and the pump's step, which need
         # no ring; once the preset is known, the ring path gives its error a volt
-        guess, centre = wide_run.result()
-        trim_run = pool.submit(narrow_ramps, header, netlist, folder, pump, guess, centre)
+        trim_run = pool.submit(trim_search, header, netlist, folder, pump, shift_run.result())
         band, fine = preset_run.result()
         print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
         gain_run = pool.submit(ring_gain, header, netlist, folder, band, fine)
-        trim, residual, charge_per_error = trim_run.result()
+        trim, residual, charge_per_error, sampler = trim_run.result()
         error_per_volt = gain_run.result()
     gain = loop_gain(charge_per_error, error_per_volt)
     seconds = time.monotonic() - began
@@ -567,7 +654,7 @@ def setup(header, netlist, folder):
           f"loop gain {gain:.3f}", file=sys.stderr)
     print(f"lock: trim {trim:+d}, open-loop residual {residual * 1e12:+.1f} ps", file=sys.stderr)
     print(f"lock: set-up took {seconds:.0f} s", file=sys.stderr)
-    return {"band": band, "fine": fine, "pump": pump, "trim": trim, "residual": residual,
+    return {"band": band, "fine": fine, "pump": pump, "trim": trim, "residual": residual, "sampler": sampler,
             "error_per_volt": error_per_volt, "charge_per_error": charge_per_error, "gain": gain, "seconds": seconds}
 
 

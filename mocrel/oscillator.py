@@ -33,6 +33,11 @@ RING = "xpath.xring"
 CKP = "xpath.ckp"
 
 
+def detector_loads():
+    """The detector's and the sampler's inputs and the wires to them, as loads on the replicas."""
+    return ["cdet_refd refd 0 14f", "cdet_fbp fbp 0 14f"]
+
+
 def ring_fixture(vc="vcv", arm="0", ref_low=True, run=None):
     """The core's ring path and detector replicas with the loop's loads; vc from a source at vcv.
 
@@ -54,8 +59,7 @@ def ring_fixture(vc="vcv", arm="0", ref_low=True, run=None):
         "xrep ref xp refd fbp vdd 0 replica",
         "* loads: output pin, the loop's inputs and the wires to them",
         "cload clk_out 0 1p",
-        "cdet_refd refd 0 14f",
-        "cdet_fbp fbp 0 14f",
+        *detector_loads(),
         "cclk80 clk80 0 60f",
         "csel sel 0 15f",
     ]

@@ -26,7 +26,7 @@ def write(path, names, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12):
+def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12, window="v(xloop.sel_pfd)", pump_sign=1):
     """Open-loop run whose error ramps from +span to -span, with known zero points."""
     time = np.arange(0, cycles * T_REF, 5e-12)
     # held for three cycles, then ramped, as the bench's deck does
@@ -38,7 +38,7 @@ def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12):
     refd = piecewise(time, [(r, r + T_REF / 2) for r in refd_edges])
     fbp = piecewise(time, [(f, f + T_RING / 2) for f in fbp_edges])
     # pump steps 1 mV for each 10 ps of error beyond its zero, at the window
-    steps = (errors - zero_charge) / 10e-12 * 1e-3
+    steps = pump_sign * (errors - zero_charge) / 10e-12 * 1e-3
     vc = np.full_like(time, 0.9)
     for k, o in enumerate(opened):
         vc[time >= o + 1e-9] += steps[k]
@@ -46,33 +46,74 @@ def trim_run(path, zero_charge, zero_sampler, cycles=11, span=60e-12):
     for k, o in enumerate(opened):
         if errors[k] < zero_sampler:
             early[(time >= o + 1.5e-9) & (time < o + T_REF + 1.5e-9)] = 1.8
-    write(path, ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)", "v(vc)", "v(early)"], [time, refd, fbp, sel, vc, early])
+    write(path, ["v(refd)", "v(fbp)", window, "v(vc)", "v(early)"], [time, refd, fbp, sel, vc, early])
     return errors
 
 
-def test_trim_offset_known_zeros(tmp_path):
+AFTER = 2e-9 + 2.5 * T_REF
+
+
+def test_pump_zero_known_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "trim.txt"
-    trim_run(path, zero_charge=8e-12, zero_sampler=-3e-12, span=15e-12)
-    offset, sampler, slope = lockbench.trim_offset(str(path))
-    # the sampler's zero is known to half a ramp step, 2.1 ps here
-    assert offset == pytest.approx(11e-12, abs=2.2e-12)
-    assert sampler == pytest.approx(-3e-12, abs=2.2e-12)
+    errors = trim_run(path, zero_charge=8e-12, zero_sampler=-3e-12, span=15e-12)
+    zero, slope, (low, high), (seen, early) = lockbench.pump_zero(str(path), AFTER)
+    assert zero == pytest.approx(8e-12, abs=0.1e-12)
     # the run's pump steps 1 mV for each 10 ps of error
     assert slope == pytest.approx(1e-3 / 10e-12, rel=1e-3)
+    assert (low, high) == (pytest.approx(-15e-12, abs=0.1e-12), pytest.approx(errors[3], abs=0.1e-12))
+    # the sampler reads the ring early in the windows below its zero
+    np.testing.assert_array_equal(early, seen < -3e-12)
 
 
-def test_trim_offset_other_sign(tmp_path):
+def test_pump_zero_other_sign(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "trim.txt"
     trim_run(path, zero_charge=-8e-12, zero_sampler=5e-12, span=15e-12)
-    offset, _, _ = lockbench.trim_offset(str(path))
-    assert offset == pytest.approx(-13e-12, abs=2.2e-12)
+    zero, _, _, _ = lockbench.pump_zero(str(path), AFTER)
+    assert zero == pytest.approx(-8e-12, abs=0.1e-12)
 
 
-def test_trim_offset_sampler_that_never_flips_fails(tmp_path):
+def test_pump_zero_of_a_pump_with_its_sign_swapped_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "trim.txt"
-    trim_run(path, zero_charge=0.0, zero_sampler=1e-9)
-    with pytest.raises(measure.MeasurementError, match="never flips"):
-        lockbench.trim_offset(str(path))
+    trim_run(path, zero_charge=0.0, zero_sampler=0.0, span=15e-12, pump_sign=-1)
+    with pytest.raises(measure.MeasurementError, match="does not rise"):
+        lockbench.pump_zero(str(path), AFTER)
+
+
+def test_sampler_zero_from_two_ramps_set_off(tmp_path, monkeypatch):
+    # two 5-window ramps of +-24 ps, set off by +-3 ps as the bench's, read the zero to 3 ps
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for truth in (-3.3e-12, 6.1e-12):
+        seen, early = [], []
+        for name, offset in (("a", 3e-12), ("b", -3e-12)):
+            path = tmp_path / f"{name}.txt"
+            trim_run(path, zero_charge=offset, zero_sampler=truth - offset, cycles=8, span=24e-12)
+            _, _, _, (errors, sampled) = lockbench.pump_zero(str(path), AFTER)
+            seen.append(errors + offset)
+            early.append(sampled)
+        assert lockbench.sampler_flip(np.concatenate(seen), np.concatenate(early)) == pytest.approx(truth, abs=3.01e-12)
+
+
+def test_trim_ramps_are_set_off_by_a_quarter_step():
+    first, second = lockbench.trim_ramps(-20e-12)
+    step = 2 * lockbench.TRIM_SPAN / (lockbench.TRIM_WINDOWS - 1)
+    np.testing.assert_allclose(first - second, step / 2, rtol=1e-9)
+    np.testing.assert_allclose((first + second) / 2, lockbench.trim_errors(-20e-12, lockbench.TRIM_SPAN,
+                                                                           lockbench.TRIM_WINDOWS), atol=1e-18)
+
+
+def test_sampler_flip_needs_a_monotonic_sign():
+    errors = np.array([-4e-12, -2e-12, 0.0, 2e-12, 4e-12])
+    assert lockbench.sampler_flip(errors, np.array([True, True, False, False, False])) == pytest.approx(-1e-12)
+    # the same windows in the other order
+    assert lockbench.sampler_flip(errors[::-1], np.array([False, False, False, True, True])) == pytest.approx(-1e-12)
+    with pytest.raises(measure.MeasurementError, match="not monotonic"):
+        lockbench.sampler_flip(errors, np.array([True, False, True, False, False]))
+    # a sampler whose sign is swapped, late below the zero
+    with pytest.raises(measure.MeasurementError, match="not monotonic"):
+        lockbench.sampler_flip(errors, np.array([False, False, True, True, True]))
 
 
 ARM_AT = 2e-9 + 4 * T_REF - T_REF / 2
@@ -175,12 +216,19 @@ def test_trim_code_needs_two_codes():
         lockbench.trim_code([(-5, 4e-12)])
 
 
-def test_trim_offset_garbled_run_fails(tmp_path):
+def test_pump_zero_garbled_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "trim.txt"
     trim_run(path, zero_charge=0.0, zero_sampler=0.0)
     path.write_text(path.read_text().replace("v(vc)", "v(vq)"))
     with pytest.raises(Exception, match="v\\(vc\\)"):
-        lockbench.trim_offset(str(path))
+        lockbench.pump_zero(str(path), AFTER)
+
+
+def test_pump_zero_missing_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(Exception, match="trim.txt"):
+        lockbench.pump_zero(str(tmp_path / "trim.txt"), AFTER)
 
 
 def test_measured_shift_of_the_replicas(tmp_path):
@@ -190,6 +238,10 @@ def test_measured_shift_of_the_replicas(tmp_path):
     # above sets fbp 0 ps off the errors, so errors set 7 ps early read 7 ps late
     assert lockbench.measured_shift(str(path), np.concatenate([[0.0], errors - 7e-12])) == pytest.approx(7e-12, abs=0.2e-12)
     assert lockbench.measured_shift(str(path), np.concatenate([[0.0], errors + 5e-12])) == pytest.approx(-5e-12, abs=0.2e-12)
+    replica = tmp_path / "replica.txt"
+    trim_run(replica, zero_charge=0.0, zero_sampler=0.0, window="v(sel)")
+    assert lockbench.measured_shift(str(replica), np.concatenate([[0.0], errors - 7e-12]),
+                                    "v(sel)") == pytest.approx(7e-12, abs=0.2e-12)
 
 
 def test_error_per_volt_known_answer():
@@ -232,20 +284,31 @@ def test_trim_body_sets_xp_off_the_reference_by_the_error(monkeypatch):
     assert "v(xloop.xcp.o)=0.90000" in body
 
 
-def test_preset_points_cover_the_low_bands_at_both_ends(monkeypatch):
+def test_preset_points_cover_the_preset_bands_at_both_ends(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     points = lockbench.preset_points()
-    assert len(points) == 2 * lockbench.PRESET_BANDS
-    assert {point[0] for point in points} == set(range(lockbench.PRESET_BANDS))
-    assert {point[1] for point in points} == {0, 1023}
-    assert {point[2] for point in points} == {0.9}
+    assert points == [(1, 0, 0.9), (1, 1023, 0.9), (2, 0, 0.9), (2, 1023, 0.9)]
+    assert lockbench.preset_points([3]) == [(3, 0, 0.9), (3, 1023, 0.9)]
 
 
 def test_preset_level_follows_the_supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     assert lockbench.preset_level() == pytest.approx(0.855, abs=1e-12)
     monkeypatch.setenv("SIGNOFF_VDD", "1.89")
-    assert [point[2] for point in lockbench.preset_points()] == [pytest.approx(0.945, abs=1e-12)] * 8
+    assert [point[2] for point in lockbench.preset_points()] == [pytest.approx(0.945, abs=1e-12)] * 4
+
+
+def test_next_band_known_answers():
+    # 640 MHz reached: no more bands
+    assert lockbench.next_band({1: (590e6, 793e6), 2: (700e6, 884e6)}) is None
+    # both bands too fast: the band below; both too slow: the band above, given in either order
+    assert lockbench.next_band({1: (650e6, 850e6), 2: (750e6, 950e6)}) == 0
+    assert lockbench.next_band({2: (520e6, 630e6), 1: (450e6, 560e6)}) == 3
+    # past the lowest band there is none to add
+    with pytest.raises(measure.MeasurementError, match="no band"):
+        lockbench.next_band({0: (650e6, 850e6), 1: (750e6, 950e6)})
+    with pytest.raises(measure.MeasurementError, match="between"):
+        lockbench.next_band({1: (500e6, 630e6), 2: (650e6, 850e6)})
 
 
 def test_measured_shift_with_another_edge_in_the_window_fails(tmp_path):
@@ -365,12 +428,34 @@ def test_held_mean_skips_a_lost_window_and_fails_with_none():
         lockbench.held_mean(np.array([np.nan, np.nan]))
 
 
-def test_trim_and_lock_decks_take_the_fine_step(monkeypatch):
+def test_trim_replica_and_lock_decks_take_the_fine_step(monkeypatch):
     # 100 steps a period of the 640 MHz output: 15.6 ps, not the 31 ps that put the pump's step
     # 10 % high on the trim deck
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     trim, _ = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9})
+    replica, _ = lockbench.replica_body([0.0, 5e-12, 0.0, 0.0])
     lock, _ = lockbench.lock_body(1, 600, -8, {"o": 0.9, "s": 0.9}, 8)
-    for body in (trim, lock):
+    for body in (trim, replica, lock):
         steps = [line.split()[1] for line in body.splitlines() if line.startswith(".tran ")]
         assert steps == ["15.6p"]
+
+
+def test_replica_deck_has_the_replicas_alone_with_the_trim_decks_sources(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    body, start = lockbench.replica_body([0.0, 5e-12, 0.0, 0.0])
+    instances = [line.split()[-1] for line in body.splitlines() if line.startswith("x")]
+    # the replicas and the kit buffer of cp_en, which the replicas do not see
+    assert [name for name in instances if not name.startswith("sky130_fd_sc_hd__")] == ["replica"]
+    assert "cdet_refd refd 0 14f" in body
+    trim, trim_start = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9})
+    assert start == trim_start
+    assert [line for line in body.splitlines() if line.startswith("v_xp ")] == \
+        [line for line in trim.splitlines() if line.startswith("v_xp ")]
+
+
+def test_pump_step_at_the_trim_code_between_the_two_codes():
+    codes = lockbench.TRIM_CODES
+    middle = (codes[0] + codes[1]) / 2
+    assert lockbench.pump_step_at(middle, [4.0e7, 5.0e7]) == pytest.approx(4.5e7)
+    assert lockbench.pump_step_at(codes[0], [4.0e7, 5.0e7]) == pytest.approx(4.0e7)
+    assert lockbench.pump_step_at(codes[1], [5.0e7, 4.0e7]) == pytest.approx(4.0e7)

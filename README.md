@@ -55,13 +55,15 @@ of 754196b its beta deck's time step cost 32.4 ms at tt, 34.6 at ss and 22.1 at
 ff, and the bench took 1139, 1107 and 1646 s beside the other bench runs.
 
 The lock bench first sets up on small decks side by side: a preset band map of
-bands 0 to 3 at both ends of their fine code with vc at half the supply, where
+bands 1 and 2 at both ends of their fine code with vc at half the supply, where
 the loop capacitor's preset leaves it (the band whose range holds 640 MHz
-nearest its middle, and the fine code by interpolation), on a quarter of the
-cores; the pump alone, to settle its reference; the offset trim search on the
-loop and the detector replicas without the ring, a wide ramp beside the pump
-deck and then two narrow ramps with the pump's settled reference, which also
-measure the pump's step a picosecond of error; and the ring path's error a
+nearest its middle, and the fine code by interpolation; the next band out is
+mapped where neither reaches 640 MHz), one deck a band; the pump alone, to
+settle its reference; the replicas alone, for their shift of the error set on
+the ring's edge; the offset trim on the loop and the replicas without the
+ring, two ramps about the detector's zero at trim codes -12 and -4, which also
+give the sampler's zero and the pump's step a picosecond of error; and the
+ring path's error a
 volt. It prints the set-up's wall time as `setup_s`. The lock run then starts from a pinned state: en is high at the
 operating point and low from 1 to 16 ns, which halts the ring in its window
 and resets the divider and the output gate; vc follows vmid through the
@@ -72,20 +74,18 @@ bring 100 ps within 2.5 ps, and eight held windows more. The trim decks and
 the lock run take at most 15.6 ps a step, 100 a period of the output. Lock means that each
 of the eight held windows has an error within 10 ps and that the output's
 mean period is 1/640 MHz within 1 ps. The power excludes the logic, which is
-not built yet. At tt it chose band 1, fine 657 and trim -8 (loop gain 0.155 from
--2.985 ps/mV and 0.0520 mV/ps), started 126.3 ps fast with vc at 0.8983 V,
-settled within 16 armed windows and held -2.3 ps on average; the set-up took
-271 s and the lock run 1453 s (38.8 ms a step), 1726 s in all. At ss it chose
-band 2, fine 688 and trim -9 (gain 0.118), started 85.6 ps fast, settled
-within 19 windows and held -1.6 ps; set-up 244 s, lock run 1581 s, 1826 s in
-all. At ff it chose band 1, fine 249 and trim -8 (gain 0.212), started 76.6 ps
-fast, settled within 13 windows and held -3.8 ps; set-up 318 s, lock run
-1392 s, 1713 s in all. In each run the ring came into its window in the fourth
-to sixth window after en rose, within the ten unarmed ones. The three runs
-overlapped (ff first, then tt and ss about 6 and 13 minutes later). In CI on
-a clean clone of 8f2c996 (8 cores, 2026-12-22), with all six bench runs at
-once, the set-up took 414, 413 and 436 s and the bench 2081, 2230 and 2064 s
-at tt, ss and ff, with the same lock figures.
+not built yet. At tt it chose band 1, fine 656 and trim -7 (loop gain 0.146 from
+-2.97 ps/mV and 0.0492 mV/ps), started 123 ps fast with vc at 0.8983 V,
+settled within 17 armed windows and held -3.7 ps on average with 10.83 ps of
+jitter; the set-up took 107 s and the lock run 1459 s (37.4 ms a step),
+1568 s in all. At ss it chose band 2, fine 688 and trim -9 (gain 0.119),
+started 85.6 ps fast, settled within 20 windows and held -1.6 ps; set-up
+110 s, lock run 1566 s, 1677 s in all. At ff it chose band 1, fine 249 and
+trim -7 (gain 0.207), started 76.2 ps fast, settled within 14 windows and held
+-5.7 ps; set-up 154 s, lock run 1344 s, 1499 s in all (signoff sim at each
+corner, 2026-12-22, started about two minutes apart). In each run the ring
+came into its window in the fourth to sixth window after en rose, within the
+ten unarmed ones.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
