@@ -828,3 +828,9 @@ every corner the loop holds a few picoseconds below the zero that the trim
 decks predict, so the trim decks still miss something of the core (an open
 item of the trim bench).
 
+In CI on a clean clone of 583b98e (8 cores, 2026-12-22), with all six bench
+runs at once, the set-up took 179, 175 and 219 s at tt, ss and ff, within its
+5 minutes, the lock bench 1880, 1967 and 1788 s with the same lock figures,
+and the whole run 2007 s wall and 203 CPU-minutes, against 2386 s and 239 for
+ea7bc8e.
+

@@ -205,7 +205,8 @@ Findings of the review of the first transistor loop
        fixed codes, which also give the sampler's zero), and the ring path's
        error a volt; the bench prints ``setup_s`` (design notes, "A set-up of
        fewer and shorter runs": 107, 110 and 154 s at tt, ss and ff, signoff
-       sim, 2026-12-22). The ring
+       sim, 2026-12-22; 179, 175 and 219 s in CI on a clean clone of
+       583b98e). The ring
        bench runs at a lower priority than the lock bench. The probe is folded
        into the lock run, whose length follows the measured loop gain (design
        notes, "A set-up on small decks", "The trim deck's window", "A lock run
@@ -214,7 +215,8 @@ Findings of the review of the first transistor loop
        every corner and the bench took 1713 to 1826 s (signoff sim at each
        corner, 2026-12-22) and 2064 to 2230 s in CI on a clean clone of
        8f2c996 (design notes, "ff's failure to hold lock came from the time
-       step"). Open: the lock bench takes over 30 minutes in CI.
+       step"). Open: the lock bench takes over 30 minutes in CI at tt and ss
+       (1880 and 1967 s, CI of 583b98e).
      - ``setup_s`` and ``lock_run_s`` of the lock bench at every corner; CI's
        wall and CPU times, printed by CI and held in ``signoff/pending``
        (ci-time) while they exceed the aim.

@@ -85,7 +85,10 @@ trim -7 (gain 0.207), started 76.2 ps fast, settled within 14 windows and held
 -5.7 ps; set-up 154 s, lock run 1344 s, 1499 s in all (signoff sim at each
 corner, 2026-12-22, started about two minutes apart). In each run the ring
 came into its window in the fourth to sixth window after en rose, within the
-ten unarmed ones.
+ten unarmed ones. In CI on a clean clone of 583b98e (8 cores, 2026-12-22), with
+all six bench runs at once, the set-up took 179, 175 and 219 s and the bench
+1880, 1967 and 1788 s at tt, ss and ff, with the same lock figures; the whole
+run took 2007 s wall and 203 CPU-minutes.
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
