@@ -26,10 +26,11 @@ TRIM_RANGE = (-16, 15)
 N = 8
 
 # The preset band map runs bands 1 and 2, each band's two ends of fine code in a deck of its own
-# with vc at its preset: the preset was band 1 at tt and ff and band 2 at ss (lock bench, CI of
-# ea7bc8e), and a band's fine code spans about two band steps, so that 640 MHz lies nearer the
-# middle of band 1 or 2 than of band 0 or 3 unless it lies in neither. Where it lies in neither,
-# the map runs the next band out until a band reaches it.
+# with vc at its preset: with bands 0 to 3 mapped, the preset was band 1 at tt and ff and band 2
+# at ss (lock bench, CI of ea7bc8e). The choice between bands 0 and 1 was close at ff, where
+# 640 MHz lay at 0.24 of band 1's range and 0.77 of band 0's, so a faster ring would have taken
+# band 0 under the old map and takes band 1 under this one; the logic's band search replaces the
+# rule. Where neither band reaches 640 MHz, the map runs the next band out until one does.
 PRESET_BANDS = (1, 2)
 
 
@@ -116,6 +117,13 @@ PUMP_GUESS = 0.9
 PUMP_STEP = 100e-12
 
 
+def transient(step, stop, name, vectors):
+    """The deck's tail: a transient of at most `step` to `stop`, writing the vectors to name.txt."""
+    return [".options method=trap klu", f".tran {step * 1e12:.1f}p {stop:.4e}",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt " + " ".join(vectors), "rusage all", ".endc"]
+
+
 def pump_body():
     """The pump alone with clk80 running and no detector pulses, long enough for its reference to settle.
 
@@ -143,11 +151,7 @@ def pump_body():
         "xck ck_src 0 0 vdrv vdrv clk80 sky130_fd_sc_hd__clkbuf_2",
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 pump_en clk80 vmid vc vdd 0 chargepump",
         ".ic " + " ".join(f"v(xcp.{node})={PUMP_GUESS}" for node in PUMP_NODES),
-        ".options method=trap klu",
-        f".tran {PUMP_STEP * 1e12:.0f}p {PUMP_RUN:.4e}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata pump.txt " + " ".join(f"v(xcp.{node})" for node in PUMP_NODES),
-        "rusage all", ".endc",
+        *transient(PUMP_STEP, PUMP_RUN, "pump", [f"v(xcp.{node})" for node in PUMP_NODES]),
     ])
 
 
@@ -239,11 +243,7 @@ def trim_body(trim, errors, pump_ic):
         "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en",
         "+ vc vmid early above below vdd 0 loop",
         ".ic " + " ".join(f"v(xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
-        ".options method=trap klu",
-        f".tran {STEP * 1e12:.1f}p {stop:.4e}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata trim.txt v(refd) v(fbp) v(xloop.sel_pfd) v(vc) v(early)",
-        "rusage all", ".endc",
+        *transient(STEP, stop, "trim", ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)", "v(vc)", "v(early)"]),
     ]
     return "\n".join(lines), start
 
@@ -258,11 +258,7 @@ def replica_body(errors):
         *sources,
         "xrep ref xp refd fbp vdd 0 replica",
         *oscillator.detector_loads(),
-        ".options method=trap klu",
-        f".tran {STEP * 1e12:.1f}p {stop:.4e}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata replica.txt v(refd) v(fbp) v(sel)",
-        "rusage all", ".endc",
+        *transient(STEP, stop, "replica", ["v(refd)", "v(fbp)", "v(sel)"]),
     ]
     return "\n".join(lines), start
 
@@ -337,8 +333,8 @@ REPLICA_WINDOWS = 4
 # they read the sampler's zero at half of it; between and near the two codes the trim follows
 # from the pump's zero at each, which moved by 1.35 to 3.3 ps a code at negative codes (design
 # notes, "Offset trim steps not uniform", "The core from its three paths"). The sampler's zero
-# had lain within -8 to +3 ps of the detector's zero, and the pump's zeros at these codes would
-# lie within about 15 ps of it.
+# had lain within -8 to +3 ps of the detector's zero, and the pump's zeros at these codes lay
+# within 13.1 ps of the detector's zero (set-up at each corner, 2026-12-22).
 TRIM_CODES = (-12, -4)
 TRIM_SPAN = 16e-12
 TRIM_WINDOWS = 5
@@ -511,12 +507,9 @@ def lock_body(band, fine, trim, pump_ic, settle):
         "clogic clk80 0 40f",
         oscillator.ring_start("xcore." + oscillator.RING) + " "
         + " ".join(f"v(xcore.xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
-        ".options method=trap klu",
-        f".tran {STEP * 1e12:.1f}p {stop:.4e}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata lock.txt v(clk_out) v(xcore.refd) v(xcore.fbp) v(xcore.xloop.sel_wide) v(xcore.vc) v(xcore.vmid)"
-        " v(early) i(vsup) v(ref) v(xcore.sel) v(clk80)",
-        "rusage all", ".endc",
+        *transient(STEP, stop, "lock", ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)",
+                                        "v(xcore.vc)", "v(xcore.vmid)", "v(early)", "i(vsup)", "v(ref)", "v(xcore.sel)",
+                                        "v(clk80)"]),
     ]
     return "\n".join(lines), arm_at
 

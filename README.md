@@ -83,7 +83,7 @@ started 85.6 ps fast, settled within 20 windows and held -1.6 ps; set-up
 110 s, lock run 1566 s, 1677 s in all. At ff it chose band 1, fine 249 and
 trim -7 (gain 0.207), started 76.2 ps fast, settled within 14 windows and held
 -5.7 ps; set-up 154 s, lock run 1344 s, 1499 s in all (signoff sim at each
-corner, 2026-12-22, started about two minutes apart). In each run the ring
+corner on the code of 583b98e, 2026-12-22, started about two minutes apart). In each run the ring
 came into its window in the fourth to sixth window after en rose, within the
 ten unarmed ones. In CI on a clean clone of 583b98e (8 cores, 2026-12-22), with
 all six bench runs at once, the set-up took 179, 175 and 219 s and the bench
