@@ -9,6 +9,7 @@ for the windows that the measured loop gain needs."""
 
 import concurrent.futures
 import os
+import re
 import sys
 import time
 
@@ -104,24 +105,54 @@ def ring_gain(header, netlist, folder, band, fine):
     return error_per_volt(f_low, f_high)
 
 
-# The trim decks and the lock run take at most STEP a time step, 100 a period of the output.
-# At 31 ps (50 a period) the tt trim deck read the pump's step 10 % high and its zero 1.9 ps off
-# against 7.8 and 3.9 ps, and the trim search at ff chose -14 where it chose -8 at 15.6 ps; at
-# 15.6 ps the pump's step was within 3 % of its value at 7.8 ps, and a whole tt lock run held
-# within 0.6 ps and its jitter within 0.4 ps of the same run at 7.8 ps (doc/design_notes.rst,
-# "The trim deck at finer steps", "The lock run at 15.6 ps").
-STEP = 15.6e-12
+# The trim decks and the lock run take at most STEP a time step, 200 a period of the output, so
+# that the held windows give the jitter at that step with the loop settled at it. The lock point
+# moves with the step (vc by about 3.6 mV from 15.6 to 7.8 ps at tt), so a finer step for the
+# held windows alone moved the loop while they ran (doc/design_notes.rst, "Jitter at a fine
+# step", "The lock run at 7.8 ps").
+STEP = 7.8e-12
 PUMP_NODES = ("o", "s")
 PUMP_RUN = 0.5e-6
 PUMP_GUESS = 0.9
 PUMP_STEP = 100e-12
 
 
-def transient(step, stop, name, vectors):
-    """The deck's tail: a transient of at most `step` to `stop`, writing the vectors to name.txt."""
-    return [".options method=trap klu", f".tran {step * 1e12:.1f}p {stop:.4e}",
-            ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {name}.txt " + " ".join(vectors), "rusage all", ".endc"]
+def transient(step, stop, name, vectors, pauses=()):
+    """The deck's tail: a transient of at most `step` to `stop`, writing the vectors to name.txt.
+
+    The run pauses at each of `pauses` (seconds, in order) to print its analysis time so far; a
+    pause moved the waveform of an RC test deck by under a microvolt."""
+    if any(later <= earlier for earlier, later in zip(pauses, pauses[1:])) or any(not 0 < at < stop for at in pauses):
+        raise measure.MeasurementError("the pauses must lie inside the run, in order")
+    control = [".control"]
+    for at in pauses:
+        control += [f"stop when time > {at:.6e}", "resume" if len(control) > 1 else "run", "rusage time", "delete all"]
+    control += ["resume" if pauses else "run"]
+    if pauses:
+        control.append("rusage time")
+    return [".options method=trap klu", f".tran {step * 1e12:.1f}p {stop:.4e}", *control,
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), "rusage all", ".endc"]
+
+
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+
+
+def part_seconds(log, parts):
+    """Analysis seconds of each part of a paused run, from the times that its log prints at each
+    pause and at the end (the last of them from rusage all)."""
+    try:
+        with open(log, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasurementError(f"{log}: cannot read ({error.strerror})") from None
+    times = [float(value) for value in ANALYSIS_TIME.findall(text)]
+    # one time a pause, one at the end, and one more from rusage all
+    if len(times) != parts + 1:
+        raise measure.MeasurementError(f"{log}: {len(times)} analysis times printed, expected {parts + 1}")
+    times = np.array(times[:parts])
+    if np.any(np.diff(times) < 0):
+        raise measure.MeasurementError(f"{log}: the analysis times printed at the pauses do not rise")
+    return np.diff(np.concatenate(([0.0], times)))
 
 
 def pump_body():
@@ -163,27 +194,53 @@ def pump_levels(path):
     return {node: float(np.mean(values[f"v(xcp.{node})"][last])) for node in PUMP_NODES}
 
 
-# Timing of the core's detector inputs at the ring's replicas, from the probe of the whole core at
-# tt (see doc/design_notes.rst, "Offset trim without the ring"): the divider raises sel SEL_LEAD
-# before the ring's own edge (xp falling), and clk80 rises CLK_RISE after the reference. With
-# the deck's sources on the nodes, the detector's error is zero when xp's source falls XP_LAG
-# after the reference's rises (trim deck at tt; 8 ps between the core's own edges).
-# sel falls SEL_CLOSE after the reference, late enough that the window never ends the
-# detector's pulses: with sel falling 0.44 ns after the reference, as the core's does at tt, the
-# deck's window cut them and the pump's zero sat 6.5 ps off the core's held error; from 0.94 to
-# 2.44 ns it moved by 0.1 ps and matched the core's (trim decks at tt, doc/design_notes.rst,
-# "The trim deck's window"). So here the deck's sel does not copy the core's timing: it is set
-# where the result does not depend on it, and why the core's own window, closing as early, does
-# not cut its pulses is open.
-SEL_LEAD = 1.07e-9
-SEL_CLOSE = 1.5e-9
-CLK_RISE = 5.25e-9
+# Timing of the core's detector inputs at lock, as the lock run prints it over its held windows
+# (sel_lead_ns, sel_close_ns, clk80_rise_ns and the edges' 10 to 90 % times): the divider raises
+# sel sel_lead before the ring's own edge (xp falling), sel falls sel_close and clk80 rises
+# clk_rise after the reference. The trim decks copy it at each corner. Read from whole lock runs
+# at 7.8 ps with the codes of the set-up of 583b98e (hand runs through signoff sim, 2026-12-22);
+# the ring's own edges on xp take about 450 to 530 ps, where the decks once drove 100 ps.
+CORE_TIMING = {
+    "tt": {"sel_lead": 1.120e-9, "sel_close": 0.430e-9, "clk_rise": 5.379e-9, "ref_edge": 30.1e-12,
+           "xp_rise_edge": 495.9e-12, "xp_fall_edge": 458.3e-12, "sel_rise_edge": 103.0e-12, "sel_fall_edge": 69.9e-12,
+           "clk_rise_edge": 316.1e-12, "clk_fall_edge": 183.0e-12},
+    "ss": {"sel_lead": 1.050e-9, "sel_close": 0.572e-9, "clk_rise": 5.632e-9, "ref_edge": 38.4e-12,
+           "xp_rise_edge": 466.0e-12, "xp_fall_edge": 441.7e-12, "sel_rise_edge": 122.9e-12, "sel_fall_edge": 97.3e-12,
+           "clk_rise_edge": 391.0e-12, "clk_fall_edge": 264.3e-12},
+    "ff": {"sel_lead": 1.183e-9, "sel_close": 0.337e-9, "clk_rise": 5.234e-9, "ref_edge": 26.2e-12,
+           "xp_rise_edge": 530.9e-12, "xp_fall_edge": 484.5e-12, "sel_rise_edge": 89.3e-12, "sel_fall_edge": 55.1e-12,
+           "clk_rise_edge": 289.6e-12, "clk_fall_edge": 136.8e-12},
+}
+# With the deck's sources, the detector's error is zero when xp falls XP_LAG after the reference
+# rises; the replicas' own shift is read on the deck, so XP_LAG only sets the ramps near it.
 XP_LAG = 92e-12
 TRIM_START = 2e-9
 TRIM_LEAD = 2
-# edges of the trim deck's sources, which drive their nodes directly: through kit buffers the
-# run stopped near a source's edge (timestep too small, see doc/design_notes.rst)
-TRIM_EDGE = 100e-12
+# Each source drives its node through a resistor with linear edges whose 10 to 90 % time is the
+# core's. A kit buffer in its place stopped the run near a source's edge (timestep too small,
+# doc/design_notes.rst, "A set-up on small decks").
+SOURCE_OHMS = 200
+
+
+def core_timing_at(corner):
+    """The core's timing at the detector's inputs at the corner, or an error where none was read."""
+    if corner not in CORE_TIMING:
+        raise measure.MeasurementError(f"no timing of the core's detector inputs at corner {corner!r}")
+    return CORE_TIMING[corner]
+
+
+def driven_node(pin, rises, falls, rise_edge, fall_edge):
+    """A node driven through SOURCE_OHMS by a source that starts low and crosses mid-supply at the
+    listed rises and falls, its linear edges 10 to 90 % in the given times."""
+    rise_ramp, fall_ramp = rise_edge / 0.8, fall_edge / 0.8
+    times, levels = [0.0], ["0"]
+    for rise, fall in zip(rises, falls):
+        times += [rise - rise_ramp / 2, rise + rise_ramp / 2, fall - fall_ramp / 2, fall + fall_ramp / 2]
+        levels += ["0", "{vdd}", "{vdd}", "0"]
+    if len(rises) != len(falls) or np.any(np.diff(times) <= 0):
+        raise measure.MeasurementError(f"the edges of {pin} overlap or do not alternate")
+    points = " ".join(f"{time:.6e} {level}" for time, level in zip(times, levels))
+    return [f"v_{pin} {pin}_src 0 pwl({points})", f"r_{pin} {pin}_src {pin} {SOURCE_OHMS}"]
 
 
 def trim_errors(centre, span, windows):
@@ -193,10 +250,10 @@ def trim_errors(centre, span, windows):
     return np.concatenate([np.full(TRIM_LEAD, centre + span), ramp])
 
 
-def detector_sources(errors):
-    """The reference at the ring's input, the ring's own edge on xp, sel and clk80 from sources on
-    the nodes, xp set off from the reference by each window's error, and the detector armed after
-    the first window.
+def detector_sources(errors, timing):
+    """The reference at the ring's input, the ring's own edge on xp, sel and clk80 with the core's
+    timing and edges, xp set off from the reference by each window's error, and the detector armed
+    after the first window.
 
     Returns the lines, the time the deck stops and the time the ramp starts."""
     period = oscillator.T_REF / N
@@ -208,26 +265,27 @@ def detector_sources(errors):
             fall = ref + XP_LAG + error + tap * period
             xp_rises.append(fall - period / 2)
             xp_falls.append(fall)
+    clocks = [ref + timing["clk_rise"] for ref in refs]
     lines = [
-        "* the reference at the ring's input and the ring's own edge on xp, from sources on the nodes",
-        stimulus.logic_edges("ref", refs, [ref + oscillator.T_REF / 2 for ref in refs], edge=TRIM_EDGE, driver=None),
-        stimulus.logic_edges("xp", xp_rises, xp_falls, edge=TRIM_EDGE, driver=None),
+        "* the reference at the ring's input and the ring's own edge on xp",
+        *driven_node("ref", refs, [ref + oscillator.T_REF / 2 for ref in refs], timing["ref_edge"], timing["ref_edge"]),
+        *driven_node("xp", xp_rises, xp_falls, timing["xp_rise_edge"], timing["xp_fall_edge"]),
         "* sel and clk80 as the divider makes them",
-        stimulus.logic_edges("sel", [ref + XP_LAG + error - SEL_LEAD for ref, error in zip(refs, errors)],
-                             [ref + SEL_CLOSE for ref in refs], edge=TRIM_EDGE, driver=None),
-        f"vck clk80 0 pulse(0 {{vdd}} {TRIM_START + CLK_RISE:.4e} {TRIM_EDGE:.4e} {TRIM_EDGE:.4e} "
-        f"{oscillator.T_REF / 2 - TRIM_EDGE:.4e} {oscillator.T_REF:.4e})",
+        *driven_node("sel", [ref + XP_LAG + error - timing["sel_lead"] for ref, error in zip(refs, errors)],
+                     [ref + timing["sel_close"] for ref in refs], timing["sel_rise_edge"], timing["sel_fall_edge"]),
+        *driven_node("clk80", clocks, [clock + oscillator.T_REF / 2 for clock in clocks], timing["clk_rise_edge"],
+                     timing["clk_fall_edge"]),
         stimulus.logic_step("cp_en", arm_at, 0, 1),
     ]
     return lines, refs[-1] + oscillator.T_REF, refs[TRIM_LEAD] - oscillator.T_REF / 2
 
 
-def trim_body(trim, errors, pump_ic):
+def trim_body(trim, errors, pump_ic, timing):
     """The loop and the detector replicas with no ring, so that the pump sees a ramp of errors
     through lock. vc is released from its preset when the detector is armed.
 
     Returns the body and the time the ramp starts."""
-    sources, stop, start = detector_sources(errors)
+    sources, stop, start = detector_sources(errors, timing)
     arm_at = TRIM_START + oscillator.T_REF / 2
     lines = [
         f".param trim={trim}",
@@ -248,11 +306,11 @@ def trim_body(trim, errors, pump_ic):
     return "\n".join(lines), start
 
 
-def replica_body(errors):
+def replica_body(errors, timing):
     """The detector replicas alone, loaded as in the ring decks, with the trim deck's sources.
 
     Returns the body and the time the ramp starts."""
-    sources, stop, start = detector_sources(errors)
+    sources, stop, start = detector_sources(errors, timing)
     lines = [
         stimulus.supply(),
         *sources,
@@ -266,7 +324,8 @@ def replica_body(errors):
 def window_samples(wave_time, values, window, levels):
     """Each window's opening and error, and the listed levels half a reference period after it,
     for the windows whose sample falls inside the run."""
-    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values[window])
+    opened, errors = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values[window],
+                                        oscillator.supply_volts() / 2)
     probe = opened + oscillator.T_REF / 2
     keep = probe < wave_time[-1]
     samples = [np.interp(probe[keep], wave_time, values[level]) for level in levels]
@@ -340,10 +399,10 @@ TRIM_SPAN = 16e-12
 TRIM_WINDOWS = 5
 
 
-def replica_shift(header, netlist, folder):
+def replica_shift(header, netlist, folder, timing):
     """The detector's error less the error set on xp, from the replicas alone."""
     errors = np.zeros(TRIM_LEAD + REPLICA_WINDOWS)
-    body, _ = replica_body(errors)
+    body, _ = replica_body(errors, timing)
     spice.run(spice.deck("replica", header, netlist, body), folder, "replica")
     # sel from its source opens the window, which holds both edges
     shift = measured_shift(os.path.join(folder, "replica.txt"), errors, "v(sel)")
@@ -359,13 +418,13 @@ def trim_ramps(centre):
     return [trim_errors(centre + offset, TRIM_SPAN, TRIM_WINDOWS) for offset in offsets]
 
 
-def trim_search(header, netlist, folder, pump, shift):
+def trim_search(header, netlist, folder, pump, shift, timing):
     """Trim code, its predicted residual, the pump's step of vc a second of error and the
     sampler's zero, from the pump's zero at the two codes, each on a ramp about the detector's
     zero, side by side."""
     decks, start = [], None
     for code, errors in zip(TRIM_CODES, trim_ramps(-shift)):
-        body, start = trim_body(code, errors, pump)
+        body, start = trim_body(code, errors, pump, timing)
         name = f"trim_{code:+d}".replace("+", "p").replace("-", "m")
         decks.append((spice.deck(f"trim {code}", header, netlist, body.replace("trim.txt", f"{name}.txt")), name))
     spice.run_many(decks, folder, hsa=False)
@@ -411,7 +470,8 @@ def measured_shift(path, errors, window="v(xloop.sel_pfd)"):
     """Median of the detector's error less the error set on xp, over the windows of a run from
     detector_sources."""
     wave_time, values = waveform.read_wrdata(path, ["v(refd)", "v(fbp)", window])
-    _, measured = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values[window])
+    _, measured = loop.window_errors(wave_time, values["v(refd)"], values["v(fbp)"], values[window],
+                                     oscillator.supply_volts() / 2)
     # the detector is armed from the second window on
     count = min(len(measured), len(errors) - 1)
     difference = measured[:count] - np.asarray(errors[1:count + 1])
@@ -472,11 +532,23 @@ def arm_time():
     return first + UNARMED * oscillator.T_REF - oscillator.T_REF / 2
 
 
+def lock_times(settle):
+    """The instants that part the lock run: the detector armed, the held windows' start, and the end."""
+    arm_at = arm_time()
+    held_at = arm_at + oscillator.T_REF / 2 + settle * oscillator.T_REF
+    return arm_at, held_at, held_at + HELD * oscillator.T_REF
+
+
+LOCK_VECTORS = ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)", "v(xcore.vc)",
+                "v(xcore.vmid)", "i(vsup)", "v(ref)", "v(xcore.sel)", "v(clk80)", "v(xcore.xp)", "v(seen)",
+                "v(xcore.xloop.sel_pfd)", "v(xcore.xloop.up)", "v(xcore.xloop.dn)", "v(ref_in)"]
+LOCK_PARTS = ("reset", "unarmed", "settle", "held")
+
+
 def lock_body(band, fine, trim, pump_ic, settle):
     """The core from preset codes: reset while en is low, UNARMED windows with vc preset and the
-    detector unarmed, then settle and HELD windows of closed loop."""
-    arm_at = arm_time()
-    stop = arm_at + oscillator.T_REF / 2 + (settle + HELD) * oscillator.T_REF
+    detector unarmed, then settle and HELD windows of closed loop, pausing between the parts."""
+    arm_at, held_at, stop = lock_times(settle)
     lines = [
         f".param band={band} fine={fine} trim={trim}",
         stimulus.supply(),
@@ -507,14 +579,12 @@ def lock_body(band, fine, trim, pump_ic, settle):
         "clogic clk80 0 40f",
         oscillator.ring_start("xcore." + oscillator.RING) + " "
         + " ".join(f"v(xcore.xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
-        *transient(STEP, stop, "lock", ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)",
-                                        "v(xcore.vc)", "v(xcore.vmid)", "v(early)", "i(vsup)", "v(ref)", "v(xcore.sel)",
-                                        "v(clk80)"]),
+        *transient(STEP, stop, "lock", LOCK_VECTORS, pauses=(EN_AT, arm_at, held_at)),
     ]
     return "\n".join(lines), arm_at
 
 
-def edge_lag(wave_time, first, second, direction, start, level=0.9):
+def edge_lag(wave_time, first, second, direction, start, level):
     """Median delay from each rise of `first` after start to the next `direction` edge of
     `second`, within a reference period."""
     rises = measure.edges(wave_time, first, level, "rise")
@@ -530,6 +600,69 @@ def edge_lag(wave_time, first, second, direction, start, level=0.9):
     return float(np.median(lags))
 
 
+def edge_time(wave_time, values, direction, start):
+    """Median 10 to 90 % time of a node's edges after start."""
+    swing = oscillator.supply_volts()
+    keep = wave_time >= start
+    times = measure.transition_times(wave_time[keep], values[keep], 0.1 * swing, 0.9 * swing, direction)
+    if not times.size:
+        raise measure.MeasurementError(f"no whole {direction} edge after {start * 1e9:.1f} ns")
+    return float(np.median(times))
+
+
+def core_timing(wave_time, values, start, level):
+    """The divider's and the ring's timing at the detector's inputs over the held windows, as the
+    trim decks copy it: sel's rise before the ring's own edge (xp falling), sel's fall and clk80's
+    rise after the reference, and the 10 to 90 % edge times."""
+    ref, sel, clk80, xp = values["v(ref)"], values["v(xcore.sel)"], values["v(clk80)"], values["v(xcore.xp)"]
+    return {
+        "sel_lead": edge_lag(wave_time, sel, xp, "fall", start, level),
+        "sel_close": edge_lag(wave_time, ref, sel, "fall", start, level),
+        "clk_rise": edge_lag(wave_time, ref, clk80, "rise", start, level),
+        "ref_edge": edge_time(wave_time, ref, "rise", start),
+        "xp_rise_edge": edge_time(wave_time, xp, "rise", start),
+        "xp_fall_edge": edge_time(wave_time, xp, "fall", start),
+        "sel_rise_edge": edge_time(wave_time, sel, "rise", start),
+        "sel_fall_edge": edge_time(wave_time, sel, "fall", start),
+        "clk_rise_edge": edge_time(wave_time, clk80, "rise", start),
+        "clk_fall_edge": edge_time(wave_time, clk80, "fall", start),
+    }
+
+
+# seen rises a few gates after the reference edge that its window holds; a quarter of a period
+# is far longer than that and far shorter than the time to the next reference edge
+SEEN_LAG = oscillator.T_REF / 4
+
+
+def reference_holds(references, seen_rises, lag=SEEN_LAG):
+    """For each reference edge, whether seen rose within lag after it, that is whether the ring's
+    window held that edge."""
+    references = np.asarray(references, dtype=float)
+    seen_rises = np.asarray(seen_rises, dtype=float)
+    index = np.searchsorted(seen_rises, references)
+    holds = np.zeros(references.size, dtype=bool)
+    inside = index < seen_rises.size
+    holds[inside] = seen_rises[index[inside]] - references[inside] <= lag
+    return holds
+
+
+def window_margins(window_rises, window_falls, up_falls, dn_falls):
+    """For each detector window, its close less the end of the later of its up and dn pulses;
+    negative where the window ends a pulse, NaN where a pulse is missing."""
+    margins = []
+    for index, opened in enumerate(window_rises):
+        closing = window_falls[window_falls > opened]
+        if not closing.size:
+            break
+        limit = window_rises[index + 1] if index + 1 < len(window_rises) else np.inf
+        ends = []
+        for falls in (up_falls, dn_falls):
+            inside = falls[(falls > opened) & (falls < limit)]
+            ends.append(inside[0] if inside.size else np.nan)
+        margins.append(closing[0] - np.max(ends))
+    return np.array(margins)
+
+
 def held_mean(errors):
     """Mean error of the held windows that saw both edges; a window that lost the reference
     already fails lock, and a run with none that saw them has no held error."""
@@ -540,15 +673,18 @@ def held_mean(errors):
 
 
 def analyse(path, arm_at):
-    """Start error, per-window error, lock, jitter, duty and power of the held windows.
+    """Start error, per-window error, lock, jitter, duty, power and timing of the held windows.
 
     Windows that open before arm_at have the detector unarmed; the median of the last
-    START_WINDOWS of them is the start error."""
-    names = ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)", "v(xcore.vc)", "v(xcore.vmid)",
-             "i(vsup)", "v(ref)", "v(xcore.sel)", "v(clk80)"]
-    wave_time, values = waveform.read_wrdata(path, names)
+    START_WINDOWS of them is the start error. Every edge is read at half the corner's supply."""
+    wave_time, values = waveform.read_wrdata(path, LOCK_VECTORS)
+    vdd = oscillator.supply_volts()
+    level = vdd / 2
+    period = oscillator.T_REF
+
+    # detector windows and their errors
     opened, errors = loop.window_errors(wave_time, values["v(xcore.refd)"], values["v(xcore.fbp)"],
-                                       values["v(xcore.xloop.sel_wide)"])
+                                       values["v(xcore.xloop.sel_wide)"], level)
     unarmed = errors[opened < arm_at]
     armed_opened, armed = opened[opened > arm_at], errors[opened > arm_at]
     if len(unarmed) < START_WINDOWS or not np.all(np.isfinite(unarmed[-START_WINDOWS:])):
@@ -558,38 +694,62 @@ def analyse(path, arm_at):
     if len(armed) < HELD + 4:
         raise measure.MeasurementError(f"{path}: only {len(armed)} armed windows")
     held_start = armed_opened[-HELD]
-    held_stop = held_start + HELD * oscillator.T_REF
-    if held_stop > wave_time[-1]:
-        held_start -= held_stop - wave_time[-1]
-        held_stop = wave_time[-1]
+    held_stop = min(held_start + HELD * period, wave_time[-1])
+
+    # reference edges at the pin after en rises, and which of them the ring's window held; the
+    # buffered reference is left out because it rises as run releases its stop while the pin is high
+    references = measure.edges(wave_time, values["v(ref_in)"], level, "rise")
+    references = references[references > EN_AT]
+    holds = reference_holds(references, measure.edges(wave_time, values["v(seen)"], level, "rise"))
+    if not holds.any():
+        raise measure.MeasurementError(f"{path}: the ring's window held no reference edge after en rose")
+    first_held = int(np.argmax(holds))
+    in_held = (references >= held_start) & (references < held_stop)
+    held_references = references[in_held]
+    seen_all = bool(held_references.size == HELD and holds[in_held].all())
+    consecutive = bool(np.all(np.abs(np.diff(armed_opened[-HELD:]) - period) < period / N))
+
     # a window that lost the reference counts as far from lock
     finite = np.nan_to_num(armed, nan=1.0)
     settled = measure.lock_reached(finite, LOCK_TOLERANCE, HELD)
     locked = measure.locked(finite, LOCK_TOLERANCE, HELD)
 
-    # output clock over the held windows
-    rises = measure.edges(wave_time, values["v(clk_out)"], 0.9, "rise")
+    # output clock over the held windows, against the reference's own grid
+    rises = measure.edges(wave_time, values["v(clk_out)"], level, "rise")
     rises = rises[(rises >= held_start) & (rises <= held_stop)]
-    if len(rises) < 8 * HELD - 2:
+    if len(rises) < N * HELD - 2:
         raise measure.MeasurementError(f"{path}: {len(rises)} output edges in the held windows")
-    jitter = measure.peak_to_peak(measure.tie(rises))
+    if held_references.size < 2:
+        raise measure.MeasurementError(f"{path}: {held_references.size} reference edges in the held windows")
+    reference_period = measure.reference_period(held_references)
+    jitter = measure.peak_to_peak(measure.tie_to_reference(rises, held_references, N))
     mean_period = float(np.mean(measure.periods(rises)))
-    if abs(mean_period - oscillator.T_REF / 8) > 1e-12:
-        locked = 0
+    on_frequency = abs(mean_period - reference_period / N) <= 1e-12
     held = (wave_time >= held_start) & (wave_time <= held_stop)
-    duty = measure.duty_cycles(wave_time[held], values["v(clk_out)"][held], 0.9)
-    vdd = oscillator.supply_volts()
+    duty_min, duty_max = measure.duty_range(measure.duty_cycles(wave_time[held], values["v(clk_out)"][held], level))
     power = measure.average_power(wave_time, -values["i(vsup)"], vdd, held_start, held_stop)
+
+    # the detector window's margin over the detector's pulses in the armed windows
+    window = values["v(xcore.xloop.sel_pfd)"]
+    window_rises = measure.edges(wave_time, window, level, "rise")
+    margins = window_margins(window_rises[window_rises > arm_at], measure.edges(wave_time, window, level, "fall"),
+                             measure.edges(wave_time, values["v(xcore.xloop.up)"], level, "fall"),
+                             measure.edges(wave_time, values["v(xcore.xloop.dn)"], level, "fall"))
+    margins = margins[np.isfinite(margins)]
+    if not margins.size:
+        raise measure.MeasurementError(f"{path}: no armed window holds both of the detector's pulses")
+
+    locked = int(locked and seen_all and consecutive and on_frequency and first_held == 0)
     return {
         "opened": opened, "errors": errors, "armed": armed, "start_error": start_error, "settled": settled,
-        "locked": locked, "jitter": jitter, "period": mean_period, "duty": duty, "power": power,
+        "locked": locked, "seen_all": seen_all, "consecutive": consecutive, "first_held": first_held,
+        "jitter": jitter, "period": mean_period, "reference_period": reference_period,
+        "duty_min": duty_min, "duty_max": duty_max, "power": power,
         "held_error": held_mean(armed[-HELD:]), "wave_time": wave_time, "vc": values["v(xcore.vc)"],
         "vc_start": float(np.interp(arm_at, wave_time, values["v(xcore.vc)"])),
         "vmid_start": float(np.interp(arm_at, wave_time, values["v(xcore.vmid)"])),
         "vc_end": float(values["v(xcore.vc)"][-1]), "held_start": held_start, "arm_at": arm_at,
-        # the divider's timing at lock, against which the trim deck's sources are set
-        "sel_close": edge_lag(wave_time, values["v(ref)"], values["v(xcore.sel)"], "fall", held_start),
-        "clk_rise": edge_lag(wave_time, values["v(ref)"], values["v(clk80)"], "rise", held_start),
+        "window_margin": float(np.min(margins)), "timing": core_timing(wave_time, values, held_start, level),
     }
 
 
@@ -622,11 +782,12 @@ def plot(figures, folder):
 def setup(header, netlist, folder):
     """Preset codes, pump levels, trim code and loop gain from the small decks, side by side."""
     began = time.monotonic()
+    timing = core_timing_at(os.environ.get("SIGNOFF_CORNER"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # the pump's reference settles, and the replicas' shift is read, in decks of their own
         # while the preset band map runs
         pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump", (), True)
-        shift_run = pool.submit(replica_shift, header, netlist, folder)
+        shift_run = pool.submit(replica_shift, header, netlist, folder, timing)
         preset_run = pool.submit(preset, header, netlist, folder)
         pump_run.result()
         pump = pump_levels(os.path.join(folder, "pump.txt"))
@@ -635,7 +796,7 @@ def setup(header, netlist, folder):
 
         # the loop with the replicas alone finds its offset trim and the pump's step, which need
         # no ring; once the preset is known, the ring path gives its error a volt
-        trim_run = pool.submit(trim_search, header, netlist, folder, pump, shift_run.result())
+        trim_run = pool.submit(trim_search, header, netlist, folder, pump, shift_run.result(), timing)
         band, fine = preset_run.result()
         print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
         gain_run = pool.submit(ring_gain, header, netlist, folder, band, fine)
@@ -658,22 +819,34 @@ def main():
     settle = settle_windows(found["gain"])
     print(f"lock: {UNARMED} windows unarmed, then {settle} to settle and {HELD} held", file=sys.stderr)
 
+    # run the closed loop
     body, arm_at = lock_body(band, fine, trim, found["pump"], settle)
     result = spice.run(spice.deck("lock", header, netlist, body), folder, "lock")
+    parts = part_seconds(result.log, len(LOCK_PARTS))
     figures = analyse(os.path.join(folder, "lock.txt"), arm_at)
     plot(figures, folder)
     for index, (opened, error) in enumerate(zip(figures["opened"], figures["errors"])):
         state = "armed" if opened > arm_at else "unarmed"
         print(f"lock: window {index:2d} {state:7s} e {error * 1e12:+8.1f} ps", file=sys.stderr)
+    print(f"lock: the first reference edge held after en rose is edge {figures['first_held']}, every held "
+          f"window saw the reference: {figures['seen_all']}, the held windows are consecutive: "
+          f"{figures['consecutive']}", file=sys.stderr)
 
+    # report the lock figures
+    timing = figures["timing"]
+    zero = found["residual"] + found["sampler"]
     print(f"locked = {figures['locked']}")
     print(f"settle_cycles = {figures['settled'] if figures['settled'] is not None else -1}")
     print(f"start_error_ps = {figures['start_error'] * 1e12:.1f}")
+    print(f"first_held_window = {figures['first_held']}")
     print(f"held_error_ps = {figures['held_error'] * 1e12:.2f}")
+    print(f"trim_zero_ps = {zero * 1e12:.2f}")
+    print(f"held_less_zero_ps = {(figures['held_error'] - zero) * 1e12:.2f}")
     print(f"dj_pp_ps = {figures['jitter'] * 1e12:.2f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
-    print(f"duty_min_pct = {float(np.min(figures['duty'])):.2f}")
-    print(f"duty_max_pct = {float(np.max(figures['duty'])):.2f}")
+    print(f"duty_min_pct = {figures['duty_min']:.2f}")
+    print(f"duty_max_pct = {figures['duty_max']:.2f}")
+    print(f"window_margin_ps = {figures['window_margin'] * 1e12:.0f}")
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"trim = {trim}")
@@ -684,10 +857,20 @@ def main():
     print(f"vc_start_v = {figures['vc_start']:.4f}")
     print(f"vmid_start_v = {figures['vmid_start']:.4f}")
     print(f"vc_end_v = {figures['vc_end']:.4f}")
-    print(f"sel_close_ns = {figures['sel_close'] * 1e9:.3f}")
-    print(f"clk80_rise_ns = {figures['clk_rise'] * 1e9:.3f}")
+
+    # report the core's timing at the detector, which the trim decks copy
+    print(f"sel_lead_ns = {timing['sel_lead'] * 1e9:.3f}")
+    print(f"sel_close_ns = {timing['sel_close'] * 1e9:.3f}")
+    print(f"clk80_rise_ns = {timing['clk_rise'] * 1e9:.3f}")
+    for name in ("ref_edge", "xp_rise_edge", "xp_fall_edge", "sel_rise_edge", "sel_fall_edge", "clk_rise_edge",
+                 "clk_fall_edge"):
+        print(f"{name.replace('clk_', 'clk80_')}_ps = {timing[name] * 1e12:.1f}")
+
+    # report what each part cost
     print(f"ms_per_step = {result.ms_per_step():.2f}")
     print(f"lock_steps = {int(result.points)}")
+    for name, seconds in zip(LOCK_PARTS, parts):
+        print(f"lock_{name}_s = {seconds:.0f}")
     print(f"lock_run_s = {result.seconds:.0f}")
     print(f"setup_s = {found['seconds']:.0f}")
 

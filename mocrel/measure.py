@@ -74,6 +74,43 @@ def tie(times, period=None, start=None):
     return times - (start + period * count)
 
 
+def reference_period(times):
+    """Least-squares period of a train of reference edges."""
+    times = _series("times", times, least=2)
+    _increasing("times", times)
+    count = np.arange(times.size, dtype=float)
+    centred = count - count.mean()
+    return float(np.dot(centred, times - times.mean()) / np.dot(centred, centred))
+
+
+def tie_to_reference(times, reference, ratio):
+    """Time-interval error of edge times against the reference's own grid: its period over ratio,
+    with the phase fitted."""
+    if isinstance(ratio, (bool, np.bool_)) or not isinstance(ratio, numbers.Integral) or ratio < 1:
+        raise MeasurementError(f"ratio must be a positive whole number, got {ratio!r}")
+    return tie(times, period=reference_period(reference) / ratio)
+
+
+def transition_times(t, v, low, high, direction):
+    """Time of each edge from one level to the other, low to high for 'rise' and high to low for 'fall'."""
+    low = _number("low", low)
+    high = _number("high", high)
+    if not high > low:
+        raise MeasurementError(f"high ({high}) must lie above low ({low})")
+    if direction not in ("rise", "fall"):
+        raise MeasurementError(f"direction must be 'rise' or 'fall', got {direction!r}")
+    first, last = (low, high) if direction == "rise" else (high, low)
+    starts = edges(t, v, first, direction)
+    ends = edges(t, v, last, direction)
+
+    # pair each end with the last start before it, once
+    index = np.searchsorted(starts, ends) - 1
+    keep = index >= 0
+    ends, index = ends[keep], index[keep]
+    keep = np.concatenate(([True], index[1:] != index[:-1]))
+    return ends[keep] - starts[index[keep]]
+
+
 def peak_to_peak(values):
     """Difference between the largest and smallest value."""
     values = _series("values", values)
@@ -101,6 +138,13 @@ def duty_cycles(t, v, level, hysteresis=None):
             "falling edges, expected 1")
     high = falls[first] - rises[:-1]
     return 100.0 * high / np.diff(rises)
+
+
+def duty_range(duties):
+    """Lowest and highest duty cycle of a set of periods."""
+    lowest, _ = worst(duties, "min")
+    highest, _ = worst(duties, "max")
+    return lowest, highest
 
 
 def lock_reached(errors, tolerance, hold):

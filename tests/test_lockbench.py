@@ -119,29 +119,61 @@ def test_sampler_flip_needs_a_monotonic_sign():
 ARM_AT = 2e-9 + 4 * T_REF - T_REF / 2
 
 
-def lock_run(path, tie_edge=None, tie=0.0, duty=0.5, cycles=24, errors=None):
-    """Core run: ideal 640 MHz output, one output edge moved, window errors given (zero by
-    default); the windows before ARM_AT are the unarmed ones."""
+def edge_wave(times, rises, falls, high, rise=RAMP, fall=RAMP):
+    """A logic waveform that starts low and crosses half of high at each listed rise and fall,
+    with linear edges of the given 0 to 100 % times."""
+    points_t, points_v = [0.0], [0.0]
+    for up, down in zip(rises, falls):
+        points_t += [up - rise / 2, up + rise / 2, down - fall / 2, down + fall / 2]
+        points_v += [0.0, high, high, 0.0]
+    return np.interp(times, points_t, points_v)
+
+
+def lock_run(path, tie_edge=None, tie=0.0, duty=0.5, cycles=24, errors=None, vdd=1.8, missed=(),
+             offset=0.0, clock_edges=(RAMP, RAMP), pulse_end=150e-12):
+    """Core run: a 640 MHz output restarted at each reference edge, its periods stretched by
+    offset, one output edge moved by tie; window errors given (zero by default); seen left low
+    after the reference edges of the windows listed in missed. The windows before ARM_AT are the
+    unarmed ones."""
     time = np.arange(0, cycles * T_REF, 5e-12)
-    starts = np.arange(int(cycles * 8)) * T_RING + 1e-9
-    if tie_edge is not None:
-        starts[tie_edge] += tie
-    clk = piecewise(time, [(s, s + duty * T_RING) for s in starts])
     opened = np.arange(cycles) * T_REF + 2e-9
     errors = np.zeros(cycles) if errors is None else np.asarray(errors)
-    sel = piecewise(time, [(o, o + T_RING) for o in opened])
-    refd = piecewise(time, [(o + 0.8e-9, o + 0.8e-9 + T_REF / 2) for o in opened])
-    fbp = piecewise(time, [(o + 0.8e-9 + e, o + 0.8e-9 + e + T_RING / 2) for o, e in zip(opened, errors)])
+
+    # output clock, realigned once a reference period
+    starts = np.concatenate([o - 1e-9 + np.arange(8) * T_RING * (1 + offset) for o in opened])
+    if tie_edge is not None:
+        starts[tie_edge] += tie
+    clk = edge_wave(time, starts, starts + duty * T_RING * (1 + offset), vdd, *clock_edges)
+
+    # detector window and inputs, and the detector's pulses ending pulse_end after the later edge
+    refd_at = opened + 0.8e-9
+    fbp_at = refd_at + errors
+    sel = edge_wave(time, opened, opened + T_RING, vdd)
+    refd = edge_wave(time, refd_at, refd_at + T_REF / 2, vdd)
+    fbp = edge_wave(time, fbp_at, fbp_at + T_RING / 2, vdd)
+    ends = np.maximum(refd_at, fbp_at) + pulse_end
+    up = edge_wave(time, refd_at, ends, vdd)
+    dn = edge_wave(time, fbp_at, ends, vdd)
+
+    # the reference at the pin and at the ring, sel falling 1.2 ns after it, clk80 rising 5 ns
+    # after it, the ring's own edge (xp falling) 0.55 ns after sel rises
+    ref_at = opened + 0.5e-9
+    ref_in = edge_wave(time, ref_at, ref_at + T_REF / 2, vdd, 200e-12, 200e-12)
+    ref = edge_wave(time, ref_at, ref_at + T_REF / 2, vdd)
+    sel_div = edge_wave(time, opened, opened + 1.7e-9, vdd, 60e-12, 80e-12)
+    clk80 = edge_wave(time, opened + 5.5e-9, opened + 5.5e-9 + T_REF / 2, vdd, 100e-12, 120e-12)
+    xp_falls = np.concatenate([o + 0.55e-9 + np.arange(8) * T_RING for o in opened])
+    xp = edge_wave(time, xp_falls - T_RING / 2, xp_falls, vdd, 70e-12, 90e-12)
+
+    # seen rises after each held reference edge and falls as the next window opens
+    held = [k for k in range(cycles) if k not in missed]
+    seen = edge_wave(time, ref_at[held] + 0.3e-9, np.append(opened[1:], cycles * T_REF + 1e-9)[held], vdd)
+
     vc = np.interp(time, [0, ARM_AT, cycles * T_REF], [0.9, 0.9, 0.86])
     vmid = np.full_like(time, 0.899)
     current = np.full_like(time, -5e-3)
-    # the ring's reference 0.5 ns into each window, sel falling 1.2 ns after it, clk80 rising 5 ns after it
-    ref = piecewise(time, [(o + 0.5e-9, o + 0.5e-9 + T_REF / 2) for o in opened])
-    sel_div = piecewise(time, [(o, o + 1.7e-9) for o in opened])
-    clk80 = piecewise(time, [(o + 5.5e-9, o + 5.5e-9 + T_REF / 2) for o in opened])
-    write(path, ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.sel_wide)", "v(xcore.vc)",
-                 "v(xcore.vmid)", "i(vsup)", "v(ref)", "v(xcore.sel)", "v(clk80)"],
-          [time, clk, refd, fbp, sel, vc, vmid, current, ref, sel_div, clk80])
+    write(path, lockbench.LOCK_VECTORS,
+          [time, clk, refd, fbp, sel, vc, vmid, current, ref, sel_div, clk80, xp, seen, sel, up, dn, ref_in])
 
 
 def test_lock_figures_of_a_clean_clock(tmp_path, monkeypatch):
@@ -152,7 +184,8 @@ def test_lock_figures_of_a_clean_clock(tmp_path, monkeypatch):
     assert figures["locked"] == 1
     assert figures["jitter"] < 0.5e-12
     assert figures["power"] == pytest.approx(9e-3, rel=1e-3)
-    assert np.min(figures["duty"]) == pytest.approx(50.0, abs=0.5)
+    assert figures["duty_min"] == pytest.approx(50.0, abs=0.05)
+    assert figures["seen_all"] and figures["consecutive"] and figures["first_held"] == 0
 
 
 def test_lock_figures_see_one_moved_edge(tmp_path, monkeypatch):
@@ -177,7 +210,7 @@ def test_lock_figures_see_duty(tmp_path, monkeypatch):
     path = tmp_path / "lock.txt"
     lock_run(path, duty=0.45)
     figures = lockbench.analyse(str(path), ARM_AT)
-    assert np.max(figures["duty"]) == pytest.approx(45.0, abs=0.5)
+    assert figures["duty_max"] == pytest.approx(45.0, abs=0.05)
 
 
 def test_trim_code_zeroes_the_offset():
@@ -231,7 +264,8 @@ def test_pump_zero_missing_run_fails(tmp_path, monkeypatch):
         lockbench.pump_zero(str(tmp_path / "trim.txt"), AFTER)
 
 
-def test_measured_shift_of_the_replicas(tmp_path):
+def test_measured_shift_of_the_replicas(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "trim.txt"
     errors = trim_run(path, zero_charge=0.0, zero_sampler=0.0)
     # the detector's windows are those of the deck's armed cycles, from the second on; the run
@@ -267,21 +301,71 @@ def test_trim_errors_ramp_down_through_the_centre():
     np.testing.assert_allclose(errors[lockbench.TRIM_LEAD:], [12e-12, 7e-12, 2e-12, -3e-12, -8e-12])
 
 
+TIMING = {"sel_lead": 1.1e-9, "sel_close": 0.45e-9, "clk_rise": 5.4e-9, "ref_edge": 40e-12, "xp_rise_edge": 480e-12,
+          "xp_fall_edge": 440e-12, "sel_rise_edge": 100e-12, "sel_fall_edge": 70e-12, "clk_rise_edge": 300e-12,
+          "clk_fall_edge": 180e-12}
+
+
+def source_edges(body, pin):
+    """Mid-supply rises and falls of a pin's source in a deck, and its ramps' times."""
+    line = next(line for line in body.splitlines() if line.startswith(f"v_{pin} "))
+    values = [float(word) for word in line[line.index("(") + 1:line.rindex(")")].replace("{vdd}", "1").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rises = [(times[k - 1] + times[k]) / 2 for k in range(1, len(times)) if levels[k - 1] == 0 and levels[k] == 1]
+    falls = [(times[k - 1] + times[k]) / 2 for k in range(1, len(times)) if levels[k - 1] == 1 and levels[k] == 0]
+    ramps = {(levels[k - 1], levels[k]): times[k] - times[k - 1] for k in range(1, len(times))
+             if levels[k - 1] != levels[k]}
+    return np.array(rises), np.array(falls), ramps
+
+
 def test_trim_body_sets_xp_off_the_reference_by_the_error(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     errors = [0.0, 10e-12, -20e-12, 0.0, 5e-12]
-    body, start = lockbench.trim_body(-3, errors, {"o": 0.9, "s": 0.9})
+    body, start = lockbench.trim_body(-3, errors, {"o": 0.9, "s": 0.9}, TIMING)
     assert ".param trim=-3" in body
-    line = next(line for line in body.splitlines() if line.startswith("v_xp "))
-    values = [float(word) for word in line[line.index("(") + 1:line.rindex(")")].replace("{vdd}", "1").split()]
-    times, levels = values[0::2], values[1::2]
-    falls = [times[k] for k in range(1, len(times)) if levels[k - 1] == 1 and levels[k] == 0]
+    references, _, _ = source_edges(body, "ref")
+    _, falls, _ = source_edges(body, "xp")
     # the first fall of each reference cycle lies XP_LAG + error after its reference edge
     for cycle, error in enumerate(errors):
-        ref = lockbench.TRIM_START + cycle * 12.5e-9
-        assert falls[8 * cycle] == pytest.approx(ref + lockbench.XP_LAG + error + lockbench.TRIM_EDGE, abs=1e-15)
+        assert references[cycle] == pytest.approx(lockbench.TRIM_START + cycle * 12.5e-9, abs=1e-15)
+        assert falls[8 * cycle] == pytest.approx(references[cycle] + lockbench.XP_LAG + error, abs=1e-15)
     assert start == pytest.approx(lockbench.TRIM_START + lockbench.TRIM_LEAD * 12.5e-9 - 6.25e-9)
     assert "v(xloop.xcp.o)=0.90000" in body
+
+
+def test_trim_body_copies_the_cores_timing_through_a_source_impedance(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    errors = [0.0, 10e-12, -20e-12, 0.0, 5e-12]
+    body, _ = lockbench.trim_body(-3, errors, {"o": 0.9, "s": 0.9}, TIMING)
+    references, _, _ = source_edges(body, "ref")
+    sel_rises, sel_falls, sel_ramps = source_edges(body, "sel")
+    _, xp_falls, xp_ramps = source_edges(body, "xp")
+    clock_rises, clock_falls, clock_ramps = source_edges(body, "clk80")
+    np.testing.assert_allclose(xp_falls[::8] - sel_rises, TIMING["sel_lead"], atol=1e-15)
+    np.testing.assert_allclose(sel_falls - references, TIMING["sel_close"], atol=1e-15)
+    np.testing.assert_allclose(clock_rises - references, TIMING["clk_rise"], atol=1e-15)
+    np.testing.assert_allclose(clock_falls - clock_rises, 6.25e-9, atol=1e-15)
+    # each linear ramp's 10 to 90 % time is the core's
+    assert 0.8 * sel_ramps[(0, 1)] == pytest.approx(TIMING["sel_rise_edge"], abs=1e-16)
+    assert 0.8 * sel_ramps[(1, 0)] == pytest.approx(TIMING["sel_fall_edge"], abs=1e-16)
+    assert 0.8 * xp_ramps[(1, 0)] == pytest.approx(TIMING["xp_fall_edge"], abs=1e-16)
+    assert 0.8 * clock_ramps[(0, 1)] == pytest.approx(TIMING["clk_rise_edge"], abs=1e-16)
+    for pin in ("ref", "xp", "sel", "clk80"):
+        assert f"r_{pin} {pin}_src {pin} {lockbench.SOURCE_OHMS}" in body
+
+
+def test_driven_node_rejects_edges_that_overlap():
+    with pytest.raises(measure.MeasurementError, match="overlap"):
+        lockbench.driven_node("xp", [1e-9], [1.3e-9], 400e-12, 400e-12)
+    with pytest.raises(measure.MeasurementError, match="overlap"):
+        lockbench.driven_node("xp", [1e-9, 3e-9], [2e-9], 40e-12, 40e-12)
+
+
+def test_core_timing_at_an_unknown_corner_fails():
+    with pytest.raises(measure.MeasurementError, match="nokit"):
+        lockbench.core_timing_at("nokit")
+    for corner in ("tt", "ss", "ff"):
+        assert set(lockbench.core_timing_at(corner)) == set(TIMING)
 
 
 def test_preset_points_cover_the_preset_bands_at_both_ends(monkeypatch):
@@ -311,7 +395,8 @@ def test_next_band_known_answers():
         lockbench.next_band({1: (500e6, 630e6), 2: (650e6, 850e6)})
 
 
-def test_measured_shift_with_another_edge_in_the_window_fails(tmp_path):
+def test_measured_shift_with_another_edge_in_the_window_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     path = tmp_path / "trim.txt"
     errors = trim_run(path, zero_charge=0.0, zero_sampler=0.0)
     with pytest.raises(measure.MeasurementError, match="another edge"):
@@ -399,9 +484,15 @@ def test_lock_figures_read_the_divider_timing(tmp_path, monkeypatch):
     path = tmp_path / "lock.txt"
     lock_run(path)
     figures = lockbench.analyse(str(path), ARM_AT)
-    # 40 ps edges cross mid-supply 20 ps in, on both the reference and the later edge
-    assert figures["sel_close"] == pytest.approx(1.2e-9, abs=1e-12)
-    assert figures["clk_rise"] == pytest.approx(5.0e-9, abs=1e-12)
+    timing = figures["timing"]
+    assert timing["sel_close"] == pytest.approx(1.2e-9, abs=1e-12)
+    assert timing["clk_rise"] == pytest.approx(5.0e-9, abs=1e-12)
+    assert timing["sel_lead"] == pytest.approx(0.55e-9, abs=1e-12)
+    # linear edges: 10 to 90 % is 0.8 of the whole edge
+    expected = {"ref_edge": 40e-12, "sel_rise_edge": 60e-12, "sel_fall_edge": 80e-12, "clk_rise_edge": 100e-12,
+                "clk_fall_edge": 120e-12, "xp_rise_edge": 70e-12, "xp_fall_edge": 90e-12}
+    for name, edge in expected.items():
+        assert timing[name] == pytest.approx(0.8 * edge, abs=0.3e-12), name
 
 
 def test_edge_lag_needs_a_following_edge():
@@ -409,7 +500,7 @@ def test_edge_lag_needs_a_following_edge():
     ref = piecewise(time, [(2e-9, 8e-9), (14.5e-9, 20e-9)])
     flat = np.zeros_like(time)
     with pytest.raises(measure.MeasurementError, match="follows"):
-        lockbench.edge_lag(time, ref, flat, "fall", 0.0)
+        lockbench.edge_lag(time, ref, flat, "fall", 0.0, 0.9)
 
 
 def test_lock_body_resets_with_en_after_a_settled_operating_point(monkeypatch):
@@ -429,25 +520,24 @@ def test_held_mean_skips_a_lost_window_and_fails_with_none():
 
 
 def test_trim_replica_and_lock_decks_take_the_fine_step(monkeypatch):
-    # 100 steps a period of the 640 MHz output: 15.6 ps, not the 31 ps that put the pump's step
-    # 10 % high on the trim deck
+    # 200 steps a period of the 640 MHz output, at which the jitter of the held windows is read
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    trim, _ = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9})
-    replica, _ = lockbench.replica_body([0.0, 5e-12, 0.0, 0.0])
+    trim, _ = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9}, TIMING)
+    replica, _ = lockbench.replica_body([0.0, 5e-12, 0.0, 0.0], TIMING)
     lock, _ = lockbench.lock_body(1, 600, -8, {"o": 0.9, "s": 0.9}, 8)
     for body in (trim, replica, lock):
         steps = [line.split()[1] for line in body.splitlines() if line.startswith(".tran ")]
-        assert steps == ["15.6p"]
+        assert steps == ["7.8p"]
 
 
 def test_replica_deck_has_the_replicas_alone_with_the_trim_decks_sources(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    body, start = lockbench.replica_body([0.0, 5e-12, 0.0, 0.0])
+    body, start = lockbench.replica_body([0.0, 5e-12, 0.0, 0.0], TIMING)
     instances = [line.split()[-1] for line in body.splitlines() if line.startswith("x")]
     # the replicas and the kit buffer of cp_en, which the replicas do not see
     assert [name for name in instances if not name.startswith("sky130_fd_sc_hd__")] == ["replica"]
     assert "cdet_refd refd 0 14f" in body
-    trim, trim_start = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9})
+    trim, trim_start = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9}, TIMING)
     assert start == trim_start
     assert [line for line in body.splitlines() if line.startswith("v_xp ")] == \
         [line for line in trim.splitlines() if line.startswith("v_xp ")]
@@ -459,3 +549,150 @@ def test_pump_step_at_the_trim_code_between_the_two_codes():
     assert lockbench.pump_step_at(middle, [4.0e7, 5.0e7]) == pytest.approx(4.5e7)
     assert lockbench.pump_step_at(codes[0], [4.0e7, 5.0e7]) == pytest.approx(4.0e7)
     assert lockbench.pump_step_at(codes[1], [5.0e7, 4.0e7]) == pytest.approx(4.0e7)
+
+
+def test_lock_needs_every_held_window_to_see_the_reference(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    # the 20th window lies among the last eight; its detector still reads zero error
+    lock_run(path, missed=(20,))
+    figures = lockbench.analyse(str(path), ARM_AT)
+    assert not figures["seen_all"]
+    assert figures["locked"] == 0
+    lock_run(path, missed=(10,))
+    figures = lockbench.analyse(str(path), ARM_AT)
+    assert figures["seen_all"] and figures["locked"] == 1
+
+
+def test_lock_needs_the_first_reference_after_en_held(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    # the pin's first rising edge after en rises at 16 ns opens the third window (27.5 ns)
+    lock_run(path, missed=(2,))
+    figures = lockbench.analyse(str(path), ARM_AT)
+    assert figures["first_held"] == 1
+    assert figures["locked"] == 0
+    lock_run(path, missed=(1,))
+    figures = lockbench.analyse(str(path), ARM_AT)
+    assert figures["first_held"] == 0
+    assert figures["locked"] == 1
+
+
+def test_lock_jitter_of_a_ring_off_frequency_against_the_reference(tmp_path, monkeypatch):
+    # a ring 1 % slow, restarted by every reference edge: its mean period is within 2 ps of the
+    # reference's eighth, but its edges walk 7 x 15.6 ps off the reference's grid in each period
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    lock_run(path, offset=0.01)
+    figures = lockbench.analyse(str(path), ARM_AT)
+    assert abs(figures["period"] - T_RING) < 2e-12
+    assert figures["jitter"] == pytest.approx(7 * 0.01 * T_RING, abs=0.5e-12)
+    lock_run(path, offset=-0.01)
+    assert lockbench.analyse(str(path), ARM_AT)["jitter"] == pytest.approx(7 * 0.01 * T_RING, abs=0.5e-12)
+
+
+def test_lock_reads_duty_at_half_the_corners_supply(tmp_path, monkeypatch):
+    # at ss a 300 ps rise and a 50 ps fall cross 0.855 V at 50 % duty; at a fixed 0.9 V the rise
+    # crosses 7.9 ps later and the fall 1.3 ps sooner, 49.41 %
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    path = tmp_path / "lock.txt"
+    lock_run(path, vdd=1.71, clock_edges=(300e-12, 50e-12))
+    figures = lockbench.analyse(str(path), ARM_AT)
+    assert figures["duty_min"] == pytest.approx(50.0, abs=0.02)
+    assert figures["duty_max"] == pytest.approx(50.0, abs=0.02)
+    time, values = lockbench.waveform.read_wrdata(str(path), ["v(clk_out)"])
+    fixed = measure.duty_cycles(time, values["v(clk_out)"], 0.9)
+    assert np.mean(fixed) == pytest.approx(50.0 - 100 * 0.045 / 1.71 * 350e-12 / T_RING, abs=0.02)
+
+
+def test_lock_fails_for_a_held_window_that_lost_the_reference(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    # the ring's edge falls past the window's close and the ring's window misses the reference
+    errors = [0.0] * 21 + [2 * T_RING] + [0.0] * 2
+    lock_run(path, errors=errors, missed=(21,))
+    figures = lockbench.analyse(str(path), ARM_AT)
+    assert np.isnan(figures["armed"][-3])
+    assert figures["locked"] == 0
+
+
+def test_lock_reads_the_windows_margin_over_the_pulses(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "lock.txt"
+    # the window closes 1.5625 ns after it opens, the pulses end 0.95 ns after it opens
+    lock_run(path)
+    assert lockbench.analyse(str(path), ARM_AT)["window_margin"] == pytest.approx(0.6125e-9, abs=1e-12)
+    # pulses that end 0.25 ns after the window closes
+    lock_run(path, pulse_end=1.0125e-9)
+    assert lockbench.analyse(str(path), ARM_AT)["window_margin"] == pytest.approx(-0.25e-9, abs=1e-12)
+
+
+def test_window_margins_take_the_later_pulse_in_either_order():
+    rises, falls = np.array([0.0, 10.0]), np.array([2.0, 12.0])
+    up, dn = np.array([1.5, 11.0]), np.array([1.0, 11.8])
+    np.testing.assert_allclose(lockbench.window_margins(rises, falls, up, dn), [0.5, 0.2])
+    np.testing.assert_allclose(lockbench.window_margins(rises, falls, dn, up), [0.5, 0.2])
+    # a window with no dn pulse before the next opens has no margin
+    margins = lockbench.window_margins(rises, falls, up, np.array([11.8]))
+    assert np.isnan(margins[0]) and margins[1] == pytest.approx(0.2)
+
+
+def test_reference_holds_known_answer():
+    references = np.array([10.0, 22.5, 35.0, 47.5]) * 1e-9
+    seen = np.array([10.3, 35.2, 40.0]) * 1e-9
+    np.testing.assert_array_equal(lockbench.reference_holds(references, seen), [True, False, True, False])
+    # a rise before its edge does not count for it
+    np.testing.assert_array_equal(lockbench.reference_holds([10e-9], [9.9e-9]), [False])
+
+
+def test_transient_pauses_print_the_analysis_time():
+    lines = lockbench.transient(15.6e-12, 100e-9, "lock", ["v(a)"], pauses=(10e-9, 50e-9))
+    control = lines[lines.index(".control") + 1:lines.index("set wr_singlescale")]
+    assert control == ["stop when time > 1.000000e-08", "run", "rusage time", "delete all",
+                       "stop when time > 5.000000e-08", "resume", "rusage time", "delete all",
+                       "resume", "rusage time"]
+    assert lockbench.transient(15.6e-12, 100e-9, "lock", ["v(a)"])[3] == "run"
+    with pytest.raises(measure.MeasurementError, match="in order"):
+        lockbench.transient(15.6e-12, 100e-9, "lock", ["v(a)"], pauses=(50e-9, 10e-9))
+    with pytest.raises(measure.MeasurementError, match="in order"):
+        lockbench.transient(15.6e-12, 100e-9, "lock", ["v(a)"], pauses=(150e-9,))
+
+
+def write_log(path, times, noise="Reference value :  1.6e-08"):
+    lines = ["Circuit: * lock", noise]
+    for value in times:
+        lines += ["run simulation interrupted", f"Total analysis time (seconds) = {value}", noise]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_part_seconds_known_answer(tmp_path):
+    log = tmp_path / "lock.log"
+    # four parts, then the same total again from rusage all
+    write_log(log, [100.5, 400.5, 1300.0, 1600.0, 1600.0])
+    np.testing.assert_allclose(lockbench.part_seconds(str(log), 4), [100.5, 300.0, 899.5, 300.0])
+
+
+def test_part_seconds_fails_on_a_missing_or_garbled_log(tmp_path):
+    log = tmp_path / "lock.log"
+    write_log(log, [100.5, 400.5, 1300.0, 1600.0])
+    with pytest.raises(measure.MeasurementError, match="4 analysis times"):
+        lockbench.part_seconds(str(log), 4)
+    write_log(log, [100.5, 400.5, 300.0, 1600.0, 1600.0])
+    with pytest.raises(measure.MeasurementError, match="do not rise"):
+        lockbench.part_seconds(str(log), 4)
+    write_log(log, [100.5, "4x0.5", 1300.0, 1600.0, 1600.0])
+    with pytest.raises(measure.MeasurementError, match="analysis times"):
+        lockbench.part_seconds(str(log), 4)
+    with pytest.raises(measure.MeasurementError, match="cannot read"):
+        lockbench.part_seconds(str(tmp_path / "none.log"), 4)
+
+
+def test_lock_body_pauses_between_its_parts(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    body, arm_at = lockbench.lock_body(1, 656, -9, {"o": 0.9, "s": 0.9}, 16)
+    _, held_at, stop = lockbench.lock_times(16)
+    pauses = [float(line.split()[-1]) for line in body.splitlines() if line.startswith("stop when time > ")]
+    assert pauses == pytest.approx([lockbench.EN_AT, arm_at, held_at], abs=1e-15)
+    assert held_at == pytest.approx(arm_at + T_REF / 2 + 16 * T_REF)
+    assert stop == pytest.approx(held_at + lockbench.HELD * T_REF)
+    assert f".tran 7.8p {stop:.4e}" in body

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from mocrel.measure import (MeasurementError, average_power, duty_cycles, edges,
-                            lock_reached, locked, peak_to_peak, periods, tie, worst)
+from mocrel.measure import (MeasurementError, average_power, duty_cycles, duty_range, edges,
+                            lock_reached, locked, peak_to_peak, periods, reference_period, tie,
+                            tie_to_reference, transition_times, worst)
 
 VDD = 1.8
 PERIOD = 1 / 640e6
@@ -351,3 +352,77 @@ def test_worst_picks_first_of_equal_values():
 def test_worst_rejects_garbled_input(values, mode, message):
     with pytest.raises(MeasurementError, match=message):
         worst(values, mode)
+
+
+# the reference's own grid
+
+def test_reference_period_of_a_reference_off_nominal():
+    reference = 3e-9 + np.arange(6) * 12.6e-9
+    assert reference_period(reference) == pytest.approx(12.6e-9, abs=1e-18)
+
+
+def test_tie_to_reference_of_a_ring_restarted_each_reference_period():
+    # a ring 1 % slow, restarted at every reference edge: the mean of its periods over whole
+    # reference periods is exactly the reference's eighth, but its edges walk off the grid
+    reference = 1e-9 + np.arange(4) * 12.5e-9
+    edges_ = np.concatenate([r + 0.2e-9 + np.arange(8) * PERIOD * 1.01 for r in reference])
+    assert np.mean(periods(edges_[:25])) == pytest.approx(12.5e-9 / 8, abs=0.1 * PS)
+    assert peak_to_peak(tie_to_reference(edges_, reference, 8)) == pytest.approx(7 * 0.01 * PERIOD, abs=0.01 * PS)
+    # a clock fitted to its own edges sees the same walk
+    assert peak_to_peak(tie(edges_)) > 90 * PS
+
+
+def test_tie_to_reference_of_a_free_ring_off_frequency():
+    # a ring that runs 0.1 % fast without realignment drifts 100 ps from the reference's grid
+    # over 64 edges, though against its own fitted period it is clean
+    reference = 1e-9 + np.arange(9) * 12.5e-9
+    edges_ = 1.2e-9 + np.arange(64) * PERIOD * 0.999
+    assert peak_to_peak(tie(edges_)) < 0.01 * PS
+    assert peak_to_peak(tie_to_reference(edges_, reference, 8)) == pytest.approx(63 * 0.001 * PERIOD, abs=0.01 * PS)
+
+
+def test_tie_to_reference_rejects_bad_input():
+    reference = np.arange(4) * 12.5e-9
+    with pytest.raises(MeasurementError, match="ratio"):
+        tie_to_reference([1e-9, 2e-9], reference, 0)
+    with pytest.raises(MeasurementError, match="ratio"):
+        tie_to_reference([1e-9, 2e-9], reference, 8.0)
+    with pytest.raises(MeasurementError, match="times has 1 samples"):
+        tie_to_reference([1e-9, 2e-9], [5e-9], 8)
+    with pytest.raises(MeasurementError, match="does not increase"):
+        tie_to_reference([1e-9, 2e-9], reference[::-1], 8)
+
+
+# edge times
+
+def test_transition_times_of_known_edges():
+    t = np.linspace(0, 20e-9, 20001)
+    # a 100 ps rise and a 300 ps fall, twice
+    v = np.interp(t, [0, 2e-9, 2.1e-9, 6e-9, 6.3e-9, 12e-9, 12.1e-9, 16e-9, 16.3e-9],
+                  [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0])
+    np.testing.assert_allclose(transition_times(t, v, 0.18, 1.62, "rise"), [80 * PS] * 2, atol=0.05 * PS)
+    np.testing.assert_allclose(transition_times(t, v, 0.18, 1.62, "fall"), [240 * PS] * 2, atol=0.05 * PS)
+
+
+def test_transition_times_reject_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError, match="above low"):
+        transition_times(t, t, 1.62, 0.18, "rise")
+    with pytest.raises(MeasurementError, match="direction"):
+        transition_times(t, t, 0.18, 1.62, "up")
+    with pytest.raises(MeasurementError, match="v\\[3\\] is nan"):
+        transition_times(t, np.where(np.arange(11) == 3, np.nan, t), 0.18, 1.62, "rise")
+
+
+# duty range
+
+@pytest.mark.parametrize("duties", [[49.2, 51.7, 50.1], [50.1, 51.7, 49.2], [51.7, 49.2, 50.1]])
+def test_duty_range_in_any_order(duties):
+    assert duty_range(duties) == (49.2, 51.7)
+
+
+def test_duty_range_rejects_garbled_input():
+    with pytest.raises(MeasurementError, match="values has 0 samples"):
+        duty_range([])
+    with pytest.raises(MeasurementError, match="values\\[1\\] is nan"):
+        duty_range([50.0, np.nan])
