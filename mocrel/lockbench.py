@@ -1,11 +1,4 @@
-"""Lock bench: the whole transistor core from preset codes and vc preset, at one corner.
-
-Its set-up runs on small decks side by side before the closed loop: the preset band map on the
-ring path, the pump's settling on the pump alone, the replicas' shift of the error on the
-replicas alone, the offset trim, the sampler's zero and the pump's step on the loop and the
-replicas with no ring, and the ring path's error a volt. The lock run then
-starts from reset with the detector unarmed, reads its start error, arms the detector and runs
-for the windows that the measured loop gain needs."""
+"""Lock bench on the whole transistor core"""
 
 import concurrent.futures
 import os
@@ -211,9 +204,11 @@ CORE_TIMING = {
            "xp_rise_edge": 530.9e-12, "xp_fall_edge": 484.5e-12, "sel_rise_edge": 89.3e-12, "sel_fall_edge": 55.1e-12,
            "clk_rise_edge": 289.6e-12, "clk_fall_edge": 136.8e-12},
 }
-# With the deck's sources, the detector's error is zero when xp falls XP_LAG after the reference
-# rises; the replicas' own shift is read on the deck, so XP_LAG only sets the ramps near it.
-XP_LAG = 92e-12
+# xp falls XP_LAG after the reference rises when the window's error is zero. In the core at lock
+# the replicas put refd 252.8 ps after the reference and fbp 254.7 ps after xp falls (whole lock
+# run at tt, 7.8 ps), so the two edges coincide; the replicas' own shift on the deck is read by
+# the replica deck, and XP_LAG only places the ramps near it.
+XP_LAG = 0.0
 TRIM_START = 2e-9
 TRIM_LEAD = 2
 # Each source drives its node through a resistor with linear edges whose 10 to 90 % time is the
