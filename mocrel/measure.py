@@ -107,7 +107,7 @@ def transition_times(t, v, low, high, direction):
     index = np.searchsorted(starts, ends) - 1
     keep = index >= 0
     ends, index = ends[keep], index[keep]
-    keep = np.concatenate(([True], index[1:] != index[:-1]))
+    keep = np.concatenate(([True], index[1:] != index[:-1]))[:ends.size]
     return ends[keep] - starts[index[keep]]
 
 

@@ -696,3 +696,15 @@ def test_lock_body_pauses_between_its_parts(monkeypatch):
     assert held_at == pytest.approx(arm_at + T_REF / 2 + 16 * T_REF)
     assert stop == pytest.approx(held_at + lockbench.HELD * T_REF)
     assert f".tran 7.8p {stop:.4e}" in body
+
+
+def test_edge_time_needs_a_whole_edge(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.arange(0, 10e-9, 5e-12)
+    # a 200 ps rise, then a fall that stops at half the supply
+    wave = np.interp(time, [0, 2e-9, 2.2e-9, 6e-9, 6.1e-9], [0, 0, 1.8, 1.8, 0.9])
+    assert lockbench.edge_time(time, wave, "rise", 0.0) == pytest.approx(160e-12, abs=0.1e-12)
+    with pytest.raises(measure.MeasurementError, match="no whole fall"):
+        lockbench.edge_time(time, wave, "fall", 0.0)
+    with pytest.raises(measure.MeasurementError, match="no whole rise"):
+        lockbench.edge_time(time, wave, "rise", 3e-9)

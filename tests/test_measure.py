@@ -404,6 +404,14 @@ def test_transition_times_of_known_edges():
     np.testing.assert_allclose(transition_times(t, v, 0.18, 1.62, "fall"), [240 * PS] * 2, atol=0.05 * PS)
 
 
+def test_transition_times_of_an_edge_that_stops_short():
+    t = np.linspace(0, 10e-9, 10001)
+    # the fall stops at half the supply, so only the rise is whole
+    v = np.interp(t, [0, 2e-9, 2.2e-9, 6e-9, 6.1e-9], [0, 0, VDD, VDD, VDD / 2])
+    np.testing.assert_allclose(transition_times(t, v, 0.18, 1.62, "rise"), [160 * PS], atol=0.05 * PS)
+    assert transition_times(t, v, 0.18, 1.62, "fall").size == 0
+
+
 def test_transition_times_reject_bad_input():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasurementError, match="above low"):
