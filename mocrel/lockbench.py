@@ -191,18 +191,19 @@ def pump_levels(path):
 # (sel_lead_ns, sel_close_ns, clk80_rise_ns and the edges' 10 to 90 % times): the divider raises
 # sel sel_lead before the ring's own edge (xp falling), sel falls sel_close and clk80 rises
 # clk_rise after the reference. The trim decks copy it at each corner. Read from whole lock runs
-# at 7.8 ps with the codes of the set-up of 583b98e (hand runs through signoff sim, 2026-12-22);
-# the ring's own edges on xp take about 450 to 530 ps, where the decks once drove 100 ps.
+# at 7.8 ps on the circuit whose replica copies the ring's restart path (lock decks of the bench
+# at the set-up's codes, 2026-12-22); the ring's own edges on xp take about 440 to 530 ps, where
+# the decks once drove 100 ps.
 CORE_TIMING = {
-    "tt": {"sel_lead": 1.120e-9, "sel_close": 0.430e-9, "clk_rise": 5.379e-9, "ref_edge": 30.1e-12,
-           "xp_rise_edge": 495.9e-12, "xp_fall_edge": 458.3e-12, "sel_rise_edge": 103.0e-12, "sel_fall_edge": 69.9e-12,
-           "clk_rise_edge": 316.1e-12, "clk_fall_edge": 183.0e-12},
-    "ss": {"sel_lead": 1.050e-9, "sel_close": 0.572e-9, "clk_rise": 5.632e-9, "ref_edge": 38.4e-12,
-           "xp_rise_edge": 466.0e-12, "xp_fall_edge": 441.7e-12, "sel_rise_edge": 122.9e-12, "sel_fall_edge": 97.3e-12,
+    "tt": {"sel_lead": 1.118e-9, "sel_close": 0.432e-9, "clk_rise": 5.381e-9, "ref_edge": 30.0e-12,
+           "xp_rise_edge": 496.4e-12, "xp_fall_edge": 458.9e-12, "sel_rise_edge": 108.9e-12, "sel_fall_edge": 72.0e-12,
+           "clk_rise_edge": 316.1e-12, "clk_fall_edge": 183.1e-12},
+    "ss": {"sel_lead": 1.048e-9, "sel_close": 0.576e-9, "clk_rise": 5.635e-9, "ref_edge": 38.2e-12,
+           "xp_rise_edge": 466.5e-12, "xp_fall_edge": 442.3e-12, "sel_rise_edge": 130.1e-12, "sel_fall_edge": 100.4e-12,
            "clk_rise_edge": 391.0e-12, "clk_fall_edge": 264.3e-12},
-    "ff": {"sel_lead": 1.183e-9, "sel_close": 0.337e-9, "clk_rise": 5.234e-9, "ref_edge": 26.2e-12,
-           "xp_rise_edge": 530.9e-12, "xp_fall_edge": 484.5e-12, "sel_rise_edge": 89.3e-12, "sel_fall_edge": 55.1e-12,
-           "clk_rise_edge": 289.6e-12, "clk_fall_edge": 136.8e-12},
+    "ff": {"sel_lead": 1.180e-9, "sel_close": 0.339e-9, "clk_rise": 5.234e-9, "ref_edge": 26.0e-12,
+           "xp_rise_edge": 531.2e-12, "xp_fall_edge": 484.8e-12, "sel_rise_edge": 94.5e-12, "sel_fall_edge": 56.7e-12,
+           "clk_rise_edge": 289.5e-12, "clk_fall_edge": 136.8e-12},
 }
 # xp falls XP_LAG after the reference rises when the window's error is zero. In the core at lock
 # the replicas put refd 252.8 ps after the reference and fbp 254.7 ps after xp falls (whole lock
@@ -482,13 +483,16 @@ def measured_shift(path, errors, window="v(xloop.sel_pfd)"):
 
 # The lock run starts as the product does after calibration: a pulse of en low pins the divider's
 # and the output gate's flops and halts the ring, then en rises with vc preset to vmid and the
-# detector unarmed for UNARMED windows, while vmid and the ring's bias recover from the ladder's
-# precharge (the ring came into its window in the fifth and settled by the seventh at tt,
-# doc/design_notes.rst, "A lock run from a pinned start"); the last START_WINDOWS of them give the
-# start error. The detector is then armed and vc released, and the run lasts until the error,
-# from START_ERROR, would come within SETTLE_TARGET at the loop gain measured on the small decks,
-# and then HELD windows more.
-UNARMED = 10
+# detector unarmed for UNARMED windows; the last START_WINDOWS of them give the start error. The
+# detector is then armed and vc released, and the run lasts until the error, from START_ERROR,
+# would come within SETTLE_TARGET at the loop gain measured on the small decks, and then HELD
+# windows more. With the ring waiting for the reference after en, it held the first or second
+# reference edge, and its first two windows read 100 to 500 ps off the next ones (lock runs at
+# 7.8 ps on the circuit that empties the standby-exit RC while run is low, 2026-12-22), so the
+# unarmed windows are the second reference edge, two windows more and the start error's three.
+# The error still drifts by up to 10 ps a window there while vmid recovers from the pulse of en,
+# which the loop takes up as it settles (doc/design_notes.rst, "The first reference after en").
+UNARMED = 6
 START_WINDOWS = 3
 HELD = 8
 START_ERROR = 100e-12
