@@ -834,3 +834,138 @@ runs at once, the set-up took 179, 175 and 219 s at tt, ss and ff, within its
 and the whole run 2007 s wall and 203 CPU-minutes, against 2386 s and 239 for
 ea7bc8e.
 
+
+The lock test against the reference
+-----------------------------------
+
+The lock test read the held windows through the detector's replicas alone.
+Under realignment an error moves the mean of 64 held periods by only about
+a seventieth of itself, so the 1 ps mean-period test let a ring pass that
+was tens of picoseconds off, nothing showed whether the held windows had
+seen the reference, and jitter and duty were read at 0.9 V at every corner.
+The lock bench now records the ring's ``seen`` and the reference at the pin
+(``ref_in``). Lock needs, besides the held errors within 10 ps and the mean
+period:
+
+- every reference edge at the pin in the held windows followed by ``seen``
+  within a quarter of a period, so that the ring's window held it;
+- the held windows one reference period apart;
+- the first reference edge after en rises held (see "The first reference
+  after en").
+
+``dj_pp_ps`` is the peak-to-peak time-interval error of the output's rising
+edges against the reference's own grid, whose period is the least-squares
+period of the pin's edges over the held windows divided by 8, with only the
+phase fitted. Every edge of the lock run is read at half the corner's supply.
+The unit tests give the known answers: a ring 1 % slow and restarted at
+every reference edge keeps its mean period within 2 ps of the reference's
+eighth but reads 109.4 ps against the grid, and a 300 ps rise with a 50 ps
+fall at ss reads 50.00 % duty at 0.855 V where 0.9 V gives 49.41 %.
+
+On the circuit of 583b98e the new test failed at every corner, because the
+ring held the reference only from the fifth, fourth and sixth edge after en
+at tt, ss and ff (lock runs at 7.8 ps with that set-up's codes, through
+``signoff sim``, 2026-12-22), which finding R14 traced to the standby-exit
+RC.
+
+The replica deck voided by the old lag
+--------------------------------------
+
+With the trim decks' sources crossing mid-supply at their listed times (see
+"The trim decks with the core's timing"), the first bench run at tt stopped
+in the replica deck: its detector read +104 ps off the errors set on xp,
+past the deck's 100 ps limit (``signoff sim``, tt, commit 074ce37,
+2026-12-22). The deck still had xp fall 92 ps after the reference at zero
+error, a lag that only placed the old 100 ps ramps, whose listed times were
+their starts. In the core at lock the replicas put refd 252.8 ps after the
+reference and fbp 254.7 ps after xp falls (lock run at tt, 7.8 ps), so xp
+falls with the reference, and the lag is now zero. The replica deck then
+read a shift of +12.2 ps at tt.
+
+The trim decks with the core's timing
+-------------------------------------
+
+The trim decks drove ref, xp, sel and clk80 from ideal sources on the nodes
+with 100 ps edges and the tt timing at every corner. The lock run now reads
+the core's timing over its held windows and prints it (``sel_lead_ns``,
+``sel_close_ns``, ``clk80_rise_ns`` and the 10 to 90 % edge times). On the
+circuit with the replica that copies the ring's restart path (lock runs at
+7.8 ps at the set-up's codes, 2026-12-22) it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sel before xp falls
+     - sel falls after ref
+     - clk80 rises after ref
+     - ref rise
+     - xp rise, fall
+     - sel rise, fall
+     - clk80 rise, fall
+   * - tt
+     - 1.118 ns
+     - 0.432 ns
+     - 5.381 ns
+     - 30 ps
+     - 496, 459 ps
+     - 109, 72 ps
+     - 316, 183 ps
+   * - ss
+     - 1.048 ns
+     - 0.576 ns
+     - 5.635 ns
+     - 38 ps
+     - 467, 442 ps
+     - 130, 100 ps
+     - 391, 264 ps
+   * - ff
+     - 1.180 ns
+     - 0.339 ns
+     - 5.234 ns
+     - 26 ps
+     - 531, 485 ps
+     - 95, 57 ps
+     - 290, 137 ps
+
+The ring's own edge on xp is thus about five times slower than the decks
+drove it. The decks now take these figures at each corner, each node driven
+through 200 ohm by a source with linear edges of the core's 10 to 90 % time,
+and sel falls when the core's does. The lock run also prints the margin of
+the detector's window (``sel_pfd`` falling) over the end of the later of the
+detector's up and dn pulses in the armed windows. With one kit delay cell
+stretching the window it was 212 to 221 ps at tt, 298 to 307 ps at ss and
+151 to 156 ps at ff, so the core's window did not cut the pulses; with the
+two cells of the circuit's repair the least margins were 369, 508 and
+274 ps.
+
+The bench's first run with these decks (tt, on the circuit of 583b98e,
+2026-12-22) chose trim -8 and predicted the pump's zero at -0.64 ps; the
+loop held -2.29 ps, 1.64 ps below it, where the decks of 583b98e had left
+3.2 ps between them at tt.
+
+The first reference after en
+----------------------------
+
+The lock run now requires the first reference edge after en rises to be held
+by the ring's window, and prints the number of edges missed before the first
+held one as ``first_held_window``. On the circuit that empties the
+standby-exit RC while run is low (this branch merged with the circuit's
+repair, lock runs at 7.8 ps at the set-up's codes, 2026-12-22) the ring held
+the first edge at tt and ss, but at ff it missed it and held the second. In
+the bench en rises 1.375 ns after a reference edge, so the first edge comes
+11.1 ns later. At ff sel fell at 27.17 ns and the reference reached the ring
+at 27.39 ns, and ``seen`` stayed low, so the ring had restarted on its own
+about 11 ns after en, before the reference: the standby-exit timeout at ff is
+shorter than the up to 12.5 ns that the ring may have to wait. The lock run
+at ff therefore fails this check until the timeout is lengthened, which is a
+repair of the ring. The bench's timing of en is not moved, because any phase
+of en against the reference is allowed.
+
+After the first held edge the error moved by 100 to 500 ps over the next two
+windows and then drifted by 10 to 40 ps a window for about four more while
+vmid recovered from the pulse of en (tt: +70.5, -23.4, -60.1, -91.9, -113.7,
+-126.1 ps; ss: +109, +106, +51.5, -34.6, -80.6, -90.5 ps). The unarmed windows
+were cut from ten to six: the second edge, two windows more and the three
+that give the start error. The loop takes up the drift that remains as it
+settles.

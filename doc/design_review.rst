@@ -215,11 +215,19 @@ Findings of the review of the first transistor loop
        every corner and the bench took 1713 to 1826 s (signoff sim at each
        corner, 2026-12-22) and 2064 to 2230 s in CI on a clean clone of
        8f2c996 (design notes, "ff's failure to hold lock came from the time
-       step"). Open: the lock bench takes over 30 minutes in CI at tt and ss
-       (1880 and 1967 s, CI of 583b98e).
-     - ``setup_s`` and ``lock_run_s`` of the lock bench at every corner; CI's
-       wall and CPU times, printed by CI and held in ``signoff/pending``
-       (ci-time) while they exceed the aim.
+       step"). The lock bench took over 30 minutes in CI at tt and ss (1880
+       and 1967 s, CI of 583b98e). The lock run now pauses at en's rise, at
+       the arming and at the held windows' start and prints each part's
+       analysis time (``lock_reset_s``, ``lock_unarmed_s``,
+       ``lock_settle_s``, ``lock_held_s``); at tt on the circuit of 583b98e
+       they were 30, 269, 718 and 278 s at 7.8 ps, with 66 s of set-up and
+       1382 s in all (design notes, "Where the lock run's time goes"). The
+       unarmed windows were cut from ten to six once the ring held the first
+       reference edges after en. With the whole bench at 7.8 ps, the last
+       runs took @TIMES@ (design notes, "The lock run at 7.8 ps").
+     - ``setup_s``, ``lock_run_s`` and the four parts of the lock run at
+       every corner; CI's wall and CPU times, printed by CI and held in
+       ``signoff/pending`` (ci-time) while they exceed the aim.
    * - R10
      - The deck's ``.ic`` does not pin the flops, so the same deck started 14
        or 23 output edges in, and ngspice only warns and exits 0 on an ``.ic``
@@ -231,12 +239,17 @@ Findings of the review of the first transistor loop
        operating point: the divider, the output gate's synchroniser and latch
        (now with a reset on run) and the ring in its window are reset, and the
        detector's memory is held clear until it is armed. The sampler's flops
-       are overwritten at every window and keep no reset.
+       are overwritten at every window and keep no reset. The lock run fails
+       lock unless the ring's window holds the first reference edge after en
+       rises (``first_held_window`` 0): on the circuit of 583b98e the ring
+       held only the fifth, fourth and sixth edge at tt, ss and ff, and with
+       the standby-exit RC emptied while run is low the first at tt and ss
+       and the second at ff (design notes, "The first reference after en").
      - ``tests/test_spice.py``: a deck with a misspelt ``.ic`` node fails in
        both runners, as do a failed measure used by a second measure and one
        used by the control section, while the same RC deck without them gives
-       its known 0.632 V at one time constant. The lock run's unarmed windows
-       and start error at every corner.
+       its known 0.632 V at one time constant. The lock run's unarmed windows,
+       start error and ``first_held_window`` at every corner (@R10RUNS@).
    * - R12
      - ``make test`` on a fresh clone failed with no pytest, because only CI
        installed the requirements, and pip into the system Python is refused
@@ -260,3 +273,61 @@ Findings of the review of the first transistor loop
        instantiate them (design notes, "The core from its three paths").
      - Lock bench at every corner, on decks that instantiate the core's
        subcircuits; ring bench on the ring path.
+
+Findings of the review of the locked loop
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The trim decks did not time the detector as the core does: sel fell
+       1.5 ns after the reference where the core's falls 0.34 to 0.58 ns
+       after it, the timing was tt's at every corner, and ideal sources on
+       the nodes drove 100 ps edges where the ring's own edge on xp takes
+       440 to 530 ps. The loop held 1.8 to 5.1 ps from the decks' zero.
+     - trim, held error
+     - Bench side: the lock run reads the core's timing over its held windows
+       and prints it, and the trim decks take it at each corner, each node
+       driven through 200 ohm by a source with the core's 10 to 90 % edge
+       times. The lock run prints the detector window's margin over the later
+       of the detector's pulses and the decks' predicted zero beside its held
+       error (design notes, "The trim decks with the core's timing").
+     - Lock bench at every corner: ``window_margin_ps``, ``trim_zero_ps``,
+       ``held_error_ps`` and ``held_less_zero_ps`` (@R15RUNS@).
+       ``tests/test_lockbench.py`` for the decks' timing and the margin.
+   * - R17
+     - The lock test could pass on the replicas' view alone: an error moves
+       the mean of 64 held periods by about a seventieth of itself, ``seen``
+       was not recorded, the held windows were not checked to be consecutive
+       reference periods, and jitter and duty were read at 0.9 V.
+     - lock, dj, duty
+     - Lock needs every reference edge at the pin in the held windows held by
+       the ring's window (``seen``), the held windows one reference period
+       apart and the first edge after en held. ``dj_pp_ps`` is taken against
+       the reference's own grid (its period over 8, from the pin's edges in
+       the held windows), and every edge is read at half the corner's supply
+       (design notes, "The lock test against the reference").
+     - ``tests/test_lockbench.py``: a held window whose reference did not set
+       ``seen``, a missed first edge, a held window past 10 ps and one that
+       lost the reference all fail lock; a ring 1 % slow reads 109.4 ps
+       against the grid; duty at ss reads 50.00 % at 0.855 V against 49.41 %
+       at 0.9 V. ``tests/test_measure.py`` for the grid, the edge times and
+       the duty pick in every order. Lock bench at every corner.
+   * - R18
+     - The README kept figures of an older run (ff's dj 6.6 ps and duty 51.6
+       to 51.8 %, the main job's 1726 s, the power row from before trim
+       moved), and ``signoff/pending`` said that the ring waits for the first
+       reference edge and quoted held errors as the gap to the decks' zero.
+     - traceability
+     - Each lock figure in the README and the datasheet names its run
+       (command, corner, commit and date), and the pending reasons state what
+       the runs measured.
+     - The lock bench's last runs (@R18RUNS@).
+
