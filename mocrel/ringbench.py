@@ -27,15 +27,53 @@ def band_points():
     return points
 
 
+def figures(name, values):
+    """The values as floats, failing on an empty list or one that is not a number."""
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise measure.MeasurementError(f"{name}: {error}") from None
+    if not values:
+        raise measure.MeasurementError(f"{name}: no values")
+    if not all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{name}: a value is not finite")
+    return values
+
+
 def overlaps(lows, highs):
     """Overlap of each pair of adjacent bands, percent of the narrower band."""
+    lows, highs = figures("lows", lows), figures("highs", highs)
+    if len(lows) != len(highs) or len(lows) < 2:
+        raise measure.MeasurementError(f"{len(lows)} low and {len(highs)} high points, need two bands or more of both")
     result = []
     for band in range(len(lows) - 1):
         narrower = min(highs[band] - lows[band], highs[band + 1] - lows[band + 1])
         if narrower <= 0:
             raise measure.MeasurementError(f"band {band} or {band + 1} does not rise with its code")
+        # a band below the one before it would read as a large overlap
+        if lows[band + 1] <= lows[band] or highs[band + 1] <= highs[band]:
+            raise measure.MeasurementError(f"bands {band} and {band + 1} are out of order")
         result.append(100.0 * (highs[band] - lows[band + 1]) / narrower)
     return result
+
+
+def least_overlap(lows, highs):
+    return min(overlaps(lows, highs))
+
+
+def lowest(lows):
+    """The lowest frequency any band reaches, band 0's low end when the bands are in order."""
+    return min(figures("lows", lows))
+
+
+def highest(highs):
+    """The highest frequency any band reaches, the top band's high end when they are in order."""
+    return max(figures("highs", highs))
+
+
+def smaller_beta(late, early):
+    """The realigning factor for the row, the smaller of the late and early shifts."""
+    return min(figures("beta", [late, early]))
 
 
 def beta_body(band, fine, period, shifted=True):
@@ -209,9 +247,9 @@ def main():
         print(f"ring: band {band:2d} {lows[band] / 1e6:7.1f} to {highs[band] / 1e6:7.1f} MHz", file=sys.stderr)
 
     # range and overlap figures
-    least = min(overlaps(lows, highs))
-    print(f"lowest_mhz = {min(lows) / 1e6:.2f}")
-    print(f"highest_mhz = {max(highs) / 1e6:.2f}")
+    least = least_overlap(lows, highs)
+    print(f"lowest_mhz = {lowest(lows) / 1e6:.2f}")
+    print(f"highest_mhz = {highest(highs) / 1e6:.2f}")
     print(f"overlap_pct = {least:.2f}")
     plot(lows, highs, folder)
 
@@ -234,7 +272,7 @@ def main():
     print(f"exit_edges_before_ref = {before}")
     print(f"beta_late = {late:.4f}")
     print(f"beta_early = {early:.4f}")
-    print(f"beta = {min(late, early):.4f}")
+    print(f"beta = {smaller_beta(late, early):.4f}")
     print(f"beta_band = {band}")
     print(f"beta_fine = {fine}")
     print(f"beta_ms_per_step = {result.ms_per_step():.2f}")

@@ -203,3 +203,59 @@ def test_split_fails_without_points_or_processes():
         oscillator.split([], 8)
     with pytest.raises(measure.MeasurementError):
         oscillator.split([1, 2], 0)
+
+
+def test_swapped_bands_fail():
+    # band 1 lies below band 0, which the overlap alone would read as 180 %
+    with pytest.raises(measure.MeasurementError, match="bands 0 and 1 are out of order"):
+        ringbench.overlaps([560e6, 500e6], [680e6, 600e6])
+    with pytest.raises(measure.MeasurementError, match="bands 1 and 2 are out of order"):
+        ringbench.overlaps([500e6, 560e6, 540e6], [600e6, 680e6, 700e6])
+
+
+def test_band_inside_the_one_below_fails():
+    with pytest.raises(measure.MeasurementError, match="out of order"):
+        ringbench.overlaps([500e6, 520e6], [700e6, 650e6])
+
+
+def test_least_overlap_in_both_orders():
+    # overlaps of 40 % then 60 %, and 60 % then 40 %
+    rising = ([500e6, 560e6, 590e6], [600e6, 650e6, 680e6])
+    falling = ([500e6, 540e6, 620e6], [600e6, 660e6, 720e6])
+    assert ringbench.overlaps(*rising) == pytest.approx([40.0, 60.0])
+    assert ringbench.overlaps(*falling) == pytest.approx([60.0, 40.0])
+    assert ringbench.least_overlap(*rising) == pytest.approx(40.0)
+    assert ringbench.least_overlap(*falling) == pytest.approx(40.0)
+
+
+def test_lowest_and_highest_in_both_orders():
+    assert ringbench.lowest([424.5e6, 460e6]) == 424.5e6
+    assert ringbench.lowest([460e6, 424.5e6]) == 424.5e6
+    assert ringbench.highest([1200e6, 1318.4e6]) == 1318.4e6
+    assert ringbench.highest([1318.4e6, 1200e6]) == 1318.4e6
+
+
+def test_smaller_beta_in_both_orders():
+    assert ringbench.smaller_beta(1.203, 0.988) == 0.988
+    assert ringbench.smaller_beta(0.988, 1.203) == 0.988
+
+
+@pytest.mark.parametrize("pick, values", [
+    (ringbench.lowest, []),
+    (ringbench.highest, [1e9, float("nan")]),
+    (ringbench.lowest, [500e6, "garbled"]),
+    (ringbench.highest, None),
+])
+def test_picks_fail_on_missing_or_garbled_values(pick, values):
+    with pytest.raises(measure.MeasurementError):
+        pick(values)
+
+
+def test_smaller_beta_fails_on_nan():
+    with pytest.raises(measure.MeasurementError, match="not finite"):
+        ringbench.smaller_beta(float("nan"), 0.9)
+
+
+def test_overlaps_fail_on_unequal_lists():
+    with pytest.raises(measure.MeasurementError, match="low and"):
+        ringbench.overlaps([500e6, 560e6], [600e6])
