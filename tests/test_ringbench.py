@@ -220,8 +220,8 @@ def test_band_inside_the_one_below_fails():
 
 def test_least_overlap_in_both_orders():
     # overlaps of 40 % then 60 %, and 60 % then 40 %
-    rising = ([500e6, 560e6, 590e6], [600e6, 650e6, 680e6])
-    falling = ([500e6, 540e6, 620e6], [600e6, 660e6, 720e6])
+    rising = ([500e6, 560e6, 600e6], [600e6, 660e6, 700e6])
+    falling = ([500e6, 540e6, 600e6], [600e6, 640e6, 700e6])
     assert ringbench.overlaps(*rising) == pytest.approx([40.0, 60.0])
     assert ringbench.overlaps(*falling) == pytest.approx([60.0, 40.0])
     assert ringbench.least_overlap(*rising) == pytest.approx(40.0)
