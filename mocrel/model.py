@@ -179,6 +179,23 @@ def check_code(name, value, low, high):
         raise ModelError(f"{name} code {value} lies outside {low} to {high}")
 
 
+def bands_from_edges(lows, highs, k_t, supply=NOMINAL_SUPPLY):
+    """Band map at the preset's level from the ring bench's points: each band's frequency at
+    fine 0 with vc at the ladder's low edge and at the top fine code with vc at its high edge."""
+    if len(lows) != BANDS or len(highs) != BANDS:
+        raise ModelError(f"the band map needs {BANDS} low and high points, got {len(lows)} and {len(highs)}")
+    scale = supply / NOMINAL_SUPPLY
+    result = []
+    for low, high in zip(lows, highs):
+        low, high = _finite("low", low), _finite("high", high)
+        if low <= 0 or high <= 0:
+            raise ModelError("band frequencies must be positive")
+        slow = 1 / low + k_t * (REFERENCE_LEVEL - LADDER_LOW) * scale
+        fast = 1 / high - k_t * (LADDER_HIGH - REFERENCE_LEVEL) * scale
+        result.append((1 / slow, 1 / fast))
+    return tuple(result)
+
+
 def parameters_from_slopes(error_per_volt, charge_per_error, beta, gain_code, capacitance, **rest):
     """Parameters from the lock bench's two slopes: N periods' error a volt of vc and the pump's
     step of vc a second of error, at the gain code of the run."""
@@ -528,16 +545,18 @@ class Sequencer:
     def tick(self):
         outputs = self.loop.step(dataclasses.replace(self.controls))
         self.controls.change_at = 0.0
-        if self.closed and outputs.count:
-            self._track(outputs)
+        action = self._track(outputs) if self.closed and outputs.count else None
         self.trace.append(Record(self.loop.edge(self.loop.cycle - 1), outputs, self.lock, self.gate, self.lor))
+        if action is not None:
+            action()
         return outputs
 
     def run(self, cycles):
         return [self.tick() for _ in range(cycles)]
 
     def _track(self, outputs):
-        """Lock count, integral path, missed windows and loss of reference, once a cycle."""
+        """Lock count, integral path, missed windows and loss of reference, once a cycle. Returns
+        the sequence to run after this cycle, if any."""
         c = self.controls
 
         # loss of reference: the Gray count stands still for two clk80 cycles
@@ -545,12 +564,12 @@ class Sequencer:
         if self.stalled >= 2 and not self.lor:
             self.lor, self.lock, self.gate = True, False, False
             c.cp_en = False
-            return
+            return None
         if self.lor:
             if c.reference:
                 self.lor = False
-                self._rearm()
-            return
+                return self._rearm
+            return None
 
         # open the gate a cycle after lock
         if self.lock:
@@ -560,26 +579,24 @@ class Sequencer:
         if self.seen_run >= self.needed and self.calibrated and not self.cal_fail:
             self.lock = True
 
-        # two missed windows: drop lock, preset and re-arm, and search again on a repeat
+        # two missed windows while the count runs: drop lock, preset and re-arm, or search again
+        # when that repeats
         if self.missed >= MISSED_WINDOWS and c.cp_en:
             repeat = self.last_drop is not None and self.cycles - self.last_drop < RESEARCH_WINDOW
             self.last_drop = self.cycles
             self.lock = self.gate = False
-            if repeat:
-                self.closed = False
-                self.acquire()
-            else:
-                self._rearm()
-            return
+            self.closed = False
+            return self.acquire if repeat else lambda: self._rearm(LOCK_COUNT)
 
         # integral path: one fine step outside the window, at most every INTEGRAL_INTERVAL cycles
         if self.cycles - self.last_step >= INTEGRAL_INTERVAL and (outputs.above or outputs.below):
             step = 1 if outputs.above else -1
             c.fine = min(max(c.fine + step, 0), FINE_MAX)
             self.last_step = self.cycles
+        return None
 
-    def _rearm(self):
-        """Preset vc, arm and close the loop again, needing RELOCK_COUNT windows for lock."""
+    def _rearm(self, needed=RELOCK_COUNT):
+        """Preset vc, arm and close the loop again."""
         c = self.controls
         self.closed = False
         self.lock = self.gate = False
@@ -587,7 +604,7 @@ class Sequencer:
         self.run(PRESET_CYCLES)
         c.preset = False
         c.cp_en = True
-        self.needed = RELOCK_COUNT
+        self.needed = needed
         self.seen_run = self.missed = 0
         self.closed = True
 
