@@ -12,15 +12,14 @@ BANDS = 16
 FINE_MAX = 1023
 TRIM_MIN, TRIM_MAX = -16, 15
 
-# ladder edges and the preset's reference, in volts at a 1.8 V supply; all three follow the supply
+# ladder edges and the preset's level at 1.8 V, which all follow the supply
 NOMINAL_SUPPLY = 1.8
 LADDER_LOW = 0.86
 LADDER_HIGH = 0.94
 REFERENCE_LEVEL = 0.9
 
-# earliest-restart gate: the reference restarts the ring no sooner than this before its own edge
+# earliest-restart gate and the ring's wait for a reference after run rises
 GATE = 70e-12
-# the ring waits this long for a reference edge after run rises with arm high
 EXIT_WAIT = 20e-9
 
 # pump multipliers and code boundaries, in 64ths of the unit current
@@ -33,7 +32,7 @@ PRODUCT_RESET = 6500
 PRODUCT_MAX = 2 ** 15 - 1
 FAIL_CODE = 3
 
-# sequences of the logic, in reference cycles
+# logic's sequences, in reference cycles
 SEARCH_WINDOW = 256
 SEARCH_FINE = 256
 SAMPLER_CYCLES = 16
@@ -276,7 +275,7 @@ def bandwidth(gain, beta, tau=0.0):
 
 def closed_loop_poles(gain, beta, tau=0.0):
     """Poles of the sampled loop in z."""
-    # (z - 1)(z - 1 + beta)(z - a) + g z ((1 - m) z + m - a) = 0, with a = 0 and m = 0 without a pole
+    # (z - 1)(z - 1 + beta)(z - a) + g z ((1 - m) z + m - a) = 0, with a = m = 0 without a pole
     if tau == 0:
         return np.roots([1, beta - 2 + gain, 1 - beta])
     decay = math.exp(-T_REF / tau)
@@ -421,7 +420,7 @@ class Loop:
         if not controls.cp_en:
             self.memory = False
 
-        # halted ring: no clk80, the detector's memory held clear
+        # halt the ring and hold the detector's memory clear
         if not ring_on:
             self.due = None
             self.clocks = []
@@ -429,9 +428,12 @@ class Loop:
             self.cycle += 1
             return self._outputs(controls, 0, False, math.nan)
 
-        # restart after run rises: at once, or on the first reference edge when armed
+        # restart after run rises, at once or on the first reference edge when armed. The
+        # reference buffer is stopped until run rises, so an earlier edge of this cycle is lost.
+        blind = False
         if self.due is None:
             start = edge + controls.change_at
+            blind = start > edge
             self.filtered = self.vc
             if controls.arm and controls.reference and start <= edge:
                 at, self.consumed = edge, self.cycle
@@ -445,9 +447,11 @@ class Loop:
             self.half = span / (2 * N)
             self.due = at + span
 
-        # windows of this cycle, in time order with its reference edge
-        reference = edge if controls.reference and self.consumed != self.cycle else None
+        # take this cycle's windows in time order with its reference edge
+        reference = edge if controls.reference and self.consumed != self.cycle and not blind else None
         seen, error, last = False, math.nan, None
+        # A window up to three quarters of a cycle after the reference edge belongs to this cycle,
+        # so every clk80 edge before the next reference edge is known when the count is taken.
         bound = edge + 0.75 * T_REF
         while self.due is not None and self.due <= bound:
             due, half = self.due, self.half
@@ -459,7 +463,7 @@ class Loop:
                 reference = None
             inside = reference is not None and reference <= closed
 
-            # detector: a remembered reference reads as slow, an empty window as fast
+            # pump up for a remembered reference and down for an empty window
             if controls.cp_en:
                 if self.memory:
                     self._pump(half, controls)
@@ -471,7 +475,7 @@ class Loop:
             if controls.preset:
                 self.vc = level
 
-            # restart on the reference, no sooner than the gate allows, else at the timeout
+            # restart on the reference, no sooner than the gate allows, or else at the timeout
             if inside:
                 seen, error = True, due - reference
                 self.early = error < p.sampler_zero
@@ -482,7 +486,7 @@ class Loop:
                 at = closed if controls.arm else due
             self._restart(at)
 
-        # a reference outside every window is remembered for the next one
+        # remember a reference that missed every window
         if reference is not None:
             nearest = min((time for time in (last, self.due) if time is not None), key=lambda time: abs(time - reference))
             self.early = nearest - reference < p.sampler_zero
@@ -559,7 +563,7 @@ class Sequencer:
         the sequence to run after this cycle, if any."""
         c = self.controls
 
-        # loss of reference: the Gray count stands still for two clk80 cycles
+        # flag lor when the Gray count stands still for two clk80 cycles
         self.stalled = 0 if c.reference else self.stalled + outputs.count
         if self.stalled >= 2 and not self.lor:
             self.lor, self.lock, self.gate = True, False, False
@@ -579,8 +583,7 @@ class Sequencer:
         if self.seen_run >= self.needed and self.calibrated and not self.cal_fail:
             self.lock = True
 
-        # two missed windows while the count runs: drop lock, preset and re-arm, or search again
-        # when that repeats
+        # drop lock after two missed windows, and search again when that repeats
         if self.missed >= MISSED_WINDOWS and c.cp_en:
             repeat = self.last_drop is not None and self.cycles - self.last_drop < RESEARCH_WINDOW
             self.last_drop = self.cycles
@@ -588,7 +591,7 @@ class Sequencer:
             self.closed = False
             return self.acquire if repeat else lambda: self._rearm(LOCK_COUNT)
 
-        # integral path: one fine step outside the window, at most every INTEGRAL_INTERVAL cycles
+        # step the fine code outside the window, at most once every INTEGRAL_INTERVAL cycles
         if self.cycles - self.last_step >= INTEGRAL_INTERVAL and (outputs.above or outputs.below):
             step = 1 if outputs.above else -1
             c.fine = min(max(c.fine + step, 0), FINE_MAX)
@@ -621,26 +624,27 @@ class Sequencer:
         c = self.controls
         c.arm, c.cp_en, c.preset, c.preset_level, c.comp_en = False, False, True, 0, False
 
-        # band bits, with the fine code at SEARCH_FINE so that 640 MHz lands in the band's middle
+        # search the band bits with the fine code at a quarter of its range. The fine code spans
+        # about two band steps, so 640 MHz then lands in the middle half of the band chosen.
         band = 0
         for bit in (8, 4, 2, 1):
             if self.count(band | bit, SEARCH_FINE) <= SEARCH_WINDOW:
                 band |= bit
 
-        # top four fine bits
+        # search the top four fine bits
         top = 0
         for bit in (512, 256, 128, 64):
             if self.count(band, top | bit) <= SEARCH_WINDOW:
                 top |= bit
 
-        # the target out of reach at either end of the band
+        # fail when 640 MHz lies beyond either end of the band
         failed = False
         if top == FINE_MAX - 63 and self.count(band, FINE_MAX) < SEARCH_WINDOW:
             failed = True
         elif top == 0 and self.count(band, 0) > SEARCH_WINDOW:
             failed = True
 
-        # lower fine bits by the sampler's sign, with realignment engaged
+        # set the lower fine bits by the sampler's sign, with realignment engaged
         c.arm = True
         fine = top
         for bit in (32, 16, 8, 4, 2, 1):
@@ -692,7 +696,7 @@ class Sequencer:
             c.trim = (code | bit) + TRIM_MIN
             early = sum(outputs.early for outputs in self.run(TRIM_CYCLES)[TRIM_CYCLES // 2:])
             late = early <= TRIM_CYCLES // 4
-            # a code up moves the loop's zero by trim_step, so keep the bit while it moves the right way
+            # keep the bit while it moves the loop's zero towards the sampler's
             if late == (self.parameters.trim_step < 0):
                 code |= bit
         c.trim = code + TRIM_MIN
@@ -725,6 +729,7 @@ class Sequencer:
         self.lock = self.gate = False
         self.run(STANDBY_DELAY)
         c.stby_ack = True
+        c.cp_en = False
         self.closed = False
         self.run(cycles)
 
@@ -735,7 +740,7 @@ class Sequencer:
         c.stby, c.change_at = False, phase
         first = self.cycles
 
-        # the logic sleeps until clk80 returns, then sees stby through its synchroniser
+        # wait for clk80, then for stby through the synchroniser
         while not self.tick().count:
             if self.cycles - first > limit:
                 raise ModelError("clk80 did not return after standby")
@@ -818,7 +823,7 @@ def start_up(parameters, product=PRODUCT_RESET, limit=2000):
     cycles count to the gate opening, or raises when it never opens."""
     sequencer = Sequencer(parameters, product=product)
     c = sequencer.controls
-    # clk80 after the ring's first cycles, then the logic's reset synchroniser
+    # wait for clk80 and the logic's reset synchroniser
     c.arm = False
     sequencer.run(1 + SYNCHRONISER)
     sequencer.acquire()

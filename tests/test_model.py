@@ -309,6 +309,34 @@ def test_target_product_of_the_reset_value():
     assert model.target_product(98e-6, 2e-12) == pytest.approx(6500, rel=0.002)
 
 
+def calibrated_spread(supply):
+    """Least and largest g / 0.19 that the rule leaves over rings of 1.5 to 5 ps/mV at a supply,
+    with the ladder's span following the supply and P at its reset value."""
+    ratios = []
+    for error_per_volt in np.linspace(1.5e-9, 5e-9, 351):
+        p = parameters(k_t=-error_per_volt / model.N, supply=supply)
+        span = p.scaled(model.LADDER_HIGH - model.LADDER_LOW)
+        code, _ = model.gain_code(round(model.GAIN_WINDOW * error_per_volt * span / model.T_REF))
+        if 0 < code < len(model.MULTIPLIERS) - 1:
+            ratios.append(p.gain(code) / model.TARGET_GAIN)
+    print(f"{supply} V: g from {min(ratios):.3f} to {max(ratios):.3f} of 0.19")
+    return min(ratios), max(ratios)
+
+
+def test_calibrated_gain_within_ten_percent_at_1v8():
+    least, largest = calibrated_spread(1.8)
+    assert 0.9 <= least and largest <= 1.1
+
+
+@pytest.mark.xfail(strict=True, reason="the ladder's span follows the supply while P assumes 80 mV, so dn "
+                                       "reads the ring 5 % steep at 1.89 V and 5 % shallow at 1.71 V; with "
+                                       "steps of 1.19 g then spans 0.86 to 1.04 and 0.95 to 1.15 of 0.19")
+@pytest.mark.parametrize("supply", [1.71, 1.89])
+def test_calibrated_gain_within_ten_percent_at_the_supply_corners(supply):
+    least, largest = calibrated_spread(supply)
+    assert 0.9 <= least and largest <= 1.1
+
+
 def test_calibration_counts_the_ring_s_gain():
     # dn = W_g N |K_T| dV / T_ref = 4096 * 2.97 ps/mV * 80 mV / 12.5 ns = 77.9
     sequencer = model.Sequencer(parameters())
@@ -474,3 +502,36 @@ def test_slopes_give_the_lock_bench_s_gain():
     # the lock bench at tt: -2.97 ps/mV and 0.0492 mV/ps give g = 0.146
     p = model.parameters_from_slopes(-2.97e-9, 0.0492e-3 / 1e-12, 1.0, 4, 2e-12)
     assert p.gain(4) == pytest.approx(0.146, abs=0.001)
+
+
+def test_integral_path_steps_fine_once_every_64_cycles():
+    # the ring's codes need vc at 0.97 V, above the window, so the fine code must rise
+    p = parameters(bands=linear_bands())
+    sequencer = model.locked_sequencer(p, 0.97)
+    sequencer.controls.band, sequencer.controls.fine = 4, 324
+    sequencer.loop.lock_at(0.97, sequencer.controls)
+    sequencer.last_step = sequencer.cycles
+    fines = []
+    for _ in range(330):
+        sequencer.tick()
+        fines.append(sequencer.controls.fine)
+    steps = np.nonzero(np.diff([324] + fines))[0]
+    assert np.all(np.diff([324] + fines) >= 0)
+    assert list(np.diff(steps)) == [64] * (len(steps) - 1) and len(steps) == 5
+    assert fines[-1] == 329
+
+
+def test_phase_jump_while_locked_drops_lock_and_relocks():
+    p = parameters()
+    sequencer = model.locked_sequencer(p, 0.9)
+    sequencer.run(8)
+    jump = sequencer.cycles
+    sequencer.loop.reference_phase += 2e-9
+    sequencer.run(200)
+    dropped = next(index for index in range(jump, sequencer.cycles) if not sequencer.trace[index].lock)
+    again = model.held_from(sequencer.trace, dropped)
+    print(f"2 ns jump: lock dropped after {dropped - jump + 1} cycles, held again after {again - jump + 1}")
+    assert dropped - jump < 4
+    assert again is not None and again - jump < 100
+    assert 0.5 < min(record.outputs.vc for record in sequencer.trace[jump:]) < max(
+        record.outputs.vc for record in sequencer.trace[jump:]) < 1.3
