@@ -237,6 +237,31 @@ Findings of the review of the first transistor loop
        used by the control section, while the same RC deck without them gives
        its known 0.632 V at one time constant. The lock run's unarmed windows
        and start error at every corner.
+   * - R11
+     - No unit test covered the ring bench's worst-value picks (least beta,
+       least overlap, lowest and highest frequency), and ``overlaps`` read
+       two swapped bands as an overlap of 150 % or more.
+     - traceability
+     - Each pick is a small function of ``mocrel/ringbench.py``
+       (``smaller_beta``, ``least_overlap``, ``lowest``, ``highest``) that
+       fails on an empty, garbled or non-finite input, and ``overlaps`` fails
+       on bands out of order. The loop model (``mocrel/model.py``) is tested
+       against answers worked out by hand.
+     - ``tests/test_ringbench.py``: each pick with unequal values in both
+       orders, two swapped bands and a band inside the one below it.
+       ``tests/test_model.py``: the sampled loop's -3 dB point (3.41 MHz at
+       g = 0.234 and beta = 1, 2.69 and 3.38 MHz at g = 0.19 and beta = 1 and
+       0.85), the poles with a 10 MHz control-path pole (0.70 +- 0.11j), an
+       error shrinking by 1 - g a window and growing by 1 + g on a copy with
+       the pump's sign swapped (F5), a missed reference pumping the right way
+       on both sides (F6), the earliest-restart gate's 70 ps a cycle, the
+       gain rule at and on both sides of every code boundary, relock from vc
+       parked at either ladder edge over 16 exit phases (F10), and parameters
+       that are missing, negative or not a number. Two cases are kept as
+       listed misses: a case that expects gain code 3 for dn = 78 and
+       P = 6500, where the rule gives code 5, and g within 10 % of 0.19 at
+       1.71 and 1.89 V, which the rule misses because the ladder's span
+       follows the supply.
    * - R12
      - ``make test`` on a fresh clone failed with no pytest, because only CI
        installed the requirements, and pip into the system Python is refused
