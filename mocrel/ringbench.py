@@ -27,7 +27,7 @@ def band_points():
     return points
 
 
-def figures(name, values):
+def finite_values(name, values):
     """The values as floats, failing on an empty list or one that is not a number."""
     try:
         values = [float(value) for value in values]
@@ -42,7 +42,7 @@ def figures(name, values):
 
 def overlaps(lows, highs):
     """Overlap of each pair of adjacent bands, percent of the narrower band."""
-    lows, highs = figures("lows", lows), figures("highs", highs)
+    lows, highs = finite_values("lows", lows), finite_values("highs", highs)
     if len(lows) != len(highs) or len(lows) < 2:
         raise measure.MeasurementError(f"{len(lows)} low and {len(highs)} high points, need two bands or more of both")
     result = []
@@ -63,17 +63,17 @@ def least_overlap(lows, highs):
 
 def lowest(lows):
     """The lowest frequency any band reaches, band 0's low end when the bands are in order."""
-    return min(figures("lows", lows))
+    return min(finite_values("lows", lows))
 
 
 def highest(highs):
     """The highest frequency any band reaches, the top band's high end when they are in order."""
-    return max(figures("highs", highs))
+    return max(finite_values("highs", highs))
 
 
 def smaller_beta(late, early):
     """The realigning factor for the row, the smaller of the late and early shifts."""
-    return min(figures("beta", [late, early]))
+    return min(finite_values("beta", [late, early]))
 
 
 def beta_body(band, fine, period, shifted=True):
