@@ -381,7 +381,7 @@ class Loop:
         span = N * self.period(self.vc)
         self.due = self.edge() + error
         self.half = span / (2 * N)
-        self.clocks = [self.due - span / 2]
+        self.clocks = []
 
     def _cycle(self):
         """N ring periods from a restart, with the control path's pole, and the filter updated."""
@@ -492,7 +492,7 @@ class Loop:
             self.early = nearest - reference < p.sampler_zero
             self.memory = self.memory or controls.cp_en
 
-        count = sum(1 for time in self.clocks if edge <= time < following)
+        count = sum(1 for time in self.clocks if time < following)
         self.clocks = [time for time in self.clocks if time >= following]
         self.cycle += 1
         return self._outputs(controls, count, seen, error)

@@ -535,3 +535,13 @@ def test_phase_jump_while_locked_drops_lock_and_relocks():
     assert again is not None and again - jump < 100
     assert 0.5 < min(record.outputs.vc for record in sequencer.trace[jump:]) < max(
         record.outputs.vc for record in sequencer.trace[jump:]) < 1.3
+
+
+def test_locked_loop_gives_one_clk80_a_cycle_through_a_phase_step():
+    loop, controls = start_loop(0.0, cp_en=True)
+    counts = []
+    for cycle in range(100):
+        if cycle == 50:
+            loop.reference_phase += 2e-9
+        counts.append(loop.step(controls).count)
+    assert sum(counts) == 100
