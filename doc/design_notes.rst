@@ -834,3 +834,23 @@ runs at once, the set-up took 179, 175 and 219 s at tt, ss and ff, within its
 and the whole run 2007 s wall and 203 CPU-minutes, against 2386 s and 239 for
 ea7bc8e.
 
+
+The gain code's target follows the ladder, not the ring
+-------------------------------------------------------
+
+The loop-gain calibration counts clk80 with vc preset at the ladder's two
+edges and picks the pump's gain code whose multiplier brings the count
+difference times the multiplier nearest the target product P (6500 at reset,
+for an 80 mV span, 98 uA and 2 pF). The ladder is a divider of the supply, so
+its span is 76 mV at 1.71 V and 84 mV at 1.89 V, while P assumes 80 mV. The
+count then reads the ring 5 % shallow or steep, and with multiplier steps of
+1.19 the calibrated g lands at 0.95 to 1.15 of 0.19 at 1.71 V and 0.86 to 1.04
+at 1.89 V, for rings of 1.5 to 5 ps/mV (model only, ``tests/test_model.py``,
+kept as listed misses). At 1.8 V it lands at 0.90 to 1.09. Either P set for
+the supply or finer multiplier steps would close it; the choice waits for the
+pump's gain code and the model bench, and the case stays open.
+
+A first test of the rule expected code 3 for a count difference of 78 at
+P = 6500. That expectation was wrong: 78 B_k < 6500 holds for the boundaries
+38, 46, 54, 65 and 77, so the rule gives code 5 (84/64), which brings g from
+0.146 to 0.191. The test now expects code 5.

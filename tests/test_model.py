@@ -254,13 +254,6 @@ def test_sampler_sign():
 
 # loop-gain calibration rule
 
-@pytest.mark.xfail(strict=True, reason="the rule gives code 5 for dn = 78 and P = 6500: 78 B_k < 6500 holds "
-                                       "for B_k = 38, 46, 54, 65 and 77, and code 5 (84/64) brings g from "
-                                       "0.146 to 0.191")
-def test_gain_code_at_tt_as_given():
-    assert model.gain_code(78, 6500) == (3, False)
-
-
 def test_gain_code_at_tt():
     code, failed = model.gain_code(78, 6500)
     assert (code, failed) == (5, False)
