@@ -85,7 +85,8 @@ module registers #(
             4'hb: value = status;
             4'hc: value = delta_low;
             4'hd: value = delta_high;
-            default: value = 8'h00;
+            4'he: value = {2'b00, control};
+            default: value = lock_count;
         endcase
     end
 

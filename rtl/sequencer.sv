@@ -225,7 +225,11 @@ module sequencer #(
             cal_fail      <= 1'b0;
         end else begin
             measure_start <= 1'b0;
-            if (miss_age != MISS_HOLD) miss_age <= miss_age + 7'd1;
+
+            // Age the last missed pair over closed-loop cycles only, so that a ring which never
+            // realigns through the wait in CLOSE still counts as a repeat and is searched again.
+            if (miss_age != MISS_HOLD && (state == SETTLE || state == TRIM || state == RUN))
+                miss_age <= miss_age + 7'd1;
 
             if (stby && state != STBY_ENTER && state != STBY) begin
                 // enter standby: close the gate first

@@ -32,7 +32,7 @@ def cycles(log, event):
 def test_rtl_has_no_unknown_output_after_reset(reset_run):
     figures, _ = reset_run
     assert figures["unknown_outputs"] == 0
-    assert figures["reset_cycles_checked"] > 30000
+    assert figures["reset_cycles_checked"] > 60000
 
 
 def test_reset_test_reaches_every_mode(reset_run):
@@ -45,6 +45,12 @@ def test_reset_test_reaches_every_mode(reset_run):
     assert cycles(log, "lock dropped after a 2 ns phase jump") <= 5
     assert cycles(log, "lock dropped after a band write") <= 5
     assert cycles(log, "lor after en with no reference") <= 8
+    assert cycles(log, "lock dropped with the ring 12 % fast") <= 5
+    assert cycles(log, "relock after a new search") < 13000
+    assert "reset test: state 4 when the reference stops" in log
+    assert cycles(log, "lock after standby and a lost reference during calibration") < 16000
+    assert cycles(log, "cal_fail with a ring that ignores vc") < 13000
+    assert "failed with band 1 fine 748 trim 0 gain 3 cal_fail 1" in log
     assert cycles(log, "cal_fail with a slow ring") < 13000
     assert "reset test: out_en 0 after cal_fail" in log
     assert "failed with band 15 fine 1023" in log

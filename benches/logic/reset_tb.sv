@@ -9,7 +9,6 @@ module reset_tb;
     localparam real F_NOMINAL  = 640.0;
     localparam real BAND_RATIO = 1.08;
     localparam real FINE_SPAN  = 0.17;
-    localparam real KV         = 0.3;
 
     // loop model: vc step per picosecond of error at unit pump multiplier, detector offset
     localparam real STEP_PER_PS = 4.9e-5;
@@ -120,6 +119,7 @@ module reset_tb;
     // ring, divider and detector
     real vc;
     real speed;
+    real kv;
     real t_start;
     real t_end;
     real t_seen;
@@ -154,7 +154,7 @@ module reset_tb;
         real f;
         f = F_NOMINAL * $pow(BAND_RATIO, $itor(band) - 1.5)
           * (1.0 + FINE_SPAN * ($itor(fine) - 512.0) / 1024.0)
-          * (1.0 + KV * (vc - 0.9)) * speed;
+          * (1.0 + kv * (vc - 0.9)) * speed;
         ring_period = 1000.0 / f;
     endfunction
 
@@ -173,6 +173,7 @@ module reset_tb;
         seen          = 1'b0;
         vc            = 0.9;
         speed         = 1.0;
+        kv            = 0.3;
         skip_pulse    = 1'b1;
         window_closed = 0.0;
         wait (run);
@@ -462,6 +463,13 @@ module reset_tb;
         #(6000 * T_REF);
         show_codes("after the ring sped up");
 
+        // ring 12 % faster: repeated missed windows start a new search
+        speed = 1.12;
+        mark  = $realtime;
+        wait_for("lock dropped with the ring 12 % fast", 5, 40, reached);
+        wait_for("relock after a new search", 0, 20000, reached);
+        show_codes("after the new search");
+
         // manual mode and a band write while locked
         access(4'h2, fine[7:0], value);
         access(4'h3, {gain, trim}, value);
@@ -479,6 +487,7 @@ module reset_tb;
         // en low and high again with the reference held low
         en = 1'b0;
         #(16 * T_REF);
+        speed       = 1.0;
         ref_hold    = 1'b0;
         ref_running = 1'b0;
         en          = 1'b1;
@@ -486,7 +495,29 @@ module reset_tb;
         wait_for("lor after en with no reference", 3, 40, reached);
         ref_running = 1'b1;
         mark        = $realtime;
-        wait_for("lock after the reference arrived", 0, 20000, reached);
+
+        // standby during band search, and the reference lost during the gain calibration
+        #(1000 * T_REF);
+        stby = 1'b1;
+        #(40 * T_REF);
+        stby = 1'b0;
+        #(5000 * T_REF);
+        $display("reset test: state %0d when the reference stops", dut.control.state);
+        ref_running = 1'b0;
+        #(30 * T_REF);
+        ref_running = 1'b1;
+        wait_for("lock after standby and a lost reference during calibration", 0, 20000, reached);
+        show_codes("locked with");
+
+        // a ring that does not speed up with vc
+        en = 1'b0;
+        #(16 * T_REF);
+        kv   = 0.0;
+        en   = 1'b1;
+        mark = $realtime;
+        wait_for("cal_fail with a ring that ignores vc", 4, 20000, reached);
+        show_codes("failed with");
+        kv = 0.3;
 
         // a ring too slow for any band
         en = 1'b0;
