@@ -264,8 +264,11 @@ module sequencer #(
                         comp_en      <= 1'b0;
                         preset       <= 1'b1;
                         preset_level <= LEVEL_VREF;
-                        arm          <= 1'b0;
                         cal_done     <= 1'b0;
+
+                        // Keep the ring unarmed while clk80 is counted, because realignment
+                        // would pull the count onto its target within the window's capture range.
+                        arm <= 1'b0;
                         measuring    <= 1'b0;
                         phase        <= 2'd0;
                         if (search_enable) begin
