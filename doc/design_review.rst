@@ -260,3 +260,84 @@ Findings of the review of the first transistor loop
        instantiate them (design notes, "The core from its three paths").
      - Lock bench at every corner, on decks that instantiate the core's
        subcircuits; ring bench on the ring path.
+
+Findings covered by the logic
+-----------------------------
+
+The logic is synthesisable SystemVerilog under ``rtl/``. Its reset test runs
+it in Icarus against a behavioural ring, divider, detector and loop in the
+testbench, not against the transistor blocks. The figures below are from
+``signoff sim signoff/mocrel.toml logic --corner tt`` on commit ebbb347
+(2026-12-22, 3 s), in reference cycles of that behavioural model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F6
+     - A reference that falls outside the window for good (a phase jump of
+       the reference, a standby during search, a band write while locked)
+       leaves the loop parked with nothing flagged.
+     - lock, relock
+     - Two windows in a row without the reference, while the Gray count
+       advances, drop lock, close the gate, preset vc and re-arm the ring. A
+       second pair within 64 closed-loop cycles starts a new band search
+       when search is enabled. A standby before calibration has finished
+       restarts it at the exit.
+     - Reset test: a 2 ns phase jump and a band written three steps up in
+       manual mode drop lock within 4 and 2 cycles and relock; a ring made
+       12 % fast is searched again and relocks; a standby during band search
+       and a lost reference during the gain calibration end in lock. The
+       cocotb bench around the model is not built yet.
+   * - F7
+     - A lost reference stalled the search or was read as a fast ring.
+     - loss of reference
+     - The Gray count, synchronised to clk80, is watched in every state. Two
+       clk80 cycles without an advance raise lor, open the loop and close the
+       gate, and a search in progress restarts its current trial when the
+       count advances again. The first four cycles after reset or standby
+       are not judged, because the reference side leaves its own reset later.
+     - Reset test: lor rises 4 and 5 cycles after the reference stops low
+       and high (counted from the stop, not from the first missing edge),
+       and 6 cycles after en rises with the reference held low; the loop
+       relocks 14 cycles after the reference returns.
+   * - F10
+     - The relock budget left out the lock count.
+     - relock
+     - Lock after standby or a returned reference needs 8 windows that saw
+       the reference (register ``RELOCK_WINDOW``), against 32 after a search
+       (``LOCK_COUNT``).
+     - Reset test: relock 14 cycles after stby falls. The model's relock row
+       at each corner is not built yet.
+   * - F12
+     - en high at power-up leaves the logic unreset.
+     - unknown logic state
+     - en low resets every flop without a clock, and each clock domain leaves
+       reset through its own two-flop synchroniser.
+     - Reset test: no output unknown in 61,583 checks, one at every clk80
+       cycle and one every reference period while clk80 is stopped. A copy of
+       the RTL with comp_en's reset removed, patched inside
+       ``tests/test_logicbench.py``, gives one unknown output.
+   * - 1
+     - After standby the pump acts on windows that have not seen the
+       reference.
+     - relock
+     - The loop closes (cp_en high) only once a window has seen the reference
+       after vc was preset, or after 64 cycles if none does.
+     - Reset test (relock from standby, after a lost reference and after a
+       phase jump). The relock bench over the exit phase is not built yet.
+   * - V3
+     - The loop gain spreads 1.8:1 over the corners.
+     - bandwidth
+     - The logic sets the pump's gain code from the ring's count step between
+       the ladder's edges, by the loop-gain calibration rule that the model
+       also follows.
+     - ``tests/test_logicunits.py``: the code at every step from -3 to 400
+       counts against the rule at three targets. Reset test: a step of 99
+       counts gives code 4, and a ring that ignores vc gives code 3 and
+       cal_fail.
