@@ -511,6 +511,8 @@ module sequencer #(
 
                     STBY_ENTER: begin
                         step <= step + 8'd1;
+                        if (stalled && lor_enable) lor <= 1'b1;
+                        else if (advanced || !lor_enable) lor <= 1'b0;
                         if (!stby) begin
                             state <= resume;
                             quick <= 1'b1;
