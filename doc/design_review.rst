@@ -267,7 +267,7 @@ Findings covered by the logic
 The logic is synthesisable SystemVerilog under ``rtl/``. Its reset test runs
 it in Icarus against a behavioural ring, divider, detector and loop in the
 testbench, not against the transistor blocks. The figures below are from
-``signoff sim signoff/mocrel.toml logic --corner tt`` on commit ebbb347
+``signoff sim signoff/mocrel.toml logic --corner tt`` on commit d724368
 (2026-12-22, 3 s), in reference cycles of that behavioural model.
 
 .. list-table::
