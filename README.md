@@ -114,6 +114,10 @@ Run the tests:
 
     make test
 
+`make logic` runs the logic's reset test in Icarus. You need Icarus Verilog
+(`iverilog`, `vvp`), and for `make test` also Yosys with read_slang and
+Verilator, which lint the logic.
+
 Other targets are `make ring` (ring bench, `CORNER=ss` or `ff` for the other
 corners), `make signoff` (the whole sign-off, which CI runs), `make gmid` (the
 sizing tables) and `make blocks` or `make crossings` (each block's own bench at
@@ -126,8 +130,10 @@ one corner or at the crossings of the specification's ranges).
 | `analog/` | One subcircuit a block, and `mocrel_core.sp`, which wires them with kit gates |
 | `benches/blocks/` | Each block's shortest bench, a plain ngspice deck |
 | `benches/behavioural/` | Behavioural stand-ins used to close the first loop |
-| `mocrel/` | Bench scripts (`ringbench.py`, `lockbench.py`) and the measurement code |
+| `benches/logic/` | The logic's reset testbench |
+| `rtl/` | The logic in SystemVerilog, one module a file, top `mocrel_logic` |
+| `mocrel/` | Bench scripts (`ringbench.py`, `lockbench.py`, `logicbench.py`), the measurement code, the logic's lint and the sampled loop model (`model.py`) |
 | `tools/` | Sizing sweep (`gmid_sweep.py`), kit header, block deck runner and the make targets' log check |
 | `signoff/` | Sign-off configurations of the core and the ring, their locked limits and the pending list |
 | `doc/` | Design notes, design review, datasheet and figures |
-| `tests/` | Unit tests of the measurement code |
+| `tests/` | Unit tests of the measurement code, the loop model and the logic |
