@@ -989,3 +989,79 @@ vmid recovered from the pulse of en (tt: +70.5, -23.4, -60.1, -91.9, -113.7,
 were cut from ten to six: the second edge, two windows more and the three
 that give the start error. The loop takes up the drift that remains as it
 settles.
+
+The lock run at 7.8 ps
+----------------------
+
+The plan reads dj_pp_ps at 200 steps a period of the output, and the lock run
+held its windows at 15.6 ps (100 a period). The lock point moves with the
+step, so a finer step for the held windows alone moves the loop while they
+run. Three ways were tried:
+
+- A dummy sine that forced the step through the truncation error over the
+  last four windows of a 31 ps run: the held error moved by 15 to 25 ps, lock
+  was not declared and the jitter read 33.3 ps (see "Jitter at a fine step",
+  2026-12-21).
+- The whole tt lock deck at 7.8 ps by hand: 11.22 ps against 10.91 ps at
+  15.6 ps, in 64,918 steps against 33,597, on two threads (see "The lock run
+  at 15.6 ps", 2026-12-22).
+- Whole lock runs at 7.8 ps at every corner with the codes of the set-up of
+  583b98e, three side by side through ``signoff sim`` with the new checks
+  (2026-12-22), beside a tt run at 15.6 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock run
+     - Steps
+     - dj_pp_ps
+     - Held error
+   * - tt, 15.6 ps
+     - 712 s
+     - 36,914
+     - 10.83 ps
+     - -3.68 ps
+   * - tt, 7.8 ps
+     - 1201 s
+     - 71,382
+     - 10.90 ps
+     - -3.95 ps
+   * - ss, 7.8 ps
+     - 1311 s
+     - 79,462
+     - 17.87 ps
+     - -2.09 ps
+   * - ff, 7.8 ps
+     - 1093 s
+     - 58,454
+     - 8.42 ps
+     - -5.00 ps
+
+At 7.8 ps no step was rejected, so the step count follows the run's length,
+and a run costs about 1.7 times its 15.6 ps time. The whole bench, the trim
+and replica decks included, now runs at 7.8 ps: its set-up took 66 s at tt
+and 73 s at ss (the set-up of 583b98e took 107 and 110 s at 15.6 ps in the
+runs of that commit). Set back to 15.6 ps, the one constant ``STEP`` cuts the
+lock run's cost by about 40 %.
+
+Where the lock run's time goes
+------------------------------
+
+The lock run pauses at en's rise, at the arming and at the start of the held
+windows, and the bench prints the analysis time of each part
+(``lock_reset_s``, ``lock_unarmed_s``, ``lock_settle_s``, ``lock_held_s``);
+a pause moved an RC test deck's waveform by under a microvolt, and the tt
+run at 15.6 ps with the pauses gave the same held error and jitter as the
+bench's run of 583b98e without them (-3.68 and 10.83 ps). At 7.8 ps a window
+costs about 26 to 36 s. At tt on the circuit of 583b98e (this branch at
+commit ee44508, ten unarmed windows) the parts took 30, 269, 718 and 278 s,
+with 66 s of set-up, 1382 s in all. The reset
+holds the operating point. The unarmed windows were cut from ten to six (see
+"The first reference after en"). The settling is sized from the measured
+loop gain to bring 100 ps within 2.5 ps, and the error came within 10 ps
+six to nine windows before the held windows began at tt and ss but only two
+at ff, so it was not cut. The held windows are the eight that the lock
+test and dj_pp_ps need. On this branch merged with the circuit's repair, the
+bench at ss took 73 s of set-up and 41, 181, 1023 and 260 s for the parts,
+1630 s in all (``signoff sim``, ss, 2026-12-22).
