@@ -7,7 +7,7 @@ BLOCKS = refbuf pfd sampler chargepump loopcap vtoi divider outgate wincomp
 LOCKDIR = build/signoff/mocrel.sim.lock/spec/lock/$(CORNER)
 RINGDIR = build/signoff/mocrel.sim.ring/spec/ring/$(CORNER)
 
-.PHONY: venv test lock ring figures signoff gmid blocks crossings clean
+.PHONY: venv test lock ring window figures signoff gmid blocks crossings clean
 
 # Python environment of the benches, the model and the tests
 venv: $(VENV)/.done
@@ -30,6 +30,10 @@ lock: venv
 ring: venv
 	@signoff sim signoff/mocrel.toml ring --corner $(CORNER) 2>&1 | tee build/ring_$(CORNER).log
 	@tools/simreport ring $(CORNER) build/ring_$(CORNER).log $(RINGDIR)/tuning.png build/tuning_$(CORNER).png
+
+# detector window against the detector's pulses at one corner, outside CI
+window: venv
+	tools/handbench mocrel.window $(CORNER)
 
 # copy the typical tuning and lock plots into the documents, after make ring and make lock
 figures:

@@ -30,9 +30,17 @@ xm16 cka_late late4 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.
 * any state into the sequence 0000, 1000, 1100, ... 0001 within five cycles.
 
 * flop a
+* While run is low, flop a also takes na, so the count reaches a state that raises sel
+* (a and d low) within five clocks from any state and leaves it at the next clock. The ring
+* then halts in the next window, and a ring that the reference restarted as run fell halts
+* in the window after; a count held at 0000 would hold sel high and never let the window close.
 xm17 a_up nd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos
+xm17r a_drain run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=0.84 $ drain path only, needs no speed
+xm17n a_up na a_drain vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=0.84 ps=2.26 $ as xm17r
 xm18 xa cka a_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the data pmos
-xm19 xa nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, x has half a period
+xm19 xa nd a_run vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=0.84 $ stack of two at twice the width, as fast as one minimum device
+xm19r a_run run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=0.84 ps=2.26 $ same as xm19
+xm19n a_run na vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=0.84 ps=2.26 $ same as xm19
 xm20 xa ya a_keep_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds x low while ckp stays high
 xm21 a_keep_x cka_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ on once y has settled
 xm22 ya cka vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ precharges y in half a period

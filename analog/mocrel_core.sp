@@ -25,9 +25,11 @@ cwvbn vbn vss 20f
 + ladder_en vc vmid early above below vdd vss
 * cp_en arms the detector, while the pump and its reference run whenever the bias does, so
 * the pump current is settled by the time the loop closes.
-* The detector's window is stretched past sel's fall by a kit delay cell, because sel falls
-* only a few gate delays after the restart and refd comes later than the restart.
-xseld sel vss vss vdd vdd sel_late sky130_fd_sc_hd__clkdlybuf4s50_1
+* The detector's window is stretched past sel's fall by two kit delay cells, because sel falls
+* only a few gate delays after the restart and the detector's pulses end later than that.
+* With one cell the window closed 40 ps after the later pulse at ff for a 100 ps error.
+xseld sel vss vss vdd vdd sel_late1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xseld2 sel_late1 vss vss vdd vdd sel_late sky130_fd_sc_hd__clkdlybuf4s25_1
 xselo sel sel_late vss vss vdd vdd sel_wide sky130_fd_sc_hd__or2_1
 xsel sel_wide cp_en vss vss vdd vdd sel_pfd sky130_fd_sc_hd__and2_1
 xpfd refd fbp sel_pfd cp_en up upb dn dnb vdd vss pfd
@@ -49,7 +51,7 @@ xlad stby en vss vss vdd vdd ladder_en sky130_fd_sc_hd__and2b_1
 
 xpath ref_in run arm vc vmid band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4
 + fine3 fine2 fine1 fine0 bias_en out_en ref sel clk80 xp seen clk_out vdd vss ringpath
-xrep ref xp refd fbp vdd vss replica
+xrep ref sel xp refd fbp vdd vss replica
 xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en
 + vc vmid early above below vdd vss loop
 

@@ -1,13 +1,24 @@
 * mocrel output gate and buffer
 .subckt outgate ckp ckn out_en run clk_out vdd vss
 
-* enable request and synchroniser, both held clear while run is low so the gate starts closed
+* enable request and synchroniser
+* run falling reaches the gate only through the request, so the gate closes on a low phase.
+* Resetting the flops with run itself cut the high phase that was under way.
 xrequest out_en run vss vss vdd vdd request sky130_fd_sc_hd__and2_1
-xsync ckp request run vss vss vdd vdd synced sky130_fd_sc_hd__dfrtp_1
+xsync ckp request run_late vss vss vdd vdd synced sky130_fd_sc_hd__dfrtp_1
 
 * retime on the low phase of ckp
 * The flop resolves during the high phase, so enable only moves while ckp is low.
-xretime synced ckn run vss vss vdd vdd enable sky130_fd_sc_hd__dlrtp_1
+xretime synced ckn run_late vss vss vdd vdd enable sky130_fd_sc_hd__dlrtp_1
+
+* clear both flops once run has been low for a few periods
+* By then the clocked path has closed the gate, unless the ring halted in its high phase
+* first; the clear then ends that phase's pulse, which has lasted at least the delay.
+xlater run run_rc vss sky130_fd_pr__res_high_po_0p35 l=70
++ $ about 70 kohm into 0.13 pF, about 6 ns to the buffer's threshold at tt
+xlatec vss run_rc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ gate capacitor
+xlateb run_rc vss vss vdd vdd run_late sky130_fd_sc_hd__buf_1
 
 * gate
 xgate_pa gated_b ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling output edge, sets duty with stage 1

@@ -45,7 +45,9 @@ xhwr selb hrel hwr_b vdd vss ring_nand2 wn=0.5 wp=0.5
 xhw1 hws_b hwb hw vdd vss ring_nand2 wn=1 wp=2
 xhw2 hwr_b hw hwb vdd vss ring_nand2 wn=1 wp=1
 
-* arming latch, set only while the reference is low, cleared with the window
+* arming latch, set only while the reference is low, cleared with the window or when armed
+* falls. A latch set before run fell let the buffer's release, with the reference still high,
+* restart the halted ring on run's rising edge.
 xrefb ref refb vdd vss ring_inv
 * arm only about a nanosecond after run rises, because the reference buffer's stop
 * is released by run too, and a reference that is high then must not count as an edge
@@ -58,7 +60,7 @@ xarm arm run_d armed_b vdd vss ring_nand2
 xarmd armed_b armed vdd vss ring_inv
 xens hw armed refb ens_b vdd vss ring_nand3
 xen1 ens_b enb en vdd vss ring_nand2
-xen2 en hw enb vdd vss ring_nand2
+xen2 en hw armed enb vdd vss ring_nand3 wn=1 wp=1
 
 * restart node, discharged by the reference edge or by the timeout, kept
 xpre lb hw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -128,7 +130,9 @@ xok1 cp okb vbp_to vbn_to vdd vss ring_starved_tap
 xok2 okb ok vdd vss ring_inv wn=1 wp=2
 
 * standby exit: while armed, the first window after run rises waits for the
-* reference instead of restarting at once, bounded by an RC timeout of about 20 ns
+* reference instead of restarting at once, bounded by an RC timeout of about 20 ns.
+* The RC is emptied while run is low, because one left charged by a short stop let the
+* timeout restart the ring on run's edge instead of the reference
 xhl1 hw runb hl_sb vdd vss ring_nand2 wn=0.5 wp=0.5
 xhl2 hl_sb haltedb halted vdd vss ring_nand2 wn=0.5 wp=0.5
 xhl3 halted hw haltedb vdd vss ring_nand2 wn=0.5 wp=0.5
@@ -136,6 +140,8 @@ xlongr run rl vss sky130_fd_pr__res_high_po_0p35 l=100
 + $ about 100 kohm; high_po because xhigh_po misleads the operating point
 xlongc vss rl vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + $ about 0.3 pF gate capacitor, tau near 30 ns
+xlongd rl runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ empties the RC within about a nanosecond of run falling, so even a short stop waits for the reference
 xli1 rl ltb vdd vss ring_inv wn=0.42 wp=0.42
 xli2 ltb lt vdd vss ring_inv wn=0.42 wp=0.42
 xlt lt ltn vdd vss ring_inv wn=0.42 wp=0.42

@@ -239,7 +239,7 @@ def trim_body(trim, errors, pump_ic):
         stimulus.logic_pin("comp_en", 1),
         stimulus.logic_pin("ladder_en", 1),
         stimulus.logic_step("preset", arm_at, 1, 0),
-        "xrep ref xp refd fbp vdd 0 replica",
+        "xrep ref sel xp refd fbp vdd 0 replica",
         "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en",
         "+ vc vmid early above below vdd 0 loop",
         ".ic " + " ".join(f"v(xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
@@ -256,7 +256,7 @@ def replica_body(errors):
     lines = [
         stimulus.supply(),
         *sources,
-        "xrep ref xp refd fbp vdd 0 replica",
+        "xrep ref sel xp refd fbp vdd 0 replica",
         *oscillator.detector_loads(),
         *transient(STEP, stop, "replica", ["v(refd)", "v(fbp)", "v(sel)"]),
     ]

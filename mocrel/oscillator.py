@@ -56,7 +56,7 @@ def ring_fixture(vc="vcv", arm="0", ref_low=True, run=None):
         "vvmid vmid 0 {vdd/2}",
         "xpath ref_in run arm vc vmid band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4",
         "+ fine3 fine2 fine1 fine0 bias_en out_en ref sel clk80 xp seen clk_out vdd 0 ringpath",
-        "xrep ref xp refd fbp vdd 0 replica",
+        "xrep ref sel xp refd fbp vdd 0 replica",
         "* loads: output pin, the loop's inputs and the wires to them",
         "cload clk_out 0 1p",
         *detector_loads(),

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from mocrel import measure, oscillator, spice, stimulus, usage, waveform
+from mocrel import measure, oscillator, spice, stimulus, stops, usage, waveform
 
 SHIFT = 20e-12
 LATE_CYCLE = 3
@@ -116,28 +116,36 @@ def early_stop_edges(period):
 
 
 def early_stop_body(band, fine, period):
-    """Armed ring whose reference now and then rises early and stays high (early_stop_edges)."""
-    grid, times, widths, stop = early_stop_edges(period)
+    """Armed ring whose reference now and then rises early and stays high (early_stop_edges), then
+    stopped by run on the same grid (stops.schedule)."""
+    grid, times, widths, _ = early_stop_edges(period)
+    due = [grid[0] + (STOP_SLOTS + slot) * 8 * period for slot in range(2 * stops.PHASES + 3)]
+    cases = stops.schedule(due, period)
+    end = due[-1] + 6 * period
     lines = [
         f".param band={band} fine={fine} vcv=0.9",
-        oscillator.ring_fixture(arm="1", ref_low=False, run=stimulus.logic_step("run", RUN_AT, 0, 1)),
-        stimulus.reference_edges(times, node="ref_in", width=widths),
+        oscillator.ring_fixture(arm="1", ref_low=False, run=stops.run_source(stops.run_points(RUN_AT, cases))),
+        stimulus.reference_edges(times + due, node="ref_in", width=widths + [4 * period] * len(due)),
         ".options method=trap klu",
-        f".tran 15p {stop:.4e}",
+        f".tran 15p {end:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        f"wrdata early_stop.txt v(clk_out) {CKP} v(ref)", "rusage all", ".endc",
+        f"wrdata early_stop.txt v(clk_out) {CKP} v(ref) v(run)", "rusage all", ".endc",
     ]
-    return "\n".join(lines), grid, times
+    return "\n".join(lines), grid, times, cases
 
 
-def early_stop_from(path, grid, times, period):
+def early_stop_from(path, grid, times, period, until=None):
     """Shortest output pulse in percent of a period, the largest restart advance in seconds, and
     the ring's edges between run rising and the first reference edge.
 
     grid holds the due edges and times the edges as driven. The advance of an early rise is how
     much sooner the ring fell than its usual lag behind an on-time edge puts its fall. A ring
-    that waits for the reference after run rises has no edge before the first reference edge."""
+    that waits for the reference after run rises has no edge before the first reference edge.
+    With until, the run goes on with other cases from that time, which are left out."""
     wave_time, values = waveform.read_wrdata(path, ["v(clk_out)", CKP, "v(ref)"])
+    if until is not None:
+        kept = wave_time < until
+        wave_time, values = wave_time[kept], {name: wave[kept] for name, wave in values.items()}
     refs = measure.edges(wave_time, values["v(ref)"], 0.9, "rise")
     if len(refs) != len(times):
         raise measure.MeasurementError(f"{path}: {len(refs)} reference edges, expected {len(times)}")
@@ -225,13 +233,25 @@ def main():
         body, _ = beta_body(band, fine, period, shifted=shifted)
         decks.append((spice.deck(f"ring {name}", header, netlist, body.replace("beta.txt", f"{name}.txt")), name))
     # the reference stopping high before its due edge, alongside
-    body, grid, times = early_stop_body(band, fine, period)
+    body, grid, times, cases = early_stop_body(band, fine, period)
     decks.append((spice.deck("ring early stop", header, netlist, body), "early_stop"))
     result = spice.run_many(decks, folder)[1]
     late, early = beta_from(os.path.join(folder, "beta_nominal.txt"), os.path.join(folder, "beta_shifted.txt"), period)
-    pulse, _, before = early_stop_from(os.path.join(folder, "early_stop.txt"), grid, times, period)
+    pulse, _, before = early_stop_from(os.path.join(folder, "early_stop.txt"), grid, times, period,
+                                       until=cases[0].fall)
     print(f"early_stop_pulse_pct = {pulse:.2f}")
-    print(f"exit_edges_before_ref = {before}")
+
+    # run falling at each phase, and the exits after those stops
+    results, shortest = stops.analyse(os.path.join(folder, "early_stop.txt"), cases, period,
+                                      oscillator.supply_volts() / 2)
+    for index, result in enumerate(results):
+        print(f"ring: stop {index} at {result['phase_pct']:5.1f} % after ckp rose: closing pulse "
+              f"{result['closing_pct']:6.1f} %, shortest {result['shortest_pct']:5.1f} %, "
+              f"{result['exit_edges']} ring edges before the reference", file=sys.stderr)
+        print(f"stop_phase_pct_{index} = {result['phase_pct']:.2f}")
+        print(f"stop_closing_pct_{index} = {result['closing_pct']:.2f}")
+    print(f"stop_min_pulse_pct = {shortest:.2f}")
+    print(f"exit_edges_before_ref = {before + sum(result['exit_edges'] for result in results)}")
     print(f"beta_late = {late:.4f}")
     print(f"beta_early = {early:.4f}")
     print(f"beta = {min(late, early):.4f}")
