@@ -242,16 +242,16 @@ def main():
     print(f"early_stop_pulse_pct = {pulse:.2f}")
 
     # run falling at each phase, and the exits after those stops
-    results, shortest = stops.analyse(os.path.join(folder, "early_stop.txt"), cases, period,
-                                      oscillator.supply_volts() / 2)
-    for index, result in enumerate(results):
-        print(f"ring: stop {index} at {result['phase_pct']:5.1f} % after ckp rose: closing pulse "
-              f"{result['closing_pct']:6.1f} %, shortest {result['shortest_pct']:5.1f} %, "
-              f"{result['exit_edges']} ring edges before the reference", file=sys.stderr)
-        print(f"stop_phase_pct_{index} = {result['phase_pct']:.2f}")
-        print(f"stop_closing_pct_{index} = {result['closing_pct']:.2f}")
+    outcomes, shortest = stops.analyse(os.path.join(folder, "early_stop.txt"), cases, period,
+                                       oscillator.supply_volts() / 2)
+    for index, outcome in enumerate(outcomes):
+        print(f"ring: stop {index} at {outcome['phase_pct']:5.1f} % after ckp rose: closing pulse "
+              f"{outcome['closing_pct']:6.1f} %, shortest {outcome['shortest_pct']:5.1f} %, "
+              f"{outcome['exit_edges']} ring edges before the reference", file=sys.stderr)
+        print(f"stop_phase_pct_{index} = {outcome['phase_pct']:.2f}")
+        print(f"stop_closing_pct_{index} = {outcome['closing_pct']:.2f}")
     print(f"stop_min_pulse_pct = {shortest:.2f}")
-    print(f"exit_edges_before_ref = {before + sum(result['exit_edges'] for result in results)}")
+    print(f"exit_edges_before_ref = {before + sum(outcome['exit_edges'] for outcome in outcomes)}")
     print(f"beta_late = {late:.4f}")
     print(f"beta_early = {early:.4f}")
     print(f"beta = {min(late, early):.4f}")

@@ -51,6 +51,30 @@ def body(band, fine, period):
     return "\n".join(lines)
 
 
+def armed_body(band, fine):
+    """The armed ring path restarted by one reference edge, then running on its timeouts."""
+    start = RUN_AT + 3e-9
+    lines = [
+        f".param band={band} fine={fine} vcv=0.9",
+        oscillator.ring_fixture(arm="1", ref_low=False, run=stimulus.logic_step("run", RUN_AT, 0, 1)),
+        stimulus.reference_edges([start, start + 40e-9], node="ref_in", width=6e-9),
+        ".options method=trap klu",
+        f".tran 15.6p {start + 30e-9:.4e}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata armed.txt v(xpath.ckp)", "rusage all", ".endc",
+    ]
+    return "\n".join(lines), start
+
+
+def armed_period(wave_time, ckp, start, level):
+    """The ring's period between its windows: the median interval of ckp's falls after start."""
+    falls = measure.edges(wave_time, ckp, level, "fall")
+    falls = falls[falls > start]
+    if len(falls) < 9:
+        raise measure.MeasurementError(f"only {len(falls)} ring edges after the reference edge")
+    return float(np.median(np.diff(falls)))
+
+
 def margins(wave_time, ref, window, up, dn, level, span=3e-9):
     """For each rising reference edge: the window's fall less the later of the falls of up and dn
     (seconds), with the edge's time.
@@ -86,20 +110,26 @@ def main():
         raise spice.SpiceError(f"no preset for corner '{corner}'")
     band, fine = PRESETS[corner]
 
-    # measure the ring's own period at the preset
-    print(f"window: ring period at band {band}, fine {fine}", file=sys.stderr)
-    (free,), _ = oscillator.measure_points([(band, fine, 0.9)], folder, "operating", header, netlist)
-    period = 1.0 / free
+    # measure the armed ring's own period at the preset
+    # The armed ring ran 4 % slower than the free-running one at tt, so a reference grid of eight
+    # free periods fell behind the earliest-restart gate and every window timed out.
+    print(f"window: armed ring's period at band {band}, fine {fine}", file=sys.stderr)
+    level = oscillator.supply_volts() / 2
+    text, start = armed_body(band, fine)
+    spice.run(spice.deck("armed ring", header, netlist, text), folder, "armed")
+    wave_time, values = waveform.read_wrdata(os.path.join(folder, "armed.txt"), ["v(xpath.ckp)"])
+    period = armed_period(wave_time, values["v(xpath.ckp)"], start, level)
+    print(f"window: period {period * 1e12:.1f} ps", file=sys.stderr)
 
     # run the detector's windows
     print("window: detector windows", file=sys.stderr)
     result = spice.run(spice.deck("detector window", header, netlist, body(band, fine, period)), folder, "window")
     wave_time, values = waveform.read_wrdata(os.path.join(folder, "window.txt"), VECTORS)
-    level = oscillator.supply_volts() / 2
     found = margins(wave_time, values["v(ref)"], values[SEL_PFD], values[UP], values[DN], level)
     for edge, margin in found:
         print(f"window: reference at {edge * 1e9:8.3f} ns, window closes {margin * 1e12:6.1f} ps after "
               "the later pulse", file=sys.stderr)
+    print(f"window_period_ps = {period * 1e12:.1f}")
     print(f"window_margin_ps = {min(margin for _, margin in found) * 1e12:.1f}")
     print(f"window_ms_per_step = {result.ms_per_step():.2f}")
 

@@ -55,3 +55,22 @@ def test_no_reference_fails():
     wave_time, _, sel, up, dn = signals((0.5, 0.6, 1.1), (0.5, 0.6, 1.1))
     with pytest.raises(measure.MeasurementError, match="no reference"):
         window.margins(wave_time, np.zeros_like(wave_time), sel, up, dn, LEVEL)
+
+
+def test_armed_period_ignores_the_windows():
+    # eight falls a window, 1.6 ns apart, then a window held 1.2 ns longer
+    falls = []
+    time = 20e-9
+    for _ in range(3):
+        falls += [time + index * 1.6e-9 for index in range(8)]
+        time = falls[-1] + 2.8e-9
+    wave_time = np.arange(0, falls[-1] + 2e-9, 2e-12)
+    ckp = pulses(wave_time, [(fall - 0.8e-9, fall) for fall in falls])
+    assert window.armed_period(wave_time, ckp, 19e-9, LEVEL) == pytest.approx(1.6e-9, abs=5e-12)
+
+
+def test_armed_period_needs_a_running_ring():
+    wave_time = np.arange(0, 40e-9, 2e-12)
+    ckp = pulses(wave_time, [(20e-9, 21e-9), (22e-9, 23e-9)])
+    with pytest.raises(measure.MeasurementError, match="ring edges"):
+        window.armed_period(wave_time, ckp, 19e-9, LEVEL)
