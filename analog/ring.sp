@@ -130,16 +130,17 @@ xok1 cp okb vbp_to vbn_to vdd vss ring_starved_tap
 xok2 okb ok vdd vss ring_inv wn=1 wp=2
 
 * standby exit: while armed, the first window after run rises waits for the
-* reference instead of restarting at once, bounded by an RC timeout of about 20 ns.
+* reference instead of restarting at once, bounded by an RC timeout. The timeout must
+* outlast a reference period and the arming delay at ff, where 100 kohm gave only 10 ns.
 * The RC is emptied while run is low, because one left charged by a short stop let the
 * timeout restart the ring on run's edge instead of the reference
 xhl1 hw runb hl_sb vdd vss ring_nand2 wn=0.5 wp=0.5
 xhl2 hl_sb haltedb halted vdd vss ring_nand2 wn=0.5 wp=0.5
 xhl3 halted hw haltedb vdd vss ring_nand2 wn=0.5 wp=0.5
-xlongr run rl vss sky130_fd_pr__res_high_po_0p35 l=100
-+ $ about 100 kohm; high_po because xhigh_po misleads the operating point
+xlongr run rl vss sky130_fd_pr__res_high_po_0p35 l=200
++ $ about 200 kohm; high_po because xhigh_po misleads the operating point
 xlongc vss rl vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ $ about 0.3 pF gate capacitor, tau near 30 ns
++ $ about 0.3 pF gate capacitor, tau near 60 ns
 xlongd rl runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ empties the RC within about a nanosecond of run falling, so even a short stop waits for the reference
 xli1 rl ltb vdd vss ring_inv wn=0.42 wp=0.42

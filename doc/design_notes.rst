@@ -834,3 +834,243 @@ runs at once, the set-up took 179, 175 and 219 s at tt, ss and ff, within its
 and the whole run 2007 s wall and 203 CPU-minutes, against 2386 s and 239 for
 ea7bc8e.
 
+
+A short stop restarted the ring on run's edge
+---------------------------------------------
+
+The standby-exit RC of the ring (``xlongr``, ``xlongc``, about 30 ns) was
+emptied only through its resistor, so a stop of 15 ns left it at about 1.09 V.
+The wait gate then stayed open, and the timeout restarted the halted ring as
+soon as run rose. On a ring-path deck at tt with run high at the operating
+point and low from 1.16 to 16.16 ns (the lock run's reset), ``rl`` never fell
+below half the supply and the ring restarted 0.52 ns after run rose, 11 ns
+before the next reference edge. An nfet gated by run's complement
+(``xlongd``) now empties the RC while run is low: ``rl`` fell 0.63 ns after
+run, and the ring restarted 0.28 ns after the reference edge at 27.46 ns (hand
+runs of the deck before and after, 2026-12-22).
+
+The same deck then showed that the RC's wait was too short at ff. With
+100 kohm, ``rl`` let the timeout restart the waiting ring 10.2 ns after run
+rose at ff, 1 ns before the reference edge at 27.39 ns, while a wait must
+outlast a reference period and the arming delay. The resistor is now
+200 kohm. On the deck with the final code the ring restarted 0.28, 0.36 and
+0.23 ns after the reference edge at about 27.5 ns at tt, ss and ff, and
+``rl`` reached half the supply 28 ns after run rose at tt and 22 ns at ff
+(hand runs, 2026-12-22). The ring bench's stops rise 6.4 ns or less before
+their due edge, so the bench's runs named below, made before this change,
+are not affected by it.
+
+The stop cases below then showed a second path. armed follows run through a
+0.7 ns delay, so a stop that falls just before or inside the window leaves the
+arming latch set. When run rose with the reference at the pin still high, the
+reference buffer's release made a rising edge at the ring, and the set latch
+let it restart the halted ring. After six of the eight phased stops the ring
+ran 3 or 4 edges before the due reference edge (hand run of the ring bench's
+early-stop deck at tt). The latch's hold now takes armed as well (``xen2`` is
+a nand3), so it clears while run is low and is set again only while the
+reference is low. After that no stop left a ring edge before the reference.
+
+The divider's count had no reset, so from a state off the sequence the ring
+could need about 13 periods to reach its window. While run is low, flop a now
+takes na as well as nd. The count then reaches a state with a and d low (sel
+high) within five clocks from any state, and leaves it at the next clock, so
+the ring halts in the next window. A count held at 0000 instead would hold sel
+high, and a ring that a reference edge restarted just as run fell would run on
+with its window open and never halt. With run high the count is unchanged.
+
+The output gate cut its last pulse when run fell
+------------------------------------------------
+
+The output gate's synchroniser and retiming latch were reset by run, so en
+falling closed the gate at once, in the middle of a high phase. On the
+ring-path deck above, run fell 1.16 ns after the operating point, the gate's
+enable fell 136 ps later while ckp was high, and the output's high phase was
+cut to 469 ps, 30 % of a period. ckp itself ran its whole phase, so the cut
+came from the gate and not from the ring's start.
+
+run now reaches the gate only through the request, which the synchroniser
+samples on ckp's rise and the latch passes on the next low phase. Both flops
+are cleared by run delayed through an RC (``xlater``, ``xlatec``, 7.7 ns from
+run's fall to the clear at tt), because a ring that halts in its window holds
+ckp high and would otherwise hold the gate open. The clear then ends that
+high phase, which has lasted at least the delay. A stop shorter than the delay
+leaves the output high until the ring restarts on the reference, so it has one
+long high phase and goes on.
+
+The ring bench's early-stop deck now goes on with nine stops on the same
+reference grid. Eight fall at eight phases across the ring period that ends at
+a due reference edge, each low until 6 ns after that edge while the reference
+at the pin is still high, and the next due edge restarts the ring. The ninth
+falls 2 ns after a restart, so the ring runs on until the count drains and the
+gate closes on a low phase. The bench prints the phase of each fall after
+ckp's last rise, the last output pulse before the gate closed, the shortest
+output pulse of all the stops (``stop_min_pulse_pct``) and adds the ring edges
+between each rise of run and its due edge to ``exit_edges_before_ref``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stop
+     - tt: phase, last pulse (%)
+     - ss: phase, last pulse (%)
+     - ff: phase, last pulse (%)
+   * - 0
+     - 73.2, 910.8
+     - 94.4, 49.0
+     - 121.0, 50.0
+   * - 1
+     - 30.3, 382.6
+     - 20.6, 408.5
+     - 77.3, 51.3
+   * - 2
+     - 42.8, 393.0
+     - 33.1, 416.3
+     - 51.0, 354.9
+   * - 3
+     - 55.4, 407.5
+     - 45.7, 854.8
+     - 63.7, 369.1
+   * - 4
+     - 67.9, 423.4
+     - 58.2, 854.8
+     - 76.4, 383.4
+   * - 5
+     - 80.4, 855.8
+     - 70.7, 854.8
+     - 88.8, 397.3
+   * - 6
+     - 92.9, 855.8
+     - 83.2, 854.8
+     - 1.4, 411.2
+   * - 7
+     - 5.3, 855.9
+     - 95.7, 854.8
+     - 14.0, 425.5
+   * - 8 (mid-cycle)
+     - 41.5, 50.1
+     - 32.4, 48.9
+     - 47.9, 51.1
+   * - Shortest pulse of all
+     - 47.25
+     - 47.15
+     - 47.51
+
+The phase is the time from ckp's last rise to run's fall, in percent of a
+period, so a value over 100 % means that the ring was held in its window. A
+last pulse of about 50 % closed on a low phase, one of 350 to 430 % ended at
+the clear, and one of about 850 to 910 % lasted until the ring restarted,
+because run rose before the clear. No stop left a ring edge before its due
+reference edge. Every last pulse before the gate closed was 48.9 % or
+longer. The shortest pulses of all, 47.2 to 47.5 %, came 0.8 to 15 ns after a
+restart with the gate open, in the range of the early-stop cases (48.8, 46.9
+and 47.2 %). These are the ring
+bench's runs (``signoff sim signoff/mocrel.toml ring --corner tt``, ``ss`` and
+``ff`` on the code of d4449f4, 2026-12-22), which took 479, 386 and 784 s wall
+and 883, 713 and 1314 CPU-seconds beside other runs.
+
+The replica's restart copy
+--------------------------
+
+The replica's copy of the restart node was precharged through a pfet gated by
+the reference itself, which fought the discharge during the reference's rise,
+where the ring's precharge is off for its whole window. The copy also had no
+keeper, no wire load and nothing on its inverter's output. The precharge is
+now a pfet gated by sel in series with one gated by the reference, so it is
+off from sel's rise until the reference falls, and the copy has the ring's
+keeper (its pull-down enabled by sel), the node's 2 fF and a nand3 and an
+oai21 on the inverter's output for the ring's pair control and hold release.
+
+A ring-path deck with the old copy beside the new one, both fed by the same
+reference, measured the delay from the reference at the ring to each node.
+The old copy's restart node fell 4 to 6 ps before the ring's, and its pair
+gate output ran from 4.8 ps early to 0.9 ps late over the corners. The new
+copy tracks the ring's node, and its pair gate output is late by a nearly
+constant 4.6 to 5.3 ps, the load of the output buffer that the fbp side also
+carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay from the reference (ps)
+     - tt
+     - ss
+     - ff
+   * - Ring's restart node ``lb`` falls
+     - 26.1
+     - 37.5
+     - 20.4
+   * - New copy ``ld`` falls
+     - 25.9
+     - 37.0
+     - 20.4
+   * - Old copy falls
+     - 21.4
+     - 31.4
+     - 16.7
+   * - Ring's ``gop`` rises
+     - 145.3
+     - 188.9
+     - 119.0
+   * - New copy ``goprep`` rises
+     - 150.2
+     - 194.2
+     - 123.7
+   * - Old copy rises
+     - 143.2
+     - 184.1
+     - 119.9
+
+The figures are the first window after the ring waited for the reference
+(hand runs at each corner, 2026-12-22, on the code of d4449f4). At ss the
+ring's node fell 6 ps later in the following windows, where the reference
+came up to 100 ps before the ring's own edge and the earliest-restart device
+was still turning on. The replica holds that device on, as the ring has it at
+lock.
+
+The new copy loads sel and the reference differently, and the ring's
+realigning factor at ss moved with it. On the ring bench's own beta decks at
+ss (band 2, fine 649), the early factor was 0.8650 with the ring path of
+c7e15f2, 0.8634 with all the changes here but the old copy, and 0.8517 with
+all of them (hand runs of the bench's decks, and the bench's run at ss). That
+meets the specification's 0.85 by 0.0017. Which load moves it has not been
+found.
+
+The detector's window at ff
+---------------------------
+
+The core's detector window (``sel_pfd``) closed one kit delay cell after sel
+fell. With errors of about 100 and 50 ps of either sign, it closed 38 ps after
+the later of up and dn at ff, 137 ps at tt and 277 ps at ss, so at ff a
+larger error would have been cut. A second delay cell
+(``clkdlybuf4s25_1``) now follows the first. ``make window`` runs the ring path
+and the replicas into the loop's detector with vc held, the reference set off
+from the armed ring's own period by 0, +100, -100, +50 and -50 ps, and prints
+the least margin between the window's fall and the later pulse's fall at half
+the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Least margin (ps)
+     - tt
+     - ss
+     - ff
+   * - One delay cell (hand runs of the same deck)
+     - 137
+     - 277
+     - 38
+   * - Two delay cells (``make window``)
+     - 298
+     - 494
+     - 164
+
+The second row is from ``make window CORNER=tt`` (and ``ss``, ``ff``) on the
+code of d4449f4, 2026-12-22, which took 314, 325 and 355 s. The least margin is the window
+with the ring about 100 ps late, and the margin shrinks about one for one with
+the error, so the window holds errors of about 260 ps at ff.
+
+The lock bench can print the same margin in its armed windows from
+``v(xcore.xloop.sel_pfd)``, ``v(xcore.xloop.up)`` and ``v(xcore.xloop.dn)``
+against ``v(ref)``. The window now closes up to 1.73 ns after the reference at
+ss, near the ring's next own edge. A second edge inside the window is
+ignored, because both of the detector's flops stay set until it closes.

@@ -260,3 +260,73 @@ Findings of the review of the first transistor loop
        instantiate them (design notes, "The core from its three paths").
      - Lock bench at every corner, on decks that instantiate the core's
        subcircuits; ring bench on the ring path.
+
+Findings of the review of the locked loop
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The standby-exit RC starts charged when run has been high, so a stop of
+       en or stby shorter than about 25 ns lets the timeout restart the ring
+       on run's edge instead of the reference. The divider's count has no
+       reset, so the ring halts within the stop only if its window comes in
+       time.
+     - relock, lock run's start
+     - An nfet on ``rl`` gated by run's complement empties the RC while run is
+       low, and its resistor is doubled so that the wait outlasts a
+       reference period at ff. The arming latch also clears while armed is
+       low, because a latch
+       set before run fell let the reference buffer's release restart the
+       ring. While run is low, flop a of the divider takes na as well, so the
+       count reaches a sel state within five clocks from any state and the
+       ring halts in its next window (design notes, "A short stop restarted
+       the ring on run's edge").
+     - Ring bench, project row exit_wait, now over the first exit and nine
+       stops of 6 to 17 ns (0 ring edges at tt, ss and ff, ``signoff sim``
+       runs named in the design notes). A ring-path deck with the lock run's
+       reset (en low from 1 to 16 ns) restarts on the reference at tt, ss and
+       ff. The lock run's first window after en rises is read by the lock
+       bench.
+   * - R15
+     - The core's detector window closes one kit delay cell after sel falls,
+       38 ps after the later of up and dn at ff for a 100 ps error, so larger
+       errors at the start of a lock run are cut.
+     - lock, trim agreement
+     - A second kit delay cell stretches the window (design notes, "The
+       detector's window at ff"). The trim decks' timing is the lock bench's
+       part of this finding.
+     - ``make window`` at each corner: least margin 298 ps at tt, 494 ps
+       at ss and 164 ps at ff for errors of up to 100 ps.
+   * - R16
+     - The replica's restart copy is precharged through a pfet gated by the
+       reference, which fights the discharge, and has no keeper, wire load or
+       inverter loads, so it differs from the ring's restart path by an amount
+       that moves with the corner.
+     - deterministic jitter, trim
+     - The copy's precharge is off from sel's rise until the reference falls,
+       and the keeper, the node's 2 fF and the inverter's loads are copied.
+     - A ring-path deck with both copies at tt, ss and ff: the new copy's node
+       falls within 0.5 ps of the ring's, the old one 4 to 6 ps early (design
+       notes, "The replica's restart copy"). The trim and lock benches take
+       the new copy by themselves.
+   * - R19
+     - The lock run's output carries a pulse of 39 % of a period at tt right
+       after en falls, because run's reset of the output gate's latch closes
+       the gate at once.
+     - no runt pulse
+     - run acts on the gate only through the synchroniser's request, so the
+       gate closes on a low phase; both flops are cleared by run delayed by
+       about 7.7 ns at tt, which ends a high phase held by a ring halted in
+       its window (design notes, "The output gate cut its last pulse when run
+       fell").
+     - Ring bench, ``stop_min_pulse_pct`` over eight phases of run falling
+       and one stop mid-cycle: 47.25, 47.15 and 47.51 % at tt, ss and ff.
+       The gate bench with the logic is not built yet.
