@@ -7,7 +7,7 @@ BLOCKS = refbuf pfd sampler chargepump loopcap vtoi divider outgate wincomp
 LOCKDIR = build/signoff/mocrel.sim.lock/spec/lock/$(CORNER)
 RINGDIR = build/signoff/mocrel.sim.ring/spec/ring/$(CORNER)
 
-.PHONY: venv test lock ring window figures signoff gmid blocks crossings clean
+.PHONY: venv test lock ring window logic figures signoff gmid blocks crossings clean
 
 # Python environment of the benches, the model and the tests
 venv: $(VENV)/.done
@@ -34,6 +34,10 @@ ring: venv
 # detector window against the detector's pulses at one corner, outside CI
 window: venv
 	tools/handbench mocrel.window $(CORNER)
+
+# reset test of the logic in Icarus
+logic: venv
+	$(PYTHON) -m mocrel.logicbench
 
 # copy the typical tuning and lock plots into the documents, after make ring and make lock
 figures:
