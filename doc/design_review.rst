@@ -229,7 +229,7 @@ Findings of the review of the first transistor loop
        that warning, a failed measure, or a line that uses a failed measure.
        The lock run starts with en low from 1 to 16 ns after a settled
        operating point: the divider, the output gate's synchroniser and latch
-       (now with a reset on run) and the ring in its window are reset, and the
+       (now cleared by run delayed by about 7 ns, R19) and the ring in its window are reset, and the
        detector's memory is held clear until it is armed. The sampler's flops
        are overwritten at every window and keep no reset.
      - ``tests/test_spice.py``: a deck with a misspelt ``.ic`` node fails in
