@@ -237,7 +237,7 @@ Findings of the review of the first transistor loop
        that warning, a failed measure, or a line that uses a failed measure.
        The lock run starts with en low from 1 to 16 ns after a settled
        operating point: the divider, the output gate's synchroniser and latch
-       (now with a reset on run) and the ring in its window are reset, and the
+       (now cleared by run delayed by about 7 ns, R19) and the ring in its window are reset, and the
        detector's memory is held clear until it is armed. The sampler's flops
        are overwritten at every window and keep no reset. The lock run fails
        lock unless the ring's window holds the first reference edge after en
@@ -392,7 +392,39 @@ Findings of the review of the locked loop
      - Severity
      - Fix
      - Covered by
+   * - R14
+     - The standby-exit RC starts charged when run has been high, so a stop of
+       en or stby shorter than about 25 ns lets the timeout restart the ring
+       on run's edge instead of the reference. The divider's count has no
+       reset, so the ring halts within the stop only if its window comes in
+       time.
+     - relock, lock run's start
+     - An nfet on ``rl`` gated by run's complement empties the RC while run is
+       low, and its resistor is doubled so that the wait outlasts a
+       reference period at ff. The arming latch also clears while armed is
+       low, because a latch
+       set before run fell let the reference buffer's release restart the
+       ring. While run is low, flop a of the divider takes na as well, so the
+       count reaches a sel state within five clocks from any state and the
+       ring halts in its next window (design notes, "A short stop restarted
+       the ring on run's edge").
+     - Ring bench, project row exit_wait, now over the first exit and nine
+       stops of 6 to 17 ns (0 ring edges at tt, ss and ff, ``signoff sim``
+       runs named in the design notes). A ring-path deck with the lock run's
+       reset (en low from 1 to 16 ns) restarts on the reference at tt, ss and
+       ff. The lock run's first window after en rises is read by the lock
+       bench.
    * - R15
+     - The core's detector window closes one kit delay cell after sel falls,
+       38 ps after the later of up and dn at ff for a 100 ps error, so larger
+       errors at the start of a lock run are cut.
+     - lock, trim agreement
+     - A second kit delay cell stretches the window (design notes, "The
+       detector's window at ff"). The trim decks' timing is the lock bench's
+       part of this finding.
+     - ``make window`` at each corner: least margin 298 ps at tt, 494 ps
+       at ss and 164 ps at ff for errors of up to 100 ps.
+   * - R15 (bench)
      - The trim decks did not time the detector as the core does: sel fell
        1.5 ns after the reference where the core's falls 0.34 to 0.58 ns
        after it, the timing was tt's at every corner, and ideal sources on
@@ -408,6 +440,18 @@ Findings of the review of the locked loop
      - Lock bench at every corner: ``window_margin_ps``, ``trim_zero_ps``,
        ``held_error_ps`` and ``held_less_zero_ps`` (@R15RUNS@).
        ``tests/test_lockbench.py`` for the decks' timing and the margin.
+   * - R16
+     - The replica's restart copy is precharged through a pfet gated by the
+       reference, which fights the discharge, and has no keeper, wire load or
+       inverter loads, so it differs from the ring's restart path by an amount
+       that moves with the corner.
+     - deterministic jitter, trim
+     - The copy's precharge is off from sel's rise until the reference falls,
+       and the keeper, the node's 2 fF and the inverter's loads are copied.
+     - A ring-path deck with both copies at tt, ss and ff: the new copy's node
+       falls within 0.5 ps of the ring's, the old one 4 to 6 ps early (design
+       notes, "The replica's restart copy"). The trim and lock benches take
+       the new copy by themselves.
    * - R17
      - The lock test could pass on the replicas' view alone: an error moves
        the mean of 64 held periods by about a seventieth of itself, ``seen``
@@ -437,3 +481,16 @@ Findings of the review of the locked loop
        the runs measured.
      - The lock bench's last runs (@R18RUNS@).
 
+   * - R19
+     - The lock run's output carries a pulse of 39 % of a period at tt right
+       after en falls, because run's reset of the output gate's latch closes
+       the gate at once.
+     - no runt pulse
+     - run acts on the gate only through the synchroniser's request, so the
+       gate closes on a low phase; both flops are cleared by run delayed by
+       about 7.7 ns at tt, which ends a high phase held by a ring halted in
+       its window (design notes, "The output gate cut its last pulse when run
+       fell").
+     - Ring bench, ``stop_min_pulse_pct`` over eight phases of run falling
+       and one stop mid-cycle: 47.25, 47.15 and 47.51 % at tt, ss and ff.
+       The gate bench with the logic is not built yet.
