@@ -1195,40 +1195,47 @@ and sel falls when the core's does. The lock run also prints the margin of
 the detector's window (``sel_pfd`` falling) over the end of the later of the
 detector's up and dn pulses in the armed windows. With one kit delay cell
 stretching the window it was 212 to 221 ps at tt, 298 to 307 ps at ss and
-151 to 156 ps at ff, so the core's window did not cut the pulses; with the
-two cells of the circuit's repair the least margins were 369, 508 and
-274 ps.
+151 to 156 ps at ff, so the core's window did not cut the pulses near lock;
+with the two cells of the circuit's repair the least margins were 370, 508
+and 273 ps in the bench's last runs.
 
 The bench's first run with these decks (tt, on the circuit of 583b98e,
 2026-12-22) chose trim -8 and predicted the pump's zero at -0.64 ps; the
 loop held -2.29 ps, 1.64 ps below it, where the decks of 583b98e had left
-3.2 ps between them at tt.
+3.2 ps between them at tt. In the last runs (commit 7a33713) the loop held
+-3.32, -2.35 and -2.97 ps against the decks' -0.64, -0.29 and +0.15 ps at
+tt, ss and ff, 2.68, 2.05 and 3.12 ps below them, where the decks of 583b98e
+had left 3.2, 1.8 and 5.1 ps. The spread over the corners has narrowed, but
+the decks still miss about 2 to 3 ps of the core, which the trim bench
+under mismatch must account for.
 
 The first reference after en
 ----------------------------
 
 The lock run now requires the first reference edge after en rises to be held
 by the ring's window, and prints the number of edges missed before the first
-held one as ``first_held_window``. On the circuit that empties the
-standby-exit RC while run is low (this branch merged with the circuit's
-repair, lock runs at 7.8 ps at the set-up's codes, 2026-12-22) the ring held
-the first edge at tt and ss, but at ff it missed it and held the second. In
-the bench en rises 1.375 ns after a reference edge, so the first edge comes
-11.1 ns later. At ff sel fell at 27.17 ns and the reference reached the ring
-at 27.39 ns, and ``seen`` stayed low, so the ring had restarted on its own
-about 11 ns after en, before the reference: the standby-exit timeout at ff is
-shorter than the up to 12.5 ns that the ring may have to wait. The lock run
-at ff therefore fails this check until the timeout is lengthened, which is a
-repair of the ring. The bench's timing of en is not moved, because any phase
-of en against the reference is allowed.
+held one as ``first_held_window``. In the bench en rises 1.375 ns after a
+reference edge, so the first edge comes 11.1 ns later. With the standby-exit
+RC emptied while run is low but its resistor still at 100 kohm (this branch
+merged with the circuit's first repair, lock runs at 7.8 ps at the set-up's
+codes, 2026-12-22), the ring held the first edge at tt and ss but missed it
+at ff: sel fell at 27.17 ns, the reference reached the ring at 27.39 ns and
+``seen`` stayed low, so the timeout had restarted the ring about 11 ns after
+en. The circuit's repair doubled the resistor for the same reason (see "A
+short stop restarted the ring on run's edge"), and the bench's last runs held
+the first edge at every corner. The bench's timing of en is not moved,
+because any phase of en against the reference is allowed.
 
-After the first held edge the error moved by 100 to 500 ps over the next two
-windows and then drifted by 10 to 40 ps a window for about four more while
-vmid recovered from the pulse of en (tt: +70.5, -23.4, -60.1, -91.9, -113.7,
--126.1 ps; ss: +109, +106, +51.5, -34.6, -80.6, -90.5 ps). The unarmed windows
-were cut from ten to six: the second edge, two windows more and the three
-that give the start error. The loop takes up the drift that remains as it
-settles.
+After the first held edge the error drifted by tens of picoseconds a window
+while vmid recovered from the pulse of en. In the last runs the windows of
+the next five edges read +65.0, -28.5, -64.1, -97.5 and -118.2 ps at tt,
++102.5, +92.0, +29.8, -60.2 and -86.7 ps at ss, and +141.6, +41.6, -4.5,
+-33.0 and -52.2 ps at ff, still moving by 19 to 27 ps a window at the end.
+The unarmed windows were cut from ten to six: the first edge, two windows
+more and the three that give the start error. The start error is therefore
+read while the error still drifts, and the loop is armed 20 to 50 ps further
+off (-136.1, -107.8 and -64.7 ps in the first armed windows); it takes that
+up as it settles.
 
 The lock run at 7.8 ps
 ----------------------
@@ -1285,6 +1292,15 @@ and 73 s at ss (the set-up of 583b98e took 107 and 110 s at 15.6 ps in the
 runs of that commit). Set back to 15.6 ps, the one constant ``STEP`` cuts the
 lock run's cost by about 40 %.
 
+The bench's last runs, all at 7.8 ps with six unarmed windows, took 1321,
+1421 and 1148 s wall at tt, ss and ff (1567, 1614 and 1444 CPU-seconds),
+each within 30 minutes, with the three corners started two minutes apart
+(``signoff sim
+signoff/mocrel.toml lock --corner tt``, ``ss`` and ``ff`` on commit 7a33713,
+2026-12-22). The lock runs took 60,070, 72,998 and 51,990 steps at 19.1,
+17.4 and 18.2 ms a step, and dj_pp_ps read 11.78, 14.81 and 9.55 ps. CI runs
+every bench at once, so its times will be longer.
+
 Where the lock run's time goes
 ------------------------------
 
@@ -1302,6 +1318,37 @@ holds the operating point. The unarmed windows were cut from ten to six (see
 loop gain to bring 100 ps within 2.5 ps, and the error came within 10 ps
 six to nine windows before the held windows began at tt and ss but only two
 at ff, so it was not cut. The held windows are the eight that the lock
-test and dj_pp_ps need. On this branch merged with the circuit's repair, the
-bench at ss took 73 s of set-up and 41, 181, 1023 and 260 s for the parts,
-1630 s in all (``signoff sim``, ss, 2026-12-22).
+test and dj_pp_ps need. In the bench's last runs (commit 7a33713) the parts
+took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - Set-up (``setup_s``)
+     - 112 s
+     - 88 s
+     - 116 s
+   * - Operating point and reset
+     - 42 s
+     - 61 s
+     - 64 s
+   * - Six unarmed windows
+     - 228 s
+     - 233 s
+     - 197 s
+   * - Settling (21, 29 and 16 windows)
+     - 671 s
+     - 822 s
+     - 490 s
+   * - Eight held windows
+     - 217 s
+     - 170 s
+     - 225 s
+   * - Bench, wall
+     - 1321 s
+     - 1421 s
+     - 1148 s

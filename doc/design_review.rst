@@ -224,7 +224,9 @@ Findings of the review of the first transistor loop
        1382 s in all (design notes, "Where the lock run's time goes"). The
        unarmed windows were cut from ten to six once the ring held the first
        reference edges after en. With the whole bench at 7.8 ps, the last
-       runs took @TIMES@ (design notes, "The lock run at 7.8 ps").
+       runs took 1321, 1421 and 1148 s at tt, ss and ff with the three
+       corners side by side (``signoff sim``, commit 7a33713, 2026-12-22;
+       design notes, "The lock run at 7.8 ps").
      - ``setup_s``, ``lock_run_s`` and the four parts of the lock run at
        every corner; CI's wall and CPU times, printed by CI and held in
        ``signoff/pending`` (ci-time) while they exceed the aim.
@@ -243,13 +245,15 @@ Findings of the review of the first transistor loop
        lock unless the ring's window holds the first reference edge after en
        rises (``first_held_window`` 0): on the circuit of 583b98e the ring
        held only the fifth, fourth and sixth edge at tt, ss and ff, and with
-       the standby-exit RC emptied while run is low the first at tt and ss
-       and the second at ff (design notes, "The first reference after en").
+       the standby-exit RC emptied while run is low and its resistor
+       doubled the first at every corner (design notes, "The first
+       reference after en").
      - ``tests/test_spice.py``: a deck with a misspelt ``.ic`` node fails in
        both runners, as do a failed measure used by a second measure and one
        used by the control section, while the same RC deck without them gives
        its known 0.632 V at one time constant. The lock run's unarmed windows,
-       start error and ``first_held_window`` at every corner (@R10RUNS@).
+       start error and ``first_held_window`` at every corner (0 at tt, ss and
+       ff in the runs of commit 7a33713).
    * - R11
      - No unit test covered the ring bench's worst-value picks (least beta,
        least overlap, lowest and highest frequency), and ``overlaps`` read
@@ -438,7 +442,9 @@ Findings of the review of the locked loop
        of the detector's pulses and the decks' predicted zero beside its held
        error (design notes, "The trim decks with the core's timing").
      - Lock bench at every corner: ``window_margin_ps``, ``trim_zero_ps``,
-       ``held_error_ps`` and ``held_less_zero_ps`` (@R15RUNS@).
+       ``held_error_ps`` and ``held_less_zero_ps``: margins of 370, 508 and
+       273 ps, and the loop held 2.68, 2.05 and 3.12 ps below the decks'
+       zero at tt, ss and ff (runs of commit 7a33713).
        ``tests/test_lockbench.py`` for the decks' timing and the margin.
    * - R16
      - The replica's restart copy is precharged through a pfet gated by the
@@ -479,7 +485,8 @@ Findings of the review of the locked loop
      - Each lock figure in the README and the datasheet names its run
        (command, corner, commit and date), and the pending reasons state what
        the runs measured.
-     - The lock bench's last runs (@R18RUNS@).
+     - The lock bench's last runs (``signoff sim signoff/mocrel.toml lock``
+       at tt, ss and ff on commit 7a33713, 2026-12-22).
 
    * - R19
      - The lock run's output carries a pulse of 39 % of a period at tt right

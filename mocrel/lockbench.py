@@ -486,12 +486,11 @@ def measured_shift(path, errors, window="v(xloop.sel_pfd)"):
 # detector unarmed for UNARMED windows; the last START_WINDOWS of them give the start error. The
 # detector is then armed and vc released, and the run lasts until the error, from START_ERROR,
 # would come within SETTLE_TARGET at the loop gain measured on the small decks, and then HELD
-# windows more. With the ring waiting for the reference after en, it held the first or second
-# reference edge, and its first two windows read 100 to 500 ps off the next ones (lock runs at
-# 7.8 ps on the circuit that empties the standby-exit RC while run is low, 2026-12-22), so the
-# unarmed windows are the second reference edge, two windows more and the start error's three.
-# The error still drifts by up to 10 ps a window there while vmid recovers from the pulse of en,
-# which the loop takes up as it settles (doc/design_notes.rst, "The first reference after en").
+# windows more. With the ring waiting for the reference after en, it held the first reference
+# edge at every corner, and the error then drifted by 10 to 100 ps a window while vmid recovered
+# from the pulse of en (lock runs at 7.8 ps, 2026-12-22), so the unarmed windows are the first
+# edge, two windows more and the start error's three. The loop takes up the drift that remains
+# as it settles (doc/design_notes.rst, "The first reference after en").
 UNARMED = 6
 START_WINDOWS = 3
 HELD = 8
