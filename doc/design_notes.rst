@@ -1312,12 +1312,12 @@ run at 15.6 ps with the pauses gave the same held error and jitter as the
 bench's run of 583b98e without them (-3.68 and 10.83 ps). At 7.8 ps a window
 costs about 26 to 36 s. At tt on the circuit of 583b98e (this branch at
 commit ee44508, ten unarmed windows) the parts took 30, 269, 718 and 278 s,
-with 66 s of set-up, 1382 s in all. The reset
-holds the operating point. The unarmed windows were cut from ten to six (see
-"The first reference after en"). The settling is sized from the measured
-loop gain to bring 100 ps within 2.5 ps, and the error came within 10 ps
-six to nine windows before the held windows began at tt and ss but only two
-at ff, so it was not cut. The held windows are the eight that the lock
+with 66 s of set-up, 1382 s in all. The first part is the operating point
+and the 16 ns reset. The unarmed windows were cut from ten to six (see "The
+first reference after en"). The settling is sized from the measured loop
+gain to bring 100 ps within 2.5 ps; in the last runs the error came within
+10 ps four to six windows before the held windows began (two at ff in the
+run at the codes of 583b98e), so it was not cut. The held windows are the eight that the lock
 test and dj_pp_ps need. In the bench's last runs (commit 7a33713) the parts
 took:
 
