@@ -1094,3 +1094,261 @@ The lock bench can print the same margin in its armed windows from
 against ``v(ref)``. The window now closes up to 1.73 ns after the reference at
 ss, near the ring's next own edge. A second edge inside the window is
 ignored, because both of the detector's flops stay set until it closes.
+
+The lock test against the reference
+-----------------------------------
+
+The lock test read the held windows through the detector's replicas alone.
+Under realignment an error moves the mean of 64 held periods by only about
+a seventieth of itself, so the 1 ps mean-period test let a ring pass that
+was tens of picoseconds off, nothing showed whether the held windows had
+seen the reference, and jitter and duty were read at 0.9 V at every corner.
+The lock bench now records the ring's ``seen`` and the reference at the pin
+(``ref_in``). Lock needs, besides the held errors within 10 ps and the mean
+period:
+
+- every reference edge at the pin in the held windows followed by ``seen``
+  within a quarter of a period, so that the ring's window held it;
+- the held windows one reference period apart;
+- the first reference edge after en rises held (see "The first reference
+  after en").
+
+``dj_pp_ps`` is the peak-to-peak time-interval error of the output's rising
+edges against the reference's own grid, whose period is the least-squares
+period of the pin's edges over the held windows divided by 8, with only the
+phase fitted. Every edge of the lock run is read at half the corner's supply.
+The unit tests give the known answers: a ring 1 % slow and restarted at
+every reference edge keeps its mean period within 2 ps of the reference's
+eighth but reads 109.4 ps against the grid, and a 300 ps rise with a 50 ps
+fall at ss reads 50.00 % duty at 0.855 V where 0.9 V gives 49.41 %.
+
+On the circuit of 583b98e the new test failed at every corner, because the
+ring held the reference only from the fifth, fourth and sixth edge after en
+at tt, ss and ff (lock runs at 7.8 ps with that set-up's codes, through
+``signoff sim``, 2026-12-22), which finding R14 traced to the standby-exit
+RC.
+
+The replica deck voided by the old lag
+--------------------------------------
+
+With the trim decks' sources crossing mid-supply at their listed times (see
+"The trim decks with the core's timing"), the first bench run at tt stopped
+in the replica deck: its detector read +104 ps off the errors set on xp,
+past the deck's 100 ps limit (``signoff sim``, tt, commit 074ce37,
+2026-12-22). The deck still had xp fall 92 ps after the reference at zero
+error, a lag that only placed the old 100 ps ramps, whose listed times were
+their starts. In the core at lock the replicas put refd 252.8 ps after the
+reference and fbp 254.7 ps after xp falls (lock run at tt, 7.8 ps), so xp
+falls with the reference, and the lag is now zero. The replica deck then
+read a shift of +12.2 ps at tt.
+
+The trim decks with the core's timing
+-------------------------------------
+
+The trim decks drove ref, xp, sel and clk80 from ideal sources on the nodes
+with 100 ps edges and the tt timing at every corner. The lock run now reads
+the core's timing over its held windows and prints it (``sel_lead_ns``,
+``sel_close_ns``, ``clk80_rise_ns`` and the 10 to 90 % edge times). On the
+circuit with the replica that copies the ring's restart path (lock runs at
+7.8 ps at the set-up's codes, 2026-12-22) it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sel before xp falls
+     - sel falls after ref
+     - clk80 rises after ref
+     - ref rise
+     - xp rise, fall
+     - sel rise, fall
+     - clk80 rise, fall
+   * - tt
+     - 1.118 ns
+     - 0.432 ns
+     - 5.381 ns
+     - 30 ps
+     - 496, 459 ps
+     - 109, 72 ps
+     - 316, 183 ps
+   * - ss
+     - 1.048 ns
+     - 0.576 ns
+     - 5.635 ns
+     - 38 ps
+     - 467, 442 ps
+     - 130, 100 ps
+     - 391, 264 ps
+   * - ff
+     - 1.180 ns
+     - 0.339 ns
+     - 5.234 ns
+     - 26 ps
+     - 531, 485 ps
+     - 95, 57 ps
+     - 290, 137 ps
+
+The ring's own edge on xp is thus about five times slower than the decks
+drove it. The decks now take these figures at each corner, each node driven
+through 200 ohm by a source with linear edges of the core's 10 to 90 % time,
+and sel falls when the core's does. The lock run also prints the margin of
+the detector's window (``sel_pfd`` falling) over the end of the later of the
+detector's up and dn pulses in the armed windows. With one kit delay cell
+stretching the window it was 212 to 221 ps at tt, 298 to 307 ps at ss and
+151 to 156 ps at ff, so the core's window did not cut the pulses near lock;
+with the two cells of the circuit's repair the least margins were 370, 508
+and 273 ps in the bench's last runs.
+
+The bench's first run with these decks (tt, on the circuit of 583b98e,
+2026-12-22) chose trim -8 and predicted the pump's zero at -0.64 ps; the
+loop held -2.29 ps, 1.64 ps below it, where the decks of 583b98e had left
+3.2 ps between them at tt. In the last runs (commit 7a33713) the loop held
+-3.32, -2.35 and -2.97 ps against the decks' -0.64, -0.29 and +0.15 ps at
+tt, ss and ff, 2.68, 2.05 and 3.12 ps below them, where the decks of 583b98e
+had left 3.2, 1.8 and 5.1 ps. The spread over the corners has narrowed, but
+the decks still miss about 2 to 3 ps of the core, which the trim bench
+under mismatch must account for.
+
+The first reference after en
+----------------------------
+
+The lock run now requires the first reference edge after en rises to be held
+by the ring's window, and prints the number of edges missed before the first
+held one as ``first_held_window``. In the bench en rises 1.375 ns after a
+reference edge, so the first edge comes 11.1 ns later. With the standby-exit
+RC emptied while run is low but its resistor still at 100 kohm (this branch
+merged with the circuit's first repair, lock runs at 7.8 ps at the set-up's
+codes, 2026-12-22), the ring held the first edge at tt and ss but missed it
+at ff: sel fell at 27.17 ns, the reference reached the ring at 27.39 ns and
+``seen`` stayed low, so the timeout had restarted the ring about 11 ns after
+en. The circuit's repair doubled the resistor for the same reason (see "A
+short stop restarted the ring on run's edge"), and the bench's last runs held
+the first edge at every corner. The bench's timing of en is not moved,
+because any phase of en against the reference is allowed.
+
+After the first held edge the error drifted by tens of picoseconds a window
+while vmid recovered from the pulse of en. In the last runs the windows of
+the next five edges read +65.0, -28.5, -64.1, -97.5 and -118.2 ps at tt,
++102.5, +92.0, +29.8, -60.2 and -86.7 ps at ss, and +141.6, +41.6, -4.5,
+-33.0 and -52.2 ps at ff, still moving by 19 to 27 ps a window at the end.
+The unarmed windows were cut from ten to six: the first edge, two windows
+more and the three that give the start error. The start error is therefore
+read while the error still drifts, and the loop is armed 20 to 50 ps further
+off (-136.1, -107.8 and -64.7 ps in the first armed windows); it takes that
+up as it settles.
+
+The lock run at 7.8 ps
+----------------------
+
+The plan reads dj_pp_ps at 200 steps a period of the output, and the lock run
+held its windows at 15.6 ps (100 a period). The lock point moves with the
+step, so a finer step for the held windows alone moves the loop while they
+run. Three ways were tried:
+
+- A dummy sine that forced the step through the truncation error over the
+  last four windows of a 31 ps run: the held error moved by 15 to 25 ps, lock
+  was not declared and the jitter read 33.3 ps (see "Jitter at a fine step",
+  2026-12-21).
+- The whole tt lock deck at 7.8 ps by hand: 11.22 ps against 10.91 ps at
+  15.6 ps, in 64,918 steps against 33,597, on two threads (see "The lock run
+  at 15.6 ps", 2026-12-22).
+- Whole lock runs at 7.8 ps at every corner with the codes of the set-up of
+  583b98e, three side by side through ``signoff sim`` with the new checks
+  (2026-12-22), beside a tt run at 15.6 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock run
+     - Steps
+     - dj_pp_ps
+     - Held error
+   * - tt, 15.6 ps
+     - 712 s
+     - 36,914
+     - 10.83 ps
+     - -3.68 ps
+   * - tt, 7.8 ps
+     - 1201 s
+     - 71,382
+     - 10.90 ps
+     - -3.95 ps
+   * - ss, 7.8 ps
+     - 1311 s
+     - 79,462
+     - 17.87 ps
+     - -2.09 ps
+   * - ff, 7.8 ps
+     - 1093 s
+     - 58,454
+     - 8.42 ps
+     - -5.00 ps
+
+At 7.8 ps no step was rejected, so the step count follows the run's length,
+and a run costs about 1.7 times its 15.6 ps time. The whole bench, the trim
+and replica decks included, now runs at 7.8 ps: its set-up took 66 s at tt
+and 73 s at ss (the set-up of 583b98e took 107 and 110 s at 15.6 ps in the
+runs of that commit). Set back to 15.6 ps, the one constant ``STEP`` cuts the
+lock run's cost by about 40 %.
+
+The bench's last runs, all at 7.8 ps with six unarmed windows, took 1321,
+1421 and 1148 s wall at tt, ss and ff (1567, 1614 and 1444 CPU-seconds),
+each within 30 minutes, with the three corners started two minutes apart
+(``signoff sim
+signoff/mocrel.toml lock --corner tt``, ``ss`` and ``ff`` on commit 7a33713,
+2026-12-22). The lock runs took 60,070, 72,998 and 51,990 steps at 19.1,
+17.4 and 18.2 ms a step, and dj_pp_ps read 11.78, 14.81 and 9.55 ps. CI runs
+every bench at once, so its times will be longer.
+
+Where the lock run's time goes
+------------------------------
+
+The lock run pauses at en's rise, at the arming and at the start of the held
+windows, and the bench prints the analysis time of each part
+(``lock_reset_s``, ``lock_unarmed_s``, ``lock_settle_s``, ``lock_held_s``);
+a pause moved an RC test deck's waveform by under a microvolt, and the tt
+run at 15.6 ps with the pauses gave the same held error and jitter as the
+bench's run of 583b98e without them (-3.68 and 10.83 ps). At 7.8 ps a window
+costs about 26 to 36 s. At tt on the circuit of 583b98e (this branch at
+commit ee44508, ten unarmed windows) the parts took 30, 269, 718 and 278 s,
+with 66 s of set-up, 1382 s in all. The first part is the operating point
+and the 16 ns reset. The unarmed windows were cut from ten to six (see "The
+first reference after en"). The settling is sized from the measured loop
+gain to bring 100 ps within 2.5 ps; in the last runs the error came within
+10 ps four to six windows before the held windows began (two at ff in the
+run at the codes of 583b98e), so it was not cut. The held windows are the eight that the lock
+test and dj_pp_ps need. In the bench's last runs (commit 7a33713) the parts
+took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - Set-up (``setup_s``)
+     - 112 s
+     - 88 s
+     - 116 s
+   * - Operating point and reset
+     - 42 s
+     - 61 s
+     - 64 s
+   * - Six unarmed windows
+     - 228 s
+     - 233 s
+     - 197 s
+   * - Settling (21, 29 and 16 windows)
+     - 671 s
+     - 822 s
+     - 490 s
+   * - Eight held windows
+     - 217 s
+     - 170 s
+     - 225 s
+   * - Bench, wall
+     - 1321 s
+     - 1421 s
+     - 1148 s
