@@ -24,9 +24,18 @@ pair's input gate driven by the ring's own edge. The pump charges a single
 2 pF MIM capacitor, and vc scales the bias DAC's current by about
 (1 + 0.32 (vc - vmid)).
 
-You start the core with en low, so that the ring halts in its window. When en
-rises with arm high, the ring waits for the next reference edge (bounded by an
-RC timeout of about 20 ns) and restarts on it. The detector is armed by cp_en,
+You start the core with en low, so that the ring halts in its window. While
+run is low, the divider's count reaches its window state within five clocks
+from any state, so the ring halts at its next window. When en or stby falls,
+the output gate closes on the output's next low phase. If the ring halts in
+its window first, the last high phase lasts until the gate's flops are cleared
+(6.75, 7.75 and 8.60 ns after run falls at ff, tt and ss), or until the ring
+restarts if run rises sooner. When en rises with arm high, the ring waits for
+the next reference edge, whatever the length of the stop, and restarts on it.
+The wait is bounded by an RC timeout of about 22 ns at ff, 28 ns at tt and
+over 40 ns at ss (hand runs of the lock-start deck, 2026-12-22). A stop too
+short for the ring to reach its window (at most about six periods, not
+measured) leaves it running, and its next windows realign it. The detector is armed by cp_en,
 while the pump and its switched-capacitor reference run whenever bias_en is
 high.
 
@@ -92,10 +101,10 @@ Results
 -------
 
 All figures are from the schematic with estimated wire loads. The ring
-bench's are from CI's ``signoff run`` on a clean clone of commit 754196b
-(2026-12-21); the lock bench's from ``signoff sim signoff/mocrel.toml lock``
-runs at each corner on 2026-12-22 on the set-up of commit 583b98e, with the
-trim decks and the lock run at 15.6 ps steps. The rows of the model, the logic,
+bench's are from ``signoff sim signoff/mocrel.toml ring`` at tt and ff on
+commit d4449f4 and at ss on commit a6a607d (2026-12-22); the lock bench's from
+``signoff sim signoff/mocrel.toml lock`` runs at each corner on commit 7a33713
+(2026-12-22), with the trim decks and the lock run at 7.8 ps steps. The rows of the model, the logic,
 the noise estimate and the gate and standby benches are not built yet and
 stand open.
 
@@ -109,63 +118,73 @@ stand open.
      - ff
    * - Lowest frequency (band 0, fine 0, vc 0.86 V)
      - at most 480 MHz
-     - 424.5 MHz
-     - 389.2 MHz
-     - 460.2 MHz
+     - 424.1 MHz
+     - 388.7 MHz
+     - 460.4 MHz
    * - Highest frequency (band 15, fine 1023, vc 0.94 V)
      - at least 720 MHz
-     - 1318.4 MHz
-     - 1054.2 MHz
-     - 1589.1 MHz
+     - 1314.6 MHz
+     - 1054.6 MHz
+     - 1589.7 MHz
    * - Least overlap of adjacent bands
      - at least 10 %
-     - 54.8 %
-     - 55.4 %
+     - 54.6 %
+     - 55.5 %
      - 53.8 %
    * - Realigning factor (late, early)
      - at least 0.85
-     - 1.203, 1.313
-     - 1.104, 0.988
-     - 1.238, 1.258
+     - 1.203, 1.316
+     - 1.102, 1.086
+     - 1.142, 1.261
    * - Shortest output pulse, reference stopping high 100 to 600 ps early
      - at least 45 %
      - 48.8 %
-     - 46.9 %
+     - 46.8 %
+     - 47.2 %
+   * - Ring edges between run rising and the first reference, first exit and
+       nine stops
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Shortest output pulse, run falling at eight phases and mid-cycle
+     - at least 45 %
      - 47.3 %
+     - 47.0 %
+     - 47.5 %
    * - Lock of the transistor loop from its pinned start (start error)
      - locked
-     - locked in 17 windows (-123.0 ps)
-     - locked in 20 windows (-85.6 ps)
-     - locked in 14 windows (-76.2 ps)
+     - locked in 17 windows (-97.5 ps)
+     - locked in 23 windows (-60.2 ps)
+     - locked in 11 windows (-33.0 ps)
    * - Deterministic jitter after trim, peak to peak
      - at most 35 ps
-     - 10.8 ps
-     - 17.8 ps
-     - 10.0 ps
+     - 11.8 ps
+     - 14.8 ps
+     - 9.6 ps
    * - Locked power of the analog core
      - at most 14 mW
-     - 5.06 mW
-     - 4.67 mW
-     - 5.53 mW
+     - 5.07 mW
+     - 4.68 mW
+     - 5.54 mW
    * - Output duty cycle
      - 48 to 52 % (stretch)
-     - 50.0 to 50.9 %
-     - 48.1 to 50.2 %
-     - 51.6 to 51.9 %
+     - 50.0 to 50.7 %
+     - 48.6 to 50.5 %
+     - 51.4 to 51.5 %
    * - Trim code chosen (residual of the open-loop search)
      -
-     - -7 (-0.2 ps)
-     - -9 (+0.9 ps)
-     - -7 (+0.5 ps)
+     - -8 (-0.6 ps)
+     - -9 (-0.3 ps)
+     - -8 (+0.2 ps)
 
-The jitter is read from the output's time-interval error over the last 8
-reference cycles of a noiseless run with 15.6 ps maximum steps (100 a period
-of the output), so it is deterministic jitter only. The plan asks for 200 a
-period; a whole run of one tt lock deck at 7.8 ps gave 11.22 ps against
-10.91 ps at 15.6 ps, while 31 ps steps, used before 2026-12-22, gave 12.73 ps,
-put the pump's step 10 % high on the trim deck and kept the loop from holding
-lock at ff (design notes, "The lock
-run at 15.6 ps", "The trim deck at finer steps"). A realigning factor above 1 means that a late or
+The jitter is the peak-to-peak time-interval error of the output's rising
+edges, read at half the supply, against the reference's own grid (the period
+of the reference pin's edges over the held windows, divided by 8) over the last
+8 reference cycles of a noiseless run with steps of at most 7.8 ps (200 a
+period of the output). It is deterministic jitter only. Lock also requires
+that every held window saw its reference edge and that the ring held the first
+reference edge after en. A realigning factor above 1 means that a late or
 early reference moves the ring's following edges slightly more than itself;
 the cause, most likely the delay cells' memory of the hold, is still open.
 
@@ -177,8 +196,8 @@ the cause, most likely the delay cells' memory of the hold, is still open.
 .. figure:: figures/lock_tt.png
 
    Lock transient at tt, vc and the per-window error, with the reset and the
-   ten unarmed windows before the dashed line and the 8 held windows shaded,
-   generated by the lock bench (``signoff sim``, tt, 2026-12-22, commit 583b98e).
+   six unarmed windows before the dashed line and the 8 held windows shaded,
+   generated by the lock bench (``signoff sim``, tt, 2026-12-22, commit 7a33713).
 
 Logic
 -----

@@ -28,67 +28,74 @@ ref_in ──► refbuf ──ref──► ring ◄── vbp/vbn ── vtoi �
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). The ring
-bench's figures are from CI's `signoff run` on a clean clone of commit 754196b
-(2026-12-21, 8 cores); the ring bench has not changed since but for its
-priority. The lock bench's figures are from runs of `signoff sim
-signoff/mocrel.toml lock --corner CORNER` on 2026-12-22, with the trim decks
-and the lock run at 15.6 ps steps; at 31 ps, as before, the loop did not hold
-lock at ff (design notes, "ff's failure to hold lock came from the time step").
+bench's figures at tt and ff are from `signoff sim signoff/mocrel.toml ring
+--corner CORNER` on commit d4449f4 (2026-12-22, 479 and 784 s wall beside other
+runs), and at ss from the same command on commit a6a607d (2026-12-22, 647 s),
+which adds the standby-exit resistor of 200 kohm; the resistor was checked at
+tt and ff only on the short lock-start deck. The lock bench's figures are from
+`signoff sim signoff/mocrel.toml lock --corner CORNER` on commit 7a33713
+(2026-12-22), with the trim decks and the lock run at 7.8 ps steps (200 a
+period of the output) and the three corners started two minutes apart. The
+logic's figure is from `signoff sim signoff/mocrel.toml logic --corner tt` on
+commit d724368 (2026-12-22, 3 s); it runs the RTL against a behavioural ring
+and loop in its testbench, so it has no process corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | at most 480 MHz | 424.5 MHz | 389.2 MHz | 460.2 MHz | ring bench |
-| Highest frequency of band 15 | at least 720 MHz | 1318.4 MHz | 1054.2 MHz | 1589.1 MHz | ring bench |
-| Least overlap of adjacent bands | at least 10 % | 54.8 % | 55.4 % | 53.8 % | ring bench |
-| Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 0.988 | 1.238 | ring bench |
-| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.9 % | 47.3 % | ring bench |
-| Ring edges between run rising and the first reference | 0 | 0 | 0 | 0 | ring bench |
+| Lowest frequency of band 0 | at most 480 MHz | 424.1 MHz | 388.7 MHz | 460.4 MHz | ring bench |
+| Highest frequency of band 15 | at least 720 MHz | 1314.6 MHz | 1054.6 MHz | 1589.7 MHz | ring bench |
+| Least overlap of adjacent bands | at least 10 % | 54.6 % | 55.5 % | 53.8 % | ring bench |
+| Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 1.086 | 1.142 | ring bench |
+| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.8 % | 47.2 % | ring bench |
+| Ring edges between run rising and the first reference, first exit and nine stops | 0 | 0 | 0 | 0 | ring bench |
+| Shortest output pulse, run falling at eight phases and mid-cycle | at least 45 % | 47.3 % | 47.0 % | 47.5 % | ring bench |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | lock bench |
-| Deterministic jitter after trim, peak to peak | at most 35 ps | 10.9 ps | 17.8 ps | 6.6 ps | lock bench |
-| Locked power of the analog core | at most 14 mW | 5.06 mW | 4.67 mW | 5.53 mW | lock bench |
-| Output duty cycle over the held cycles | 48 to 52 % (stretch) | 50.0 to 50.9 % | 48.1 to 50.2 % | 51.6 to 51.8 % | lock bench |
+| Deterministic jitter after trim, peak to peak, against the reference's grid | at most 35 ps | 11.8 ps | 14.8 ps | 9.6 ps | lock bench |
+| Locked power of the analog core | at most 14 mW | 5.07 mW | 4.68 mW | 5.54 mW | lock bench |
+| Output duty cycle over the held cycles, at half the supply | 48 to 52 % (stretch) | 50.0 to 50.7 % | 48.6 to 50.5 % | 51.4 to 51.5 % | lock bench |
+| Logic outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | logic bench |
 
 The ring bench measures every band at fine 0 with vc 0.86 V and at fine 1023
 with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
-early in another, each against the same run without the shifts. In CI's run
-of 754196b its beta deck's time step cost 32.4 ms at tt, 34.6 at ss and 22.1 at
-ff, and the bench took 1139, 1107 and 1646 s beside the other bench runs.
+early in another, each against the same run without the shifts. Its early-stop
+deck goes on with nine stops of run, eight at phases across a ring period and
+one mid-cycle, and checks that the ring waits for the reference after each and
+that the output gate closes on a low phase. On d4449f4 the ss beta read 0.852;
+on a6a607d it read 1.086 (late 1.102, early 1.086), and the cause of the
+difference was not found.
 
 The lock bench first sets up on small decks side by side: a preset band map of
-bands 1 and 2 at both ends of their fine code with vc at half the supply, where
-the loop capacitor's preset leaves it (the band whose range holds 640 MHz
-nearest its middle, and the fine code by interpolation; the next band out is
-mapped where neither reaches 640 MHz), one deck a band; the pump alone, to
-settle its reference; the replicas alone, for their shift of the error set on
-the ring's edge; the offset trim on the loop and the replicas without the
-ring, two ramps about the detector's zero at trim codes -12 and -4, which also
-give the sampler's zero and the pump's step a picosecond of error; and the
-ring path's error a
-volt. It prints the set-up's wall time as `setup_s`. The lock run then starts from a pinned state: en is high at the
-operating point and low from 1 to 16 ns, which halts the ring in its window
-and resets the divider and the output gate; vc follows vmid through the
-preset, and the detector stays unarmed (its memory held clear) for ten
-windows, the last three of which give the start error. The detector is then
-armed, and the run lasts as many windows as the measured loop gain needs to
-bring 100 ps within 2.5 ps, and eight held windows more. The trim decks and
-the lock run take at most 15.6 ps a step, 100 a period of the output. Lock means that each
-of the eight held windows has an error within 10 ps and that the output's
-mean period is 1/640 MHz within 1 ps. The power excludes the logic, which is
-not built yet. At tt it chose band 1, fine 656 and trim -7 (loop gain 0.146 from
--2.97 ps/mV and 0.0492 mV/ps), started 123 ps fast with vc at 0.8983 V,
-settled within 17 armed windows and held -3.7 ps on average with 10.83 ps of
-jitter; the set-up took 107 s and the lock run 1459 s (37.4 ms a step),
-1568 s in all. At ss it chose band 2, fine 688 and trim -9 (gain 0.119),
-started 85.6 ps fast, settled within 20 windows and held -1.6 ps; set-up
-110 s, lock run 1566 s, 1677 s in all. At ff it chose band 1, fine 249 and
-trim -7 (gain 0.207), started 76.2 ps fast, settled within 14 windows and held
--5.7 ps; set-up 154 s, lock run 1344 s, 1499 s in all (signoff sim at each
-corner on the code of 583b98e, 2026-12-22, started about two minutes apart). In each run the ring
-came into its window in the fourth to sixth window after en rose, within the
-ten unarmed ones. In CI on a clean clone of 583b98e (8 cores, 2026-12-22), with
-all six bench runs at once, the set-up took 179, 175 and 219 s and the bench
-1880, 1967 and 1788 s at tt, ss and ff, with the same lock figures; the whole
-run took 2007 s wall and 203 CPU-minutes.
+bands 1 and 2 at both ends of their fine code with vc at half the supply, one
+deck a band; the pump alone; the replicas alone, for their shift of the error
+set on the ring's edge; the offset trim on the loop and the replicas without
+the ring, two ramps about the detector's zero at trim codes -12 and -4, which
+also give the sampler's zero and the pump's step; and the ring path's error a
+volt. The trim decks drive ref, xp, sel and clk80 with the core's own timing
+and 10 to 90 % edge times at the corner, each through 200 ohm. The lock run
+starts from a pinned state: en is high at the operating point and low from 1 to
+16 ns, which halts the ring in its window and resets the divider and the output
+gate. vc follows vmid through the preset, and the detector stays unarmed for
+six windows, the last three of which give the start error. The detector is
+then armed, and the run lasts as many windows as the measured loop gain needs
+to bring 100 ps within 2.5 ps, and eight held windows more. Every deck but the
+pump's and the band map's takes at most 7.8 ps a step.
+
+Lock means that each of the eight held windows has an error within 10 ps and
+saw its reference edge (`seen`), that the held windows are one reference period
+apart, that the first reference edge after en is held, and that the output's
+mean period is within 1 ps of the reference's own period divided by 8. Jitter
+is read against the reference's own grid, and every edge at half the supply.
+The power excludes the logic.
+
+At tt the bench chose band 1, fine 658 and trim -8 (loop gain 0.167), started
+97.5 ps fast, settled within 17 armed windows and held -3.32 ps against the
+trim decks' -0.64 ps. At ss it chose band 2, fine 692 and trim -9 (gain 0.123),
+started 60.2 ps fast, settled within 23 windows and held -2.35 ps against
+-0.29 ps. At ff it chose band 1, fine 246 and trim -8 (gain 0.209), started
+33.0 ps fast, settled within 11 windows and held -2.97 ps against +0.15 ps. In
+every run the ring held the first reference edge after en. The set-up took 112,
+88 and 116 s and the bench 1321, 1421 and 1148 s at tt, ss and ff (signoff sim
+on commit 7a33713, 2026-12-22).
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
@@ -102,8 +109,9 @@ bench uses it. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
-Run the typical lock run on the whole transistor core. The bench took 1726 s
-at tt beside the other corners' lock runs (`signoff sim`, 2026-12-22); on a fresh clone
+Run the typical lock run on the whole transistor core. The bench took 1321 s
+at tt beside the other corners' lock runs (`signoff sim`, commit 7a33713,
+2026-12-22); on a fresh clone
 the Python environment is built first (design notes, "Set-up on a fresh
 machine"). It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
 are missed or not measured, and fails only when the bench itself fails:
