@@ -226,7 +226,9 @@ Findings of the review of the first transistor loop
        reference edges after en. With the whole bench at 7.8 ps, the last
        runs took 1321, 1421 and 1148 s at tt, ss and ff with the three
        corners side by side (``signoff sim``, commit 7a33713, 2026-12-22;
-       design notes, "The lock run at 7.8 ps").
+       design notes, "The lock run at 7.8 ps"). In CI on a clean clone of
+       71b953c (8 cores, 2026-12-22) the lock bench took 1270, 1410 and
+       1136 s, and the whole run 1455 s wall and 121 CPU-minutes.
      - ``setup_s``, ``lock_run_s`` and the four parts of the lock run at
        every corner; CI's wall and CPU times, printed by CI and held in
        ``signoff/pending`` (ci-time) while they exceed the aim.
