@@ -101,8 +101,8 @@ Results
 -------
 
 All figures are from the schematic with estimated wire loads. The ring
-bench's are from ``signoff sim signoff/mocrel.toml ring`` at tt and ff on
-commit d4449f4 and at ss on commit a6a607d (2026-12-22); the lock bench's from
+bench's are from CI's ``signoff run`` on a clean clone of commit 71b953c
+(2026-12-22); the lock bench's from
 ``signoff sim signoff/mocrel.toml lock`` runs at each corner on commit 7a33713
 (2026-12-22), with the trim decks and the lock run at 7.8 ps steps. The rows of the model, the logic,
 the noise estimate and the gate and standby benches are not built yet and
@@ -118,29 +118,29 @@ stand open.
      - ff
    * - Lowest frequency (band 0, fine 0, vc 0.86 V)
      - at most 480 MHz
-     - 424.1 MHz
+     - 424.5 MHz
      - 388.7 MHz
-     - 460.4 MHz
+     - 460.1 MHz
    * - Highest frequency (band 15, fine 1023, vc 0.94 V)
      - at least 720 MHz
-     - 1314.6 MHz
+     - 1318.3 MHz
      - 1054.6 MHz
-     - 1589.7 MHz
+     - 1589.0 MHz
    * - Least overlap of adjacent bands
      - at least 10 %
      - 54.6 %
      - 55.5 %
-     - 53.8 %
+     - 53.6 %
    * - Realigning factor (late, early)
      - at least 0.85
-     - 1.203, 1.316
+     - 1.211, 1.310
      - 1.102, 1.086
-     - 1.142, 1.261
+     - 1.141, 1.268
    * - Shortest output pulse, reference stopping high 100 to 600 ps early
      - at least 45 %
      - 48.8 %
      - 46.8 %
-     - 47.2 %
+     - 47.3 %
    * - Ring edges between run rising and the first reference, first exit and
        nine stops
      - 0
@@ -151,7 +151,7 @@ stand open.
      - at least 45 %
      - 47.3 %
      - 47.0 %
-     - 47.5 %
+     - 47.6 %
    * - Lock of the transistor loop from its pinned start (start error)
      - locked
      - locked in 17 windows (-97.5 ps)

@@ -28,13 +28,10 @@ ref_in ──► refbuf ──ref──► ring ◄── vbp/vbn ── vtoi �
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). The ring
-bench's figures at tt and ff are from `signoff sim signoff/mocrel.toml ring
---corner CORNER` on commit d4449f4 (2026-12-22, 479 and 784 s wall beside other
-runs), and at ss from the same command on commit a6a607d (2026-12-22, 647 s),
-which adds the standby-exit resistor of 200 kohm; the resistor was checked at
-tt and ff only on the short lock-start deck. The lock bench's figures are from
+bench's figures are from CI's `signoff run` on a clean clone of commit 71b953c
+(2026-12-22, 8 cores, 666, 656 and 875 s wall at tt, ss and ff). The lock bench's figures are from
 `signoff sim signoff/mocrel.toml lock --corner CORNER` on commit 7a33713
-(2026-12-22), with the trim decks and the lock run at 7.8 ps steps (200 a
+(2026-12-22), and CI on 71b953c gave the same, with the trim decks and the lock run at 7.8 ps steps (200 a
 period of the output) and the three corners started two minutes apart. The
 logic's figure is from `signoff sim signoff/mocrel.toml logic --corner tt` on
 commit d724368 (2026-12-22, 3 s); it runs the RTL against a behavioural ring
@@ -42,13 +39,13 @@ and loop in its testbench, so it has no process corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | at most 480 MHz | 424.1 MHz | 388.7 MHz | 460.4 MHz | ring bench |
-| Highest frequency of band 15 | at least 720 MHz | 1314.6 MHz | 1054.6 MHz | 1589.7 MHz | ring bench |
-| Least overlap of adjacent bands | at least 10 % | 54.6 % | 55.5 % | 53.8 % | ring bench |
-| Realigning factor beta, smaller of late and early | at least 0.85 | 1.203 | 1.086 | 1.142 | ring bench |
-| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.8 % | 47.2 % | ring bench |
+| Lowest frequency of band 0 | at most 480 MHz | 424.5 MHz | 388.7 MHz | 460.1 MHz | ring bench |
+| Highest frequency of band 15 | at least 720 MHz | 1318.3 MHz | 1054.6 MHz | 1589.0 MHz | ring bench |
+| Least overlap of adjacent bands | at least 10 % | 54.6 % | 55.5 % | 53.6 % | ring bench |
+| Realigning factor beta, smaller of late and early | at least 0.85 | 1.211 | 1.086 | 1.141 | ring bench |
+| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.8 % | 47.3 % | ring bench |
 | Ring edges between run rising and the first reference, first exit and nine stops | 0 | 0 | 0 | 0 | ring bench |
-| Shortest output pulse, run falling at eight phases and mid-cycle | at least 45 % | 47.3 % | 47.0 % | 47.5 % | ring bench |
+| Shortest output pulse, run falling at eight phases and mid-cycle | at least 45 % | 47.3 % | 47.0 % | 47.6 % | ring bench |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | lock bench |
 | Deterministic jitter after trim, peak to peak, against the reference's grid | at most 35 ps | 11.8 ps | 14.8 ps | 9.6 ps | lock bench |
 | Locked power of the analog core | at most 14 mW | 5.07 mW | 4.68 mW | 5.54 mW | lock bench |
@@ -60,8 +57,9 @@ with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
 early in another, each against the same run without the shifts. Its early-stop
 deck goes on with nine stops of run, eight at phases across a ring period and
 one mid-cycle, and checks that the ring waits for the reference after each and
-that the output gate closes on a low phase. On d4449f4 the ss beta read 0.852;
-on a6a607d it read 1.086 (late 1.102, early 1.086), and the cause of the
+that the output gate closes on a low phase. On commit d4449f4, before the
+standby-exit resistor was doubled, the ss beta read 0.852 (signoff sim); on
+a6a607d and in CI it read 1.086 (late 1.102, early 1.086), and the cause of the
 difference was not found.
 
 The lock bench first sets up on small decks side by side: a preset band map of
