@@ -11,6 +11,7 @@ from mocrel import usage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl")
+LOOP_MODEL = os.path.join(ROOT, "benches", "logic", "loop_model.sv")
 RESET_BENCH = os.path.join(ROOT, "benches", "logic", "reset_tb.sv")
 RESET_TOP = "reset_tb"
 SUMMARY = re.compile(r"^reset test: (\d+) unknown outputs in (\d+) checked cycles$")
@@ -37,10 +38,10 @@ def sources(folder):
 
 
 def build(folder, rtl, bench, top, name):
-    """Compile the RTL with a testbench; the simulation image's path."""
+    """Compile the RTL with a testbench and the behavioural loop; the simulation image's path."""
     image = os.path.join(folder, name + ".vvp")
     log = os.path.join(folder, name + "_compile.log")
-    command = [tool("iverilog"), "-g2012", "-s", top, "-o", image, *sources(rtl), bench]
+    command = [tool("iverilog"), "-g2012", "-s", top, "-o", image, *sources(rtl), LOOP_MODEL, bench]
     result = subprocess.run(command, capture_output=True, text=True)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -49,12 +50,12 @@ def build(folder, rtl, bench, top, name):
     return image
 
 
-def simulate(folder, image, name):
-    """Run a simulation image, echoing its lines as they come; its whole output."""
+def simulate(folder, image, name, arguments=()):
+    """Run a simulation image with its plusargs, echoing its lines as they come; its whole output."""
     log = os.path.join(folder, name + ".log")
     lines = []
     with open(log, "w") as handle:
-        process = subprocess.Popen([tool("vvp"), "-n", image], stdout=subprocess.PIPE,
+        process = subprocess.Popen([tool("vvp"), "-n", image, *arguments], stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, cwd=folder)
         for line in process.stdout:
             handle.write(line)

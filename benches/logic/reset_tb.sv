@@ -5,16 +5,6 @@ module reset_tb;
 
     localparam real T_REF = 12.5;
 
-    // ring model: 640 MHz at band 1.5, fine 512 and vc 0.9 V
-    localparam real F_NOMINAL  = 640.0;
-    localparam real BAND_RATIO = 1.08;
-    localparam real FINE_SPAN  = 0.17;
-
-    // loop model: vc step per picosecond of error at unit pump multiplier, detector offset
-    localparam real STEP_PER_PS = 4.9e-5;
-    localparam real OFFSET_PS   = -15.0;
-    localparam real TRIM_PS     = 2.5;
-
     localparam int OUTPUTS = 17;
 
     logic       en;
@@ -87,14 +77,12 @@ module reset_tb;
     logic ref_running;
     logic ref_hold;
     real  ref_delay;
-    real  ref_last;
 
     initial begin
         ref_raw     = 1'b0;
         ref_running = 1'b1;
         ref_hold    = 1'b0;
         ref_delay   = 0.0;
-        ref_last    = -1.0e9;
     end
 
     always begin
@@ -114,142 +102,26 @@ module reset_tb;
         end
     end
 
-    always @(posedge ref_clk) ref_last = $realtime;
-
-    // ring, divider and detector
-    real vc;
-    real speed;
-    real kv;
-    real t_start;
-    real t_end;
-    real t_seen;
-    real period;
-    real error_ps;
-    real window_closed;
-    logic got_reference;
-    logic skip_pulse;
-
-    function automatic real multiplier(input logic [2:0] code);
-        case (code)
-            3'd0: multiplier = 35.0;
-            3'd1: multiplier = 42.0;
-            3'd2: multiplier = 50.0;
-            3'd3: multiplier = 59.0;
-            3'd4: multiplier = 71.0;
-            3'd5: multiplier = 84.0;
-            3'd6: multiplier = 100.0;
-            default: multiplier = 119.0;
-        endcase
-    endfunction
-
-    function automatic real level(input logic [1:0] code);
-        case (code)
-            2'd1: level = 0.86;
-            2'd2: level = 0.94;
-            default: level = 0.9;
-        endcase
-    endfunction
-
-    function automatic real ring_period();
-        real f;
-        f = F_NOMINAL * $pow(BAND_RATIO, $itor(band) - 1.5)
-          * (1.0 + FINE_SPAN * ($itor(fine) - 512.0) / 1024.0)
-          * (1.0 + kv * (vc - 0.9)) * speed;
-        ring_period = 1000.0 / f;
-    endfunction
-
-    task automatic pump(input real error);
-        if (cp_en === 1'b1) begin
-            vc = vc + STEP_PER_PS * multiplier(gain) / 64.0
-                 * (error - (OFFSET_PS - TRIM_PS * $itor($signed(trim))));
-            if (vc < 0.5) vc = 0.5;
-            if (vc > 1.3) vc = 1.3;
-        end
-    endtask
-
-    initial begin
-        ring_clock    = 1'b0;
-        early         = 1'b0;
-        seen          = 1'b0;
-        vc            = 0.9;
-        speed         = 1.0;
-        kv            = 0.3;
-        skip_pulse    = 1'b1;
-        window_closed = 0.0;
-        wait (run);
-        t_start = $realtime;
-        forever begin
-            if (preset === 1'b1) vc = level(preset_level);
-            period = ring_period();
-            t_end  = t_start + 8.0 * period;
-
-            // clk80 rises half a reference period from the restart
-            #(t_start + 4.0 * period - $realtime);
-            if (!skip_pulse) ring_clock = 1'b1;
-            #(t_end - period / 2.0 - $realtime);
-
-            // window: the reference restarts the ring, or the hold times out
-            got_reference = 1'b0;
-            if (arm === 1'b1 && run) begin
-                fork
-                    begin
-                        @(posedge ref_clk);
-                        got_reference = 1'b1;
-                        t_seen        = $realtime;
-                    end
-                    #(period);
-                join_any
-                disable fork;
-            end else begin
-                #(period / 2.0);
-            end
-            ring_clock = 1'b0;
-            skip_pulse = 1'b0;
-
-            if (got_reference) begin
-                error_ps = (t_end - t_seen) * 1000.0;
-                early    = t_end < t_seen;
-                seen     = 1'b1;
-                pump(error_ps);
-                t_start = t_seen;
-            end else if (arm === 1'b1) begin
-                // an earlier reference is read as a slow ring, none as a fast one
-                seen = 1'b0;
-                if (ref_last > window_closed) begin
-                    early = 1'b0;
-                    pump(period * 500.0);
-                end else begin
-                    early = 1'b1;
-                    pump(-period * 500.0);
-                end
-                t_start = $realtime;
-            end else begin
-                seen    = 1'b0;
-                t_start = t_end;
-            end
-            window_closed = $realtime;
-
-            // halt in the window while run is low, and wait for the reference when armed
-            if (!run) begin
-                wait (run);
-                if (arm === 1'b1) begin
-                    fork
-                        @(posedge ref_clk);
-                        #(20.0);
-                    join_any
-                    disable fork;
-                end
-                t_start    = $realtime;
-                skip_pulse = 1'b1;
-            end
-        end
-    end
-
-    // window comparator, clocked by clk80
-    always @(posedge clk80) begin
-        above <= comp_en === 1'b1 && vc > 0.94;
-        below <= comp_en === 1'b1 && vc < 0.86;
-    end
+    // ring, divider, detector, pump and window comparator
+    loop_model loop (
+        .run         (run),
+        .ref_clk     (ref_clk),
+        .clk80       (clk80),
+        .band        (band),
+        .fine        (fine),
+        .trim        (trim),
+        .gain        (gain),
+        .cp_en       (cp_en),
+        .preset      (preset),
+        .preset_level(preset_level),
+        .arm         (arm),
+        .comp_en     (comp_en),
+        .ring_clock  (ring_clock),
+        .early       (early),
+        .seen        (seen),
+        .above       (above),
+        .below       (below)
+    );
 
     // unknown outputs
     int  unknown_count [OUTPUTS];
@@ -372,7 +244,7 @@ module reset_tb;
 
     task automatic show_codes(input string when);
         $display("reset test: %s band %0d fine %0d trim %0d gain %0d cal_fail %b vc %.3f V", when, band,
-                 fine, $signed(trim), gain, cal_fail, vc);
+                 fine, $signed(trim), gain, cal_fail, loop.vc);
     endtask
 
     logic       reached;
@@ -458,13 +330,13 @@ module reset_tb;
 
         // ring 2 % faster: the integral path recentres vc
         #(50 * T_REF);
-        speed = 1.02;
+        loop.speed = 1.02;
         mark  = $realtime;
         #(6000 * T_REF);
         show_codes("after the ring sped up");
 
         // ring 12 % faster: repeated missed windows start a new search
-        speed = 1.12;
+        loop.speed = 1.12;
         mark  = $realtime;
         wait_for("lock dropped with the ring 12 % fast", 5, 40, reached);
         wait_for("relock after a new search", 0, 20000, reached);
@@ -487,7 +359,7 @@ module reset_tb;
         // en low and high again with the reference held low
         en = 1'b0;
         #(16 * T_REF);
-        speed       = 1.0;
+        loop.speed  = 1.0;
         ref_hold    = 1'b0;
         ref_running = 1'b0;
         en          = 1'b1;
@@ -512,17 +384,17 @@ module reset_tb;
         // a ring that does not speed up with vc
         en = 1'b0;
         #(16 * T_REF);
-        kv   = 0.0;
+        loop.kv = 0.0;
         en   = 1'b1;
         mark = $realtime;
         wait_for("cal_fail with a ring that ignores vc", 4, 20000, reached);
         show_codes("failed with");
-        kv = 0.3;
+        loop.kv = 0.3;
 
         // a ring too slow for any band
         en = 1'b0;
         #(16 * T_REF);
-        speed = 0.3;
+        loop.speed = 0.3;
         en    = 1'b1;
         mark  = $realtime;
         wait_for("cal_fail with a slow ring", 4, 20000, reached);
