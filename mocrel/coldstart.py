@@ -45,17 +45,17 @@ SETTLE_TOLERANCE = 1e-3
 PERIOD = 12.5e-9
 MARGIN = 2.5e-9
 
-# pump deck: the reference settles with both sources off, then up and dn in turn into vc held at
-# the preset's mid level
-PUMP_IDLE = (0.70e-6, 0.80e-6)
-UP_START = 0.85e-6
-DN_START = 1.0e-6
-PUMP_STOP = 1.35e-6
-UP_WINDOWS = ((0.89e-6, 0.94e-6), (0.94e-6, 0.99e-6))
-DN_WINDOWS = ((1.25e-6, 1.30e-6), (1.30e-6, 1.35e-6))
+# pump deck: after the reference settles with both sources off, up and then dn drive one pulse a
+# clk80 cycle, narrow and then wide, into vc held at the preset's mid level
+PUMP_SETTLE = 0.7e-6
+PULSE_OFFSET = 2e-9
+PULSE_WIDTHS = (0.5e-9, 1.5e-9)
+TRAIN = 8
+TRAINS = (("up", 0), ("up", 1), ("dn", 0), ("dn", 1))
+PUMP_STOP = PUMP_SETTLE + len(TRAINS) * TRAIN * PERIOD
 PUMP_STEP = 100e-12
 PUMP_GUESS = 0.9
-PUMP_DRIFT = 0.005
+PUMP_DRIFT = 0.01
 
 SUMMARY = re.compile(r"^coldstart: result locked (\d) out_en_us (-|[0-9.]+) gain (\d) cal_fail (\d) "
                      r"state (\d+) step (-?\d+)$")
@@ -67,14 +67,17 @@ class ColdStartError(RuntimeError):
 
 def subckt_ports(text, name):
     """Ports of one .subckt in a netlist's text, in order, lower case."""
-    lines = []
+    joined = []
     for line in text.splitlines():
-        if line.startswith("+") and lines and lines[-1] is not None:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
         else:
-            lines.append(line)
-    found = [line.split()[2:] for line in lines
-             if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name]
+            joined.append(line)
+    found = []
+    for line in joined:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            found.append(words[2:])
     if len(found) != 1:
         raise ColdStartError(f"the netlist has {len(found)} .subckt lines for {name}, not one")
     ports = []
@@ -181,22 +184,39 @@ def preset_body(blocks):
     return "\n".join(lines)
 
 
-def complementary(pin, start, stop):
-    """A pin high outside [start, stop] and low inside, through a kit buffer."""
+def train_start(index):
+    return PUMP_SETTLE + index * TRAIN * PERIOD
+
+
+def pulse_edges(side):
+    """Rise and fall times of one source's pulses over its narrow and its wide train."""
+    rises, falls = [], []
+    for index, (name, width) in enumerate(TRAINS):
+        if name != side:
+            continue
+        for cycle in range(TRAIN):
+            rise = train_start(index) + cycle * PERIOD + PULSE_OFFSET
+            rises.append(rise)
+            falls.append(rise + PULSE_WIDTHS[width])
+    return rises, falls
+
+
+def inverted(pin, rises, falls):
+    """A pin high but for the listed pulses, through a kit buffer."""
     edge = 50e-12
-    points = f"0 {{vdd}} {start:.6e} {{vdd}} {start + edge:.6e} 0"
-    if stop is not None:
-        points += f" {stop:.6e} 0 {stop + edge:.6e} {{vdd}}"
-    return "\n".join([f"v_{pin} {pin}_src 0 pwl({points})",
+    points = ["0 {vdd}"]
+    for rise, fall in zip(rises, falls):
+        points += [f"{rise:.6e} {{vdd}}", f"{rise + edge:.6e} 0", f"{fall:.6e} 0", f"{fall + edge:.6e} {{vdd}}"]
+    return "\n".join([f"v_{pin} {pin}_src 0 pwl(" + " ".join(points) + ")",
                       f"x_{pin} {pin}_src 0 0 vdrv vdrv {pin} {stimulus.BUFFER}"])
 
 
 def pump_body(blocks, code, vmid, level):
-    """The pump at one gain code with clk80 running, up then dn into vc held at the preset level.
+    """The pump at one gain code with clk80 running, pulsing into vc held at the preset level.
 
-    At tt dn took about 250 ns to settle after a long up pulse (115.2, 112.4 and 111.2 uA in
-    successive 50 ns windows) and up under 50 ns from idle, so up comes first and dn is read at
-    the end of its 350 ns pulse."""
+    A long dn pulse took about 200 ns to settle at tt where up took under 50 ns, and trains of 1
+    and 3 ns pulses let the dn current creep by 2 % at ss, so the trains use 0.5 and 1.5 ns."""
+    up, dn = pulse_edges("up"), pulse_edges("dn")
     lines = [
         f".param gain={code}",
         ".param trim=0",
@@ -204,10 +224,10 @@ def pump_body(blocks, code, vmid, level):
         clock(),
         stimulus.logic_pin("cp_en", 1),
         stimulus.code("trim", 5),
-        stimulus.logic_edges("up", [UP_START], [DN_START]),
-        complementary("upb", UP_START, DN_START),
-        stimulus.logic_step("dn", DN_START, 0, 1),
-        complementary("dnb", DN_START, None),
+        stimulus.logic_edges("up", *up),
+        inverted("upb", *up),
+        stimulus.logic_edges("dn", *dn),
+        inverted("dnb", *dn),
     ]
     if blocks.gain:
         lines.append(stimulus.code("gain", 3, pins=["gain0", "gain1", "gain2"]))
@@ -264,20 +284,26 @@ def preset_levels(time, vectors, vc, vmid, low, high):
 
 
 def pump_currents(time, current):
-    """Up and dn currents in uA from the sense source's current, idle current taken off.
+    """Up and dn currents in uA from the sense source's current over the pulse trains.
 
-    The sense source's current runs from the held node into vc, so it is negative while up
-    sources current into vc."""
-    idle = window_mean(time, current, *PUMP_IDLE)
-    ups = [idle - window_mean(time, current, *window) for window in UP_WINDOWS]
-    dns = [window_mean(time, current, *window) - idle for window in DN_WINDOWS]
-    for name, pair in (("up", ups), ("dn", dns)):
-        if min(pair) <= 0:
-            raise ColdStartError(f"no {name} current into vc")
-        if abs(pair[1] - pair[0]) > PUMP_DRIFT * pair[1]:
-            raise ColdStartError(f"the {name} current moved {100 * (pair[1] / pair[0] - 1):.2f} % "
-                                 "between its windows (reference not settled)")
-    return ups[1] * 1e6, dns[1] * 1e6
+    The step in mean current from the narrow to the wide train, over the extra width, gives the
+    source's current, and the charge that each pulse injects drops out. The sense source's current
+    runs from the held node into vc, so it is negative while up sources current into vc."""
+    found = {}
+    for side, sign in (("up", -1), ("dn", 1)):
+        narrow, wide = [index for index, (name, _) in enumerate(TRAINS) if name == side]
+        halves = []
+        for first in (TRAIN // 2, 3 * TRAIN // 4):
+            means = [window_mean(time, current, train_start(index) + first * PERIOD,
+                                 train_start(index) + (first + TRAIN // 4) * PERIOD) for index in (narrow, wide)]
+            halves.append(sign * (means[1] - means[0]) * PERIOD / (PULSE_WIDTHS[1] - PULSE_WIDTHS[0]))
+        if min(halves) <= 0:
+            raise ColdStartError(f"no {side} current into vc")
+        if abs(halves[1] - halves[0]) > PUMP_DRIFT * halves[1]:
+            raise ColdStartError(f"the {side} current moved {100 * (halves[1] / halves[0] - 1):.2f} % "
+                                 "between the halves of its trains (reference not settled)")
+        found[side] = halves[1] * 1e6
+    return found["up"], found["dn"]
 
 
 def read(path, names):

@@ -136,19 +136,32 @@ def test_swapped_ladder_edges_fail():
         coldstart.preset_levels(time, vectors, "vc", "vmid", "low", "high")
 
 
-def pump_wave(up_ua, dn_ua, idle_ua=0.0, drift=0.0):
-    time = np.linspace(0, coldstart.PUMP_STOP, 27001)
-    current = np.full_like(time, idle_ua * 1e-6)
-    up = (time >= coldstart.UP_START) & (time < coldstart.DN_START)
-    current[up] = (idle_ua - up_ua) * 1e-6
-    dn = time >= coldstart.DN_START
-    current[dn] = (idle_ua + dn_ua * (1 + drift * (time[dn] - coldstart.DN_START) / 0.1e-6)) * 1e-6
+def pump_wave(up_ua, dn_ua, kick_pc=0.0, drift=0.0):
+    """The sense current with each pulse's source current and a fixed injected charge per pulse."""
+    # samples between the 5 ps grid's points, so that no edge falls on one
+    count = int(round(coldstart.PUMP_STOP / 5e-12))
+    time = np.concatenate(([0.0], (np.arange(count) + 0.5) * 5e-12, [coldstart.PUMP_STOP]))
+    current = np.zeros_like(time)
+    for side, value, sign in (("up", up_ua, -1), ("dn", dn_ua, 1)):
+        for rise, fall in zip(*coldstart.pulse_edges(side)):
+            scale = 1 + drift * (rise - coldstart.PUMP_SETTLE) / 0.1e-6
+            current[(time >= rise) & (time < fall)] = sign * value * scale * 1e-6
+            kick = (time >= fall) & (time < fall + 1e-9)
+            current[kick] += kick_pc * 1e-12 / 1e-9
     return time, current
 
 
+def test_pulses_alternate_and_fit_in_their_cycles():
+    rises, falls = coldstart.pulse_edges("dn")
+    assert len(rises) == 2 * coldstart.TRAIN
+    assert rises[0] == pytest.approx(coldstart.train_start(2) + coldstart.PULSE_OFFSET)
+    assert all(0 < fall - rise < coldstart.PERIOD for rise, fall in zip(rises, falls))
+    assert all(later > fall for fall, later in zip(falls, rises[1:]))
+
+
 def test_pump_currents_with_their_signs():
-    assert coldstart.pump_currents(*pump_wave(111.0, 98.0, idle_ua=0.3)) == pytest.approx((111.0, 98.0))
-    assert coldstart.pump_currents(*pump_wave(50.0, 60.0)) == pytest.approx((50.0, 60.0))
+    assert coldstart.pump_currents(*pump_wave(111.0, 98.0, kick_pc=0.05)) == pytest.approx((111.0, 98.0), rel=2e-3)
+    assert coldstart.pump_currents(*pump_wave(50.0, 60.0)) == pytest.approx((50.0, 60.0), rel=2e-3)
 
 
 def test_pump_current_of_the_wrong_sign_fails():
@@ -157,8 +170,8 @@ def test_pump_current_of_the_wrong_sign_fails():
 
 
 def test_pump_current_still_moving_fails():
-    with pytest.raises(coldstart.ColdStartError, match="dn current moved"):
-        coldstart.pump_currents(*pump_wave(111.0, 111.0, drift=0.05))
+    with pytest.raises(coldstart.ColdStartError, match="up current moved"):
+        coldstart.pump_currents(*pump_wave(111.0, 111.0, drift=0.2))
 
 
 def test_missing_waveform_fails(tmp_path):
