@@ -7,7 +7,7 @@ BLOCKS = refbuf pfd sampler chargepump loopcap vtoi divider outgate wincomp
 LOCKDIR = build/signoff/mocrel.sim.lock/spec/lock/$(CORNER)
 RINGDIR = build/signoff/mocrel.sim.ring/spec/ring/$(CORNER)
 
-.PHONY: venv test lock ring window logic figures signoff gmid blocks crossings clean
+.PHONY: venv test lock ring window logic coldstart figures signoff gmid blocks crossings clean
 
 # Python environment of the benches, the model and the tests
 venv: $(VENV)/.done
@@ -38,6 +38,10 @@ window: venv
 # reset test of the logic in Icarus
 logic: venv
 	$(PYTHON) -m mocrel.logicbench
+
+# start-up from the reset registers, the RTL against the netlists' preset levels and pump currents
+coldstart: venv
+	signoff sim signoff/mocrel.toml coldstart --corner $(CORNER)
 
 # copy the typical tuning and lock plots into the documents, after make ring and make lock
 figures:
