@@ -18,9 +18,11 @@ xiu up vss vss vdd vdd upb sky130_fd_sc_hd__inv_1
 xid dn vss vss vdd vdd dnb sky130_fd_sc_hd__inv_1
 .ends pfd
 
-* pump as switched ideal currents
-.subckt chargepump up upb dn dnb trim4 trim3 trim2 trim1 trim0 cp_en clk80 vmid vc vdd vss
-bcp vss vc i=100u*(v(cp_en,vss)/1.8)*(v(up,vss)/1.8-v(dn,vss)/1.8)
+* pump as switched ideal currents, scaled by the gain code's multiplier in sixty-fourths
+.subckt chargepump up upb dn dnb trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 cp_en clk80 vmid vc vdd vss
+bcode code vss v=(v(gain2,vss)>0.9 ? 4 : 0)+(v(gain1,vss)>0.9 ? 2 : 0)+(v(gain0,vss)>0.9 ? 1 : 0)
+bmult mult vss v=v(code)<0.5 ? 35 : v(code)<1.5 ? 42 : v(code)<2.5 ? 50 : v(code)<3.5 ? 59 : v(code)<4.5 ? 71 : v(code)<5.5 ? 84 : v(code)<6.5 ? 100 : 119
+bcp vss vc i=100u*v(mult)/64*(v(cp_en,vss)/1.8)*(v(up,vss)/1.8-v(dn,vss)/1.8)
 .ends chargepump
 
 * loop capacitor with an ideal preset switch
