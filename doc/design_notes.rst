@@ -1352,3 +1352,26 @@ took:
      - 1321 s
      - 1421 s
      - 1148 s
+
+Gain code off by 7 % at the low codes
+-------------------------------------
+
+Codes 0 to 3 run their sample pair at twice the code's multiplier and halve the
+result with a second group of 15 reference units. In the first version the
+second group shared the reference cascode, which then carried twice the current
+of the output cascodes at the same density. Its source sat lower, the reference
+units had more drain voltage than the output units, and code 0 gave 7.1 % more
+current than 35/64 of the unit current at tt and 6.2 % more at ff (a hand deck
+of the pump at vc 0.9 V against the pump of 7dfb3f3, 2026-12-23). The second
+group now has its own cascode, equal to the first, and code 0 came within 0.1 %
+at ff in the same deck.
+
+Pump bench operating point at ss
+--------------------------------
+
+The pump's vmid passes through a poly resistor to vref, and the block bench only
+pinned the ladders and the parked gates. A hand deck of one pump at ss without
+nodesets found an operating point with vref near 83 V and s above the
+supply, from which the reference can start only by leaving a state the circuit
+never reaches. The block bench now also starts vref, s and o of every pump at
+0.9 V.
