@@ -1,5 +1,5 @@
 * mocrel loop capacitor
-.subckt loopcap vc vmid preset vdd vss
+.subckt loopcap vc vmid vlow vhigh preset level1 level0 vdd vss
 
 * capacitor, 40 units of the pump's 5 um sample capacitor
 xcap vc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=40
@@ -20,9 +20,26 @@ xbias_src bias amp_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.2 as=0.2
 xbias_d bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short so the bias node wakes in 2 ns
 xbias_clr bias amp_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, parks the bias
 
+* level decode
+xsel_mid level1 level0 vss vss vdd vdd pick_mid sky130_fd_sc_hd__xnor2_1
+xsel_low level1 level0 vss vss vdd vdd pick_low sky130_fd_sc_hd__and2b_1
+xsel_high level0 level1 vss vss vdd vdd pick_high sky130_fd_sc_hd__and2b_1
+xmid_inv pick_mid vss vss vdd vdd pick_mid_b sky130_fd_sc_hd__inv_1
+xlow_inv pick_low vss vss vdd vdd pick_low_b sky130_fd_sc_hd__inv_1
+xhigh_inv pick_high vss vss vdd vdd pick_high_b sky130_fd_sc_hd__inv_1
+
+* level mux
+* The taps see only the pair's gate through the mux, so the ladder carries no DC load. The mux has
+* no capacitor of its own because a filter would hold the pair's turn-on charge as an error.
+xmux_mid_n vmid pick_mid target vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9.6 kohm at tt, 62 kohm at ss cold, about 2.5 ns into the pair's gate
+xmux_mid_p vmid pick_mid_b target vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos, as the pmos has half the mobility
+xmux_low_n vlow pick_low target vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmux_mid_n
+xmux_low_p vlow pick_low_b target vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmux_mid_p
+xmux_high_n vhigh pick_high target vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmux_mid_n
+xmux_high_p vhigh pick_high_b target vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmux_mid_p
+
 * input stage
-* vmid feeds the pair directly because any filter would hold the pair's turn-on charge as an error.
-xin_p amp_o vmid amp_t vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low gate-source voltage leaves the tail 0.15 V
+xin_p amp_o target amp_t vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low gate-source voltage leaves the tail 0.15 V
 xin_m amp_d drv amp_t vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xin_p
 xld_d amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.26 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short for a low threshold at ss cold
 xld_o amp_o amp_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.26 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xld_d

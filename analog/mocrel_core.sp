@@ -21,8 +21,8 @@ cwvbn vbn vss 20f
 .ends ringpath
 
 * detector window, detector, pump, loop capacitor, sampler and window comparator
-.subckt loop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en
-+ ladder_en vc vmid early above below vdd vss
+.subckt loop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 preset
++ level1 level0 comp_en ladder_en vc vmid early above below vdd vss
 * cp_en arms the detector, while the pump and its reference run whenever the bias does, so
 * the pump current is settled by the time the loop closes.
 * The detector's window is stretched past sel's fall by two kit delay cells, because sel falls
@@ -33,15 +33,20 @@ xseld2 sel_late1 vss vss vdd vdd sel_late sky130_fd_sc_hd__clkdlybuf4s25_1
 xselo sel sel_late vss vss vdd vdd sel_wide sky130_fd_sc_hd__or2_1
 xsel sel_wide cp_en vss vss vdd vdd sel_pfd sky130_fd_sc_hd__and2_1
 xpfd refd fbp sel_pfd cp_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 bias_en clk80 vmid vc vdd vss chargepump
-xcap vc vmid preset vdd vss loopcap
+xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 bias_en clk80 vmid vc vdd vss
++ chargepump
+xcap vc vmid vlow vhigh preset level1 level0 vdd vss loopcap
 xsamp refd fbp early vdd vss sampler
-xwin vc clk80 comp_en ladder_en vmid above below vdd vss wincomp
+xwin vc clk80 comp_en ladder_en vmid vlow vhigh above below vdd vss wincomp
+* wire estimates on the ladder's edges, from the comparator to the loop capacitor
+cwvlow vlow vss 10f
+cwvhigh vhigh vss 10f
 .ends loop
 
 .subckt mocrel_core ref_in en stby stby_ack arm cp_en preset comp_en bias_en out_en
 + band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ trim4 trim3 trim2 trim1 trim0 clk_out clk80 ref early seen above below vdd vss
++ trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 preset_level1 preset_level0
++ clk_out clk80 ref early seen above below vdd vss
 
 * run = en and not (stby and stby_ack); the logic has no clock while the ring is stopped
 xsa stby stby_ack vss vss vdd vdd stop_req_b sky130_fd_sc_hd__nand2_1
@@ -52,8 +57,8 @@ xlad stby en vss vss vdd vdd ladder_en sky130_fd_sc_hd__and2b_1
 xpath ref_in run arm vc vmid band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4
 + fine3 fine2 fine1 fine0 bias_en out_en ref sel clk80 xp seen clk_out vdd vss ringpath
 xrep ref sel xp refd fbp vdd vss replica
-xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en
-+ vc vmid early above below vdd vss loop
+xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 preset
++ preset_level1 preset_level0 comp_en ladder_en vc vmid early above below vdd vss loop
 
 * wire estimates on the nets between the paths
 cwvc vc vss 10f

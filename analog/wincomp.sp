@@ -1,5 +1,5 @@
 * mocrel window comparator
-.subckt wincomp vc clk80 comp_en ladder_en vmid above below vdd vss
+.subckt wincomp vc clk80 comp_en ladder_en vmid vlow vhigh above below vdd vss
 
 * ladder enables
 xladder_inv ladder_en vss vss vdd vdd ladder_off sky130_fd_sc_hd__inv_1
@@ -10,10 +10,10 @@ xtop_switch ladder_top ladder_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=
 xrtop1 ladder_top top1 vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ four segments of 23.7 kohm, 21.5 times the window step
 xrtop2 top1 top2 vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
 xrtop3 top2 top3 vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
-xrtop4 top3 taph vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
-xrhigh taph mid vss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 40 mV window step at 9 uA
-xrlow mid tapl vss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 40 mV window step at 9 uA
-xrbot4 tapl bot3 vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
+xrtop4 top3 vhigh vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
+xrhigh vhigh mid vss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 40 mV window step at 9 uA
+xrlow mid vlow vss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 40 mV window step at 9 uA
+xrbot4 vlow bot3 vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
 xrbot3 bot3 bot2 vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
 xrbot2 bot2 bot1 vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
 xrbot1 bot1 ladder_bottom vss sky130_fd_pr__res_high_po_0p35 l=22.83 $ segment
@@ -55,8 +55,8 @@ xmid_tie_n mid boost_on vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xmid_tie_p mid boost_off vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little injection on mid
 
 * estimated wire loads
-cwire_taph taph vss 5f
-cwire_tapl tapl vss 5f
+cwire_vhigh vhigh vss 5f
+cwire_vlow vlow vss 5f
 cwire_clock clk vss 6f
 
 * comparator enables and clock
@@ -71,7 +71,7 @@ xhi_rl2 vdd hi_ref vss sky130_fd_pr__res_xhigh_po_0p35 l=68 $ matches xhi_rl1
 xhi_c1 hi_vc vdd hi_vc_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps latch kick off vc
 xhi_m1 hi_vc_c vc hi_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 gate for about 2 mV sigma, weak inversion
 xhi_c2 hi_ref vdd hi_ref_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps latch kick off the tap
-xhi_m2 hi_ref_c taph hi_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xhi_m1
+xhi_m2 hi_ref_c vhigh hi_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xhi_m1
 xhi_rt hi_tail hi_foot vss sky130_fd_pr__res_xhigh_po_0p35 l=29 $ about 1.4 uA tail
 xhi_sw hi_foot comp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
 
@@ -81,7 +81,7 @@ xlo_rl2 vdd lo_ref vss sky130_fd_pr__res_xhigh_po_0p35 l=68 $ matches xlo_rl1
 xlo_c1 lo_vc vdd lo_vc_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps latch kick off vc
 xlo_m1 lo_vc_c vc lo_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 gate for about 2 mV sigma, weak inversion
 xlo_c2 lo_ref vdd lo_ref_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps latch kick off the tap
-xlo_m2 lo_ref_c tapl lo_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xlo_m1
+xlo_m2 lo_ref_c vlow lo_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xlo_m1
 xlo_rt lo_tail lo_foot vss sky130_fd_pr__res_xhigh_po_0p35 l=29 $ about 1.4 uA tail
 xlo_sw lo_foot comp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
 

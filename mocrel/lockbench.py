@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from mocrel import loop, measure, oscillator, spice, stimulus, usage, waveform
+from mocrel import loop, measure, model, oscillator, spice, stimulus, usage, waveform
 
 # en is high at the operating point, so that the bias and vmid start settled, and low from EN_FALL
 # to EN_AT: the reset that pins the divider, the output gate and the ring in its window
@@ -76,7 +76,15 @@ def preset(header, netlist, folder):
     return mapped[index], fine
 
 
-def error_per_volt(f_low, f_high, low=oscillator.VC_LOW, high=oscillator.VC_HIGH):
+def ladder_edges():
+    """The window ladder's two edges at the corner's supply, where the logic's gain step presets vc.
+
+    The ring bench's VC_LOW and VC_HIGH are the edges at 1.8 V and do not follow the supply."""
+    scale = oscillator.supply_volts() / model.NOMINAL_SUPPLY
+    return model.LADDER_LOW * scale, model.LADDER_HIGH * scale
+
+
+def error_per_volt(f_low, f_high, low, high):
     """The ring's error a volt of vc, N periods' change, from its frequency at two levels of vc.
 
     Negative, since a higher vc speeds the ring and brings its edge in earlier."""
@@ -89,13 +97,38 @@ def error_per_volt(f_low, f_high, low=oscillator.VC_LOW, high=oscillator.VC_HIGH
 
 
 def ring_gain(header, netlist, folder, band, fine):
-    """The ring path's error a volt at the preset codes, from vc at the integral window's two edges.
+    """The ring path's error a volt at the preset codes, from vc at the ladder's two edges.
 
     Each level runs in a deck of its own from its own operating point: with both in one deck the
     bias had 6 ns to follow the step of vc, and the gain read 5 % low."""
-    points = [(band, fine, oscillator.VC_LOW), (band, fine, oscillator.VC_HIGH)]
+    low, high = ladder_edges()
+    points = [(band, fine, low), (band, fine, high)]
     (f_low, f_high), _ = oscillator.measure_points(points, folder, "gain", header, netlist, processes=2, hsa=True)
-    return error_per_volt(f_low, f_high)
+    return error_per_volt(f_low, f_high, low, high)
+
+
+def count_step(error_per_volt, supply):
+    """The logic's clk80 count at the ladder's high edge less that at its low edge over its gain
+    window, from the ring's error a volt: the window holds GAIN_WINDOW reference periods, and
+    clk80's period shortens by the error a volt times the ladder's span.
+
+    The count keeps its sign, so a ring that slows as vc rises gives a negative step."""
+    if not np.isfinite(error_per_volt) or error_per_volt == 0:
+        raise measure.MeasurementError(f"no ring gain to count with ({error_per_volt!r} s/V)")
+    if not supply > 0:
+        raise measure.MeasurementError(f"the supply must be positive, not {supply!r} V")
+    span = (model.LADDER_HIGH - model.LADDER_LOW) * supply / model.NOMINAL_SUPPLY
+    return int(round(-model.GAIN_WINDOW * error_per_volt * span / model.T_REF))
+
+
+def pump_gain(error_per_volt, supply):
+    """The count step and the pump gain code that the logic's gain step would set; a step that
+    the logic fails on (cal_fail) fails the bench."""
+    difference = count_step(error_per_volt, supply)
+    code, failed = model.gain_code(difference)
+    if failed:
+        raise measure.MeasurementError(f"the logic's gain step fails (cal_fail) with a count step of {difference}")
+    return difference, code
 
 
 # The trim decks and the lock run take at most STEP a time step, 200 a period of the output, so
@@ -148,8 +181,9 @@ def part_seconds(log, parts):
     return np.diff(np.concatenate(([0.0], times)))
 
 
-def pump_body():
-    """The pump alone with clk80 running and no detector pulses, long enough for its reference to settle.
+def pump_body(gain):
+    """The pump alone at its gain code with clk80 running and no detector pulses, long enough for
+    its reference to settle.
 
     At ss, where the levels move farthest from the start, a 50 ps step settled them within 0.3 mV
     of a run at 31 ps, and a 100 ps step within 1.3 mV (hand runs, 2026-12-22). The trim decks
@@ -160,7 +194,7 @@ def pump_body():
     The reference's integrator has no DC path, so the operating point leaves it anywhere; it starts
     at mid-supply instead, within 0.25 V of where it settles at every corner."""
     return "\n".join([
-        ".param trim=0",
+        f".param trim=0 gain={gain}",
         stimulus.supply(),
         "vvmid vmid 0 {vdd/2}",
         "vvc vc 0 0.9",
@@ -170,10 +204,11 @@ def pump_body():
         stimulus.logic_pin("dn", 0),
         stimulus.logic_pin("dnb", 1),
         stimulus.code("trim", 5),
+        stimulus.code("gain", 3),
         "* clk80 from a kit clock buffer, 80 MHz",
         "vck ck_src 0 pulse(0 {vdd} 1n 50p 50p 6.2n 12.5n)",
         "xck ck_src 0 0 vdrv vdrv clk80 sky130_fd_sc_hd__clkbuf_2",
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 pump_en clk80 vmid vc vdd 0 chargepump",
+        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 pump_en clk80 vmid vc vdd 0 chargepump",
         ".ic " + " ".join(f"v(xcp.{node})={PUMP_GUESS}" for node in PUMP_NODES),
         *transient(PUMP_STEP, PUMP_RUN, "pump", [f"v(xcp.{node})" for node in PUMP_NODES]),
     ])
@@ -276,26 +311,29 @@ def detector_sources(errors, timing):
     return lines, refs[-1] + oscillator.T_REF, refs[TRIM_LEAD] - oscillator.T_REF / 2
 
 
-def trim_body(trim, errors, pump_ic, timing):
-    """The loop and the detector replicas with no ring, so that the pump sees a ramp of errors
-    through lock. vc is released from its preset when the detector is armed.
+def trim_body(trim, gain, errors, pump_ic, timing):
+    """The loop and the detector replicas with no ring, so that the pump at its gain code sees a
+    ramp of errors through lock. vc is released from its preset when the detector is armed.
 
     Returns the body and the time the ramp starts."""
     sources, stop, start = detector_sources(errors, timing)
     arm_at = TRIM_START + oscillator.T_REF / 2
     lines = [
-        f".param trim={trim}",
+        f".param trim={trim} gain={gain}",
         stimulus.supply(),
         stimulus.signed_code("trim", 5),
         stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
+        stimulus.code("gain", 3),
         *sources,
         stimulus.logic_pin("bias_en", 1),
         stimulus.logic_pin("comp_en", 1),
         stimulus.logic_pin("ladder_en", 1),
         stimulus.logic_step("preset", arm_at, 1, 0),
+        stimulus.logic_pin("level1", 0),
+        stimulus.logic_pin("level0", 0),
         "xrep ref sel xp refd fbp vdd 0 replica",
-        "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en",
-        "+ vc vmid early above below vdd 0 loop",
+        "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 preset",
+        "+ level1 level0 comp_en ladder_en vc vmid early above below vdd 0 loop",
         ".ic " + " ".join(f"v(xloop.xcp.{node})={value:.5f}" for node, value in pump_ic.items()),
         *transient(STEP, stop, "trim", ["v(refd)", "v(fbp)", "v(xloop.sel_pfd)", "v(vc)", "v(early)"]),
     ]
@@ -414,13 +452,13 @@ def trim_ramps(centre):
     return [trim_errors(centre + offset, TRIM_SPAN, TRIM_WINDOWS) for offset in offsets]
 
 
-def trim_search(header, netlist, folder, pump, shift, timing):
+def trim_search(header, netlist, folder, gain, pump, shift, timing):
     """Trim code, its predicted residual, the pump's step of vc a second of error and the
     sampler's zero, from the pump's zero at the two codes, each on a ramp about the detector's
-    zero, side by side."""
+    zero, side by side, the pump at its gain code."""
     decks, start = [], None
     for code, errors in zip(TRIM_CODES, trim_ramps(-shift)):
-        body, start = trim_body(code, errors, pump, timing)
+        body, start = trim_body(code, gain, errors, pump, timing)
         name = f"trim_{code:+d}".replace("+", "p").replace("-", "m")
         decks.append((spice.deck(f"trim {code}", header, netlist, body.replace("trim.txt", f"{name}.txt")), name))
     spice.run_many(decks, folder, hsa=False)
@@ -543,18 +581,20 @@ LOCK_VECTORS = ["v(clk_out)", "v(xcore.refd)", "v(xcore.fbp)", "v(xcore.xloop.se
 LOCK_PARTS = ("reset", "unarmed", "settle", "held")
 
 
-def lock_body(band, fine, trim, pump_ic, settle):
-    """The core from preset codes: reset while en is low, UNARMED windows with vc preset and the
-    detector unarmed, then settle and HELD windows of closed loop, pausing between the parts."""
+def lock_body(band, fine, trim, gain, pump_ic, settle):
+    """The core from preset codes: reset while en is low, UNARMED windows with vc preset to vmid
+    and the detector unarmed, then settle and HELD windows of closed loop, pausing between the
+    parts."""
     arm_at, held_at, stop = lock_times(settle)
     lines = [
-        f".param band={band} fine={fine} trim={trim}",
+        f".param band={band} fine={fine} trim={trim} gain={gain}",
         stimulus.supply(),
         stimulus.reference(node="ref_in", delay=f"{REF_START:.4e}"),
         stimulus.code("band", 4),
         stimulus.code("fine", 10),
         stimulus.signed_code("trim", 5),
         stimulus.code("trim_u", 5, pins=["trim0", "trim1", "trim2", "trim3", "trim4"]),
+        stimulus.code("gain", 3),
         "* en, high at the operating point, low from EN_FALL to EN_AT: the reset halts the ring in",
         "* its window and clears the divider and the output gate; after en rises the ring waits for",
         "* the first reference edge, and vc follows vmid through the preset until the loop is armed",
@@ -566,12 +606,15 @@ def lock_body(band, fine, trim, pump_ic, settle):
         stimulus.logic_pin("arm", 1),
         stimulus.logic_step("cp_en", arm_at, 0, 1),
         stimulus.logic_step("preset", arm_at, 1, 0),
+        stimulus.logic_pin("preset_level1", 0),
+        stimulus.logic_pin("preset_level0", 0),
         stimulus.logic_pin("comp_en", 1),
         stimulus.logic_pin("bias_en", 1),
         stimulus.logic_pin("out_en", 1),
         "xcore ref_in en stby stby_ack arm cp_en preset comp_en bias_en out_en",
         "+ band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0",
-        "+ trim4 trim3 trim2 trim1 trim0 clk_out clk80 ref early seen above below vdd 0 mocrel_core",
+        "+ trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 preset_level1 preset_level0",
+        "+ clk_out clk80 ref early seen above below vdd 0 mocrel_core",
         "* output pin and the logic's inputs",
         "cload clk_out 0 1p",
         "clogic clk80 0 40f",
@@ -778,36 +821,42 @@ def plot(figures, folder):
 
 
 def setup(header, netlist, folder):
-    """Preset codes, pump levels, trim code and loop gain from the small decks, side by side."""
+    """Preset codes, gain code, pump levels, trim code and loop gain from the small decks.
+
+    The gain code waits for the ring gain decks, and the pump deck and the trim decks wait for the
+    code, so only the replica deck runs beside the preset band map."""
     began = time.monotonic()
     timing = core_timing_at(os.environ.get("SIGNOFF_CORNER"))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        # the pump's reference settles, and the replicas' shift is read, in decks of their own
-        # while the preset band map runs
-        pump_run = pool.submit(spice.run, spice.deck("pump", header, netlist, pump_body()), folder, "pump", (), True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         shift_run = pool.submit(replica_shift, header, netlist, folder, timing)
         preset_run = pool.submit(preset, header, netlist, folder)
-        pump_run.result()
+        band, fine = preset_run.result()
+        print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
+
+        # pick the gain code as the logic would, from the ring path's error a volt
+        error_per_volt = ring_gain(header, netlist, folder, band, fine)
+        difference, gain = pump_gain(error_per_volt, oscillator.supply_volts())
+        print(f"lock: count step {difference} over {model.GAIN_WINDOW} reference cycles, gain code {gain}",
+              file=sys.stderr)
+
+        # settle the pump's reference at that code
+        spice.run(spice.deck("pump", header, netlist, pump_body(gain)), folder, "pump", (), True)
         pump = pump_levels(os.path.join(folder, "pump.txt"))
         print("lock: pump reference settles at " + ", ".join(f"{k} {v:.4f} V" for k, v in pump.items()),
               file=sys.stderr)
 
-        # the loop with the replicas alone finds its offset trim and the pump's step, which need
-        # no ring; once the preset is known, the ring path gives its error a volt
-        trim_run = pool.submit(trim_search, header, netlist, folder, pump, shift_run.result(), timing)
-        band, fine = preset_run.result()
-        print(f"lock: preset band {band}, fine {fine}", file=sys.stderr)
-        gain_run = pool.submit(ring_gain, header, netlist, folder, band, fine)
-        trim, residual, charge_per_error, sampler = trim_run.result()
-        error_per_volt = gain_run.result()
-    gain = loop_gain(charge_per_error, error_per_volt)
+        # find the offset trim and the pump's step on the loop with the replicas alone
+        trim, residual, charge_per_error, sampler = trim_search(header, netlist, folder, gain, pump,
+                                                                shift_run.result(), timing)
+    gain_found = loop_gain(charge_per_error, error_per_volt)
     seconds = time.monotonic() - began
     print(f"lock: ring path {error_per_volt * 1e9:.2f} ps/mV, pump {charge_per_error * 1e-9:.4f} mV/ps, "
-          f"loop gain {gain:.3f}", file=sys.stderr)
+          f"loop gain {gain_found:.3f}", file=sys.stderr)
     print(f"lock: trim {trim:+d}, open-loop residual {residual * 1e12:+.1f} ps", file=sys.stderr)
     print(f"lock: set-up took {seconds:.0f} s", file=sys.stderr)
-    return {"band": band, "fine": fine, "pump": pump, "trim": trim, "residual": residual, "sampler": sampler,
-            "error_per_volt": error_per_volt, "charge_per_error": charge_per_error, "gain": gain, "seconds": seconds}
+    return {"band": band, "fine": fine, "gain_code": gain, "count_step": difference, "pump": pump, "trim": trim,
+            "residual": residual, "sampler": sampler, "error_per_volt": error_per_volt,
+            "charge_per_error": charge_per_error, "gain": gain_found, "seconds": seconds}
 
 
 def main():
@@ -818,7 +867,7 @@ def main():
     print(f"lock: {UNARMED} windows unarmed, then {settle} to settle and {HELD} held", file=sys.stderr)
 
     # run the closed loop
-    body, arm_at = lock_body(band, fine, trim, found["pump"], settle)
+    body, arm_at = lock_body(band, fine, trim, found["gain_code"], found["pump"], settle)
     result = spice.run(spice.deck("lock", header, netlist, body), folder, "lock")
     parts = part_seconds(result.log, len(LOCK_PARTS))
     figures = analyse(os.path.join(folder, "lock.txt"), arm_at)
@@ -850,6 +899,8 @@ def main():
     print(f"trim = {trim}")
     print(f"trim_residual_open_ps = {found['residual'] * 1e12:.2f}")
     print(f"loop_gain = {found['gain']:.4f}")
+    print(f"gain_code = {found['gain_code']}")
+    print(f"count_step = {found['count_step']}")
     print(f"ring_gain_ps_per_mv = {found['error_per_volt'] * 1e9:.3f}")
     print(f"settle_windows = {settle}")
     print(f"vc_start_v = {figures['vc_start']:.4f}")

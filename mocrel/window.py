@@ -9,6 +9,8 @@ from mocrel import measure, oscillator, spice, stimulus, usage, waveform
 
 # the lock bench's preset band and fine code at each corner (CI of 583b98e)
 PRESETS = {"tt": (1, 656), "ss": (2, 688), "ff": (1, 249)}
+# the logic's gain code out of reset; the window reads the detector's pulses, not the pump's charge
+RESET_GAIN = 3
 RUN_AT = 16e-9
 # reference edges moved against the ring's own grid, so that the windows see errors of about
 # +-100 and +-50 ps
@@ -32,15 +34,18 @@ def body(band, fine, period):
     times = [start + cycle * 8 * period + shift for cycle, shift in enumerate(SHIFTS)]
     stop = times[-1] + 4 * period
     lines = [
-        f".param band={band} fine={fine} vcv=0.9 trim=0",
+        f".param band={band} fine={fine} vcv=0.9 trim=0 gain={RESET_GAIN}",
         fixture,
         stimulus.code("trim", 5),
+        stimulus.code("gain", 3),
         stimulus.logic_pin("cp_en", 1),
         stimulus.logic_pin("preset", 0),
+        stimulus.logic_pin("level1", 0),
+        stimulus.logic_pin("level0", 0),
         stimulus.logic_pin("comp_en", 1),
         stimulus.logic_pin("ladder_en", 1),
-        "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 preset comp_en ladder_en",
-        "+ vc vmid early above below vdd 0 loop",
+        "xloop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 preset",
+        "+ level1 level0 comp_en ladder_en vc vmid early above below vdd 0 loop",
         "clogic clk80 0 40f",
         stimulus.reference_edges(times, node="ref_in", width=4 * period),
         ".options method=trap klu",

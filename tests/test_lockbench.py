@@ -321,7 +321,7 @@ def source_edges(body, pin):
 def test_trim_body_sets_xp_off_the_reference_by_the_error(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     errors = [0.0, 10e-12, -20e-12, 0.0, 5e-12]
-    body, start = lockbench.trim_body(-3, errors, {"o": 0.9, "s": 0.9}, TIMING)
+    body, start = lockbench.trim_body(-3, 5, errors, {"o": 0.9, "s": 0.9}, TIMING)
     assert ".param trim=-3" in body
     references, _, _ = source_edges(body, "ref")
     _, falls, _ = source_edges(body, "xp")
@@ -336,7 +336,7 @@ def test_trim_body_sets_xp_off_the_reference_by_the_error(monkeypatch):
 def test_trim_body_copies_the_cores_timing_through_a_source_impedance(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     errors = [0.0, 10e-12, -20e-12, 0.0, 5e-12]
-    body, _ = lockbench.trim_body(-3, errors, {"o": 0.9, "s": 0.9}, TIMING)
+    body, _ = lockbench.trim_body(-3, 5, errors, {"o": 0.9, "s": 0.9}, TIMING)
     references, _, _ = source_edges(body, "ref")
     sel_rises, sel_falls, sel_ramps = source_edges(body, "sel")
     _, xp_falls, xp_ramps = source_edges(body, "xp")
@@ -505,7 +505,7 @@ def test_edge_lag_needs_a_following_edge():
 
 def test_lock_body_resets_with_en_after_a_settled_operating_point(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    body, arm_at = lockbench.lock_body(1, 656, -9, {"o": 0.9, "s": 0.9}, 16)
+    body, arm_at = lockbench.lock_body(1, 656, -9, 5, {"o": 0.9, "s": 0.9}, 16)
     # en starts high, so that the operating point holds a settled bias, and is low from 1 to 16 ns
     assert "v_en en_src 0 pwl(0 {vdd} 1.0000e-09 {vdd} 1.0500e-09 0 1.6000e-08 0 1.6050e-08 {vdd})" in body
     # the detector is armed and vc released at the same instant
@@ -522,9 +522,9 @@ def test_held_mean_skips_a_lost_window_and_fails_with_none():
 def test_trim_replica_and_lock_decks_take_the_fine_step(monkeypatch):
     # 200 steps a period of the 640 MHz output, at which the jitter of the held windows is read
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    trim, _ = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9}, TIMING)
+    trim, _ = lockbench.trim_body(-3, 5, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9}, TIMING)
     replica, _ = lockbench.replica_body([0.0, 5e-12, 0.0, 0.0], TIMING)
-    lock, _ = lockbench.lock_body(1, 600, -8, {"o": 0.9, "s": 0.9}, 8)
+    lock, _ = lockbench.lock_body(1, 600, -8, 5, {"o": 0.9, "s": 0.9}, 8)
     for body in (trim, replica, lock):
         steps = [line.split()[1] for line in body.splitlines() if line.startswith(".tran ")]
         assert steps == ["7.8p"]
@@ -537,7 +537,7 @@ def test_replica_deck_has_the_replicas_alone_with_the_trim_decks_sources(monkeyp
     # the replicas and the kit buffer of cp_en, which the replicas do not see
     assert [name for name in instances if not name.startswith("sky130_fd_sc_hd__")] == ["replica"]
     assert "cdet_refd refd 0 14f" in body
-    trim, trim_start = lockbench.trim_body(-3, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9}, TIMING)
+    trim, trim_start = lockbench.trim_body(-3, 5, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9}, TIMING)
     assert start == trim_start
     assert [line for line in body.splitlines() if line.startswith("v_xp ")] == \
         [line for line in trim.splitlines() if line.startswith("v_xp ")]
@@ -689,7 +689,7 @@ def test_part_seconds_fails_on_a_missing_or_garbled_log(tmp_path):
 
 def test_lock_body_pauses_between_its_parts(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    body, arm_at = lockbench.lock_body(1, 656, -9, {"o": 0.9, "s": 0.9}, 16)
+    body, arm_at = lockbench.lock_body(1, 656, -9, 5, {"o": 0.9, "s": 0.9}, 16)
     _, held_at, stop = lockbench.lock_times(16)
     pauses = [float(line.split()[-1]) for line in body.splitlines() if line.startswith("stop when time > ")]
     assert pauses == pytest.approx([lockbench.EN_AT, arm_at, held_at], abs=1e-15)
@@ -708,3 +708,77 @@ def test_edge_time_needs_a_whole_edge(monkeypatch):
         lockbench.edge_time(time, wave, "fall", 0.0)
     with pytest.raises(measure.MeasurementError, match="no whole rise"):
         lockbench.edge_time(time, wave, "rise", 3e-9)
+
+
+def test_count_step_known_answer():
+    # 2.5 ps/mV over the 80 mV ladder: clk80 shortens by 200 ps, 4096 * 0.2 / 12.5 = 65.5 counts
+    print("count step at 2.5 ps/mV and 1.8 V")
+    assert lockbench.count_step(-2.5e-9, 1.8) == 66
+    assert lockbench.count_step(-5.0e-9, 1.8) == 131
+
+
+def test_count_step_follows_the_supply():
+    # the ladder spans 76 mV at 1.71 V and 84 mV at 1.89 V
+    print("count step at 1.71 and 1.89 V")
+    assert lockbench.count_step(-2.5e-9, 1.71) == 62
+    assert lockbench.count_step(-2.5e-9, 1.89) == 69
+
+
+def test_count_step_of_a_ring_that_slows_is_negative():
+    print("count step of a ring that slows with vc")
+    assert lockbench.count_step(2.5e-9, 1.8) == -66
+
+
+def test_count_step_without_a_gain_or_a_supply_fails():
+    print("count step from missing inputs")
+    for gain, supply in ((float("nan"), 1.8), (0.0, 1.8), (-2.5e-9, 0.0), (-2.5e-9, float("nan"))):
+        with pytest.raises(measure.MeasurementError):
+            lockbench.count_step(gain, supply)
+
+
+def test_pump_gain_known_answers_at_each_corner():
+    # the ring gains of the first loop at ss, tt and ff: 51, 74 and 100 counts
+    print("gain codes at the first loop's ring gains")
+    assert lockbench.pump_gain(-2.03e-9, 1.71) == (51, 7)
+    assert lockbench.pump_gain(-2.81e-9, 1.8) == (74, 5)
+    assert lockbench.pump_gain(-3.62e-9, 1.89) == (100, 3)
+
+
+def test_pump_gain_fails_where_the_logic_sets_cal_fail():
+    print("gain step of a ring that slows, or barely moves, with vc")
+    with pytest.raises(measure.MeasurementError, match="cal_fail"):
+        lockbench.pump_gain(2.5e-9, 1.8)
+    with pytest.raises(measure.MeasurementError, match="cal_fail"):
+        lockbench.pump_gain(-1e-12, 1.8)
+
+
+def test_ladder_edges_follow_the_supply(monkeypatch):
+    print("ladder edges at 1.8 and 1.71 V")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert lockbench.ladder_edges() == pytest.approx((0.86, 0.94))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert lockbench.ladder_edges() == pytest.approx((0.817, 0.893))
+
+
+def test_pump_deck_sets_the_gain_code(monkeypatch):
+    print("pump deck at code 6")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    body = lockbench.pump_body(6)
+    assert ".param trim=0 gain=6" in body
+    assert "v_gain2 gain2_src 0 {(gain_b2)*vdd}" in body
+    assert ".param gain_b0={floor(gain/1)-2*floor(gain/2)}" in body
+    pump = next(line for line in body.splitlines() if line.startswith("xcp "))
+    assert pump.split()[10:13] == ["gain2", "gain1", "gain0"]
+
+
+def test_decks_drive_the_gain_code_and_keep_preset_level_zero(monkeypatch):
+    print("gain and preset level pins of the trim and lock decks")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    trim, _ = lockbench.trim_body(-3, 6, [0.0, 5e-12, 0.0, 0.0], {"o": 0.9, "s": 0.9}, TIMING)
+    lock, _ = lockbench.lock_body(1, 600, -8, 6, {"o": 0.9, "s": 0.9}, 8)
+    for body in (trim, lock):
+        assert "gain=6" in body
+        assert "v_gain2 gain2_src 0 {(gain_b2)*vdd}" in body
+    assert "v_level1 level1_src 0 {(0)*vdd}" in trim and "v_level0 level0_src 0 {(0)*vdd}" in trim
+    assert "v_preset_level1 preset_level1_src 0 {(0)*vdd}" in lock
+    assert "v_preset_level0 preset_level0_src 0 {(0)*vdd}" in lock

@@ -23,10 +23,11 @@ xid dn vss vss vdd vdd dnb sky130_fd_sc_hd__inv_1
 bcp vss vc i=100u*(v(cp_en,vss)/1.8)*(v(up,vss)/1.8-v(dn,vss)/1.8)
 .ends chargepump
 
-* loop capacitor with an ideal preset switch
-.subckt loopcap vc vmid preset vdd vss
+* loop capacitor with an ideal preset switch to vmid, vlow (level 1) or vhigh (level 2)
+.subckt loopcap vc vmid vlow vhigh preset level1 level0 vdd vss
 c1 vc vss 2p
-bsw vc vmid i=(v(vc)-v(vmid))*1m*(v(preset,vss)/1.8)
+bt target vss v=(v(level0,vss)>0.9 && v(level1,vss)<0.9) ? v(vlow,vss) : (v(level1,vss)>0.9 && v(level0,vss)<0.9) ? v(vhigh,vss) : v(vmid,vss)
+bsw vc target i=(v(vc)-v(target))*1m*(v(preset,vss)/1.8)
 .ends loopcap
 
 * bias as an ideal current into the diode pair
@@ -56,9 +57,11 @@ xck q0 run vss vss vdd vdd clk80 sky130_fd_sc_hd__and2b_1
 xf refd fbp vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1
 .ends sampler
 
-* window comparator as ideal thresholds
-.subckt wincomp vc clk80 comp_en ladder_en vmid above below vdd vss
+* window comparator as ideal thresholds, with its ladder's edges
+.subckt wincomp vc clk80 comp_en ladder_en vmid vlow vhigh above below vdd vss
 bm vmid vss v=0.5*v(vdd,vss)*v(ladder_en,vss)/1.8
+bl vlow vss v=0.86/1.8*v(vdd,vss)*v(ladder_en,vss)/1.8
+bh vhigh vss v=0.94/1.8*v(vdd,vss)*v(ladder_en,vss)/1.8
 ba above vss v=1.8*(v(comp_en)/1.8)*(v(vc)>0.94 ? 1 : 0)
 bb below vss v=1.8*(v(comp_en)/1.8)*(v(vc)<0.86 ? 1 : 0)
 .ends wincomp

@@ -62,9 +62,16 @@ xt3 lo trim3 vdd ctl
 xt2 lo trim2 vdd ctl
 xt1 lo trim1 vdd ctl
 xt0 lo trim0 vdd ctl
+* pump at the logic's reset gain code 3, vc preset to vmid
+xg2 lo gain2 vdd ctl
+xg1 hi gain1 vdd ctl
+xg0 hi gain0 vdd ctl
+xl1 lo preset_level1 vdd ctl
+xl0 lo preset_level0 vdd ctl
 xcore ref_in en stby stby_ack arm cp_en preset comp_en bias_en out_en
 + band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ trim4 trim3 trim2 trim1 trim0 clk_out clk80 ref early seen above below vdd 0 mocrel_core
++ trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 preset_level1 preset_level0
++ clk_out clk80 ref early seen above below vdd 0 mocrel_core
 cload clk_out 0 1p
 .ic v(xcore.vc)={vc0} v(xcore.xring.ap)=1.8 v(xcore.xring.an)=0 v(xcore.xring.bp)=0 v(xcore.xring.bn)=1.8 v(xcore.xring.cp)=1.8 v(xcore.xring.cn)=0
 .options method=trap klu

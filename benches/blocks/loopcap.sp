@@ -21,16 +21,35 @@ xlad_c2 vmid_c 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.7
 cvmid_a vmid_a 0 50f
 cvmid_b vmid_b 0 50f
 cvmid_c vmid_c 0 50f
-* Start the ladders at 0.9 V. The poly model has spurious solutions far from 0 V.
-.nodeset v(vmid_a)=0.9 v(vmid_b)=0.9 v(vmid_c)=0.9
+xlad_d1 vdrv vmid_d 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.7
+xlad_d2 vmid_d 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.7
+cvmid_d vmid_d 0 50f
+
+* window ladder as in wincomp, without its switches
+xedge_top1 vdrv edge_t1 0 sky130_fd_pr__res_high_po_0p35 l=22.83
+xedge_top2 edge_t1 edge_t2 0 sky130_fd_pr__res_high_po_0p35 l=22.83
+xedge_top3 edge_t2 edge_t3 0 sky130_fd_pr__res_high_po_0p35 l=22.83
+xedge_top4 edge_t3 vhigh 0 sky130_fd_pr__res_high_po_0p35 l=22.83
+xedge_high vhigh edge_mid 0 sky130_fd_pr__res_high_po_0p35 l=3.5
+xedge_low edge_mid vlow 0 sky130_fd_pr__res_high_po_0p35 l=3.5
+xedge_bot4 vlow edge_b3 0 sky130_fd_pr__res_high_po_0p35 l=22.83
+xedge_bot3 edge_b3 edge_b2 0 sky130_fd_pr__res_high_po_0p35 l=22.83
+xedge_bot2 edge_b2 edge_b1 0 sky130_fd_pr__res_high_po_0p35 l=22.83
+xedge_bot1 edge_b1 0 0 sky130_fd_pr__res_high_po_0p35 l=22.83
+* loads: comparator inputs and the wire from wincomp (estimate)
+cvlow vlow 0 15f
+cvhigh vhigh 0 15f
+
+* Start the ladders near their taps. The poly model has spurious solutions far from 0 V.
+.nodeset v(vmid_a)=0.9 v(vmid_b)=0.9 v(vmid_c)=0.9 v(vmid_d)=0.9 v(vlow)=0.86 v(vhigh)=0.94
 
 * preset high from 20 to 80 ns through a kit buffer
 vpreset preset_src 0 pwl(0 0 20n 0 20.05n {vdd} 80n {vdd} 80.05n 0)
 xpreset preset_src 0 0 vdrv vdrv preset sky130_fd_sc_hd__buf_2
 
-* capacitors starting at 0.3 V and 1.5 V
-xa vc_a vmid_a preset vdd_a 0 loopcap
-xb vc_b vmid_b preset vdd_b 0 loopcap
+* capacitors starting at 0.3 V and 1.5 V, level 0
+xa vc_a vmid_a vlow vhigh preset 0 0 vdd_a 0 loopcap
+xb vc_b vmid_b vlow vhigh preset 0 0 vdd_b 0 loopcap
 * loads: pump switches, v-to-i and comparator inputs and wire (estimate)
 cvc_a vc_a 0 20f
 cvc_b vc_b 0 20f
@@ -38,14 +57,27 @@ cvc_b vc_b 0 20f
 
 * capacitor held by a source, preset low
 vhold vc_c 0 dc 0.9 ac 1
-xc vc_c vmid_c 0 vdd_c 0 loopcap
+xc vc_c vmid_c vlow vhigh 0 0 0 vdd_c 0 loopcap
+
+* level steps with preset held high from 20 to 260 ns: level 0, 1, 2 and 3 for 60 ns each
+vsupply_d supply_d 0 {vdd}
+rsupply_d supply_d vdd_d 0.5
+vpreset_d preset_d_src 0 pwl(0 0 20n 0 20.05n {vdd} 260n {vdd} 260.05n 0)
+xpreset_d preset_d_src 0 0 vdrv vdrv preset_d sky130_fd_sc_hd__buf_2
+vlevel0 level0_src 0 pwl(0 0 80n 0 80.05n {vdd} 140n {vdd} 140.05n 0 200n 0 200.05n {vdd})
+xlevel0 level0_src 0 0 vdrv vdrv level0 sky130_fd_sc_hd__buf_2
+vlevel1 level1_src 0 pwl(0 0 140n 0 140.05n {vdd})
+xlevel1 level1_src 0 0 vdrv vdrv level1 sky130_fd_sc_hd__buf_2
+xd vc_d vmid_d vlow vhigh preset_d level1 level0 vdd_d 0 loopcap
+cvc_d vc_d 0 20f
+.ic v(vc_d)=0.3
 
 .options method=trap
 .control
 let bad = 1e30
 let failed = 0
 
-tran 5p 125n 0 10p
+tran 5p 300n 0 10p
 let m.tmp = bad
 meas tran m.tmp find v(vmid_a) at=19n
 if m.tmp = bad
@@ -108,6 +140,102 @@ if m.tmp = bad
 end
 let preset_current_ua = -m.tmp * 1e6
 print preset_current_ua
+
+* vc at the end of each level against its tap
+let m.tmp = bad
+meas tran m.tmp find v(vlow) at=139n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let vlow_v = m.tmp
+let m.tmp = bad
+meas tran m.tmp find v(vhigh) at=199n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let vhigh_v = m.tmp
+let m.tmp = bad
+meas tran m.tmp find v(vmid_d) at=79n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let vmid_v = m.tmp
+let m.tmp = bad
+meas tran m.tmp find v(vc_d) at=79n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let level0_err_mv = (m.tmp - vmid_v) * 1e3
+let m.tmp = bad
+meas tran m.tmp find v(vc_d) at=139n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let level1_err_mv = (m.tmp - vlow_v) * 1e3
+let m.tmp = bad
+meas tran m.tmp find v(vc_d) at=199n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let level2_err_mv = (m.tmp - vhigh_v) * 1e3
+let m.tmp = bad
+meas tran m.tmp find v(vc_d) at=259n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let level3_err_mv = (m.tmp - vmid_v) * 1e3
+print vmid_v vlow_v vhigh_v level0_err_mv level1_err_mv level2_err_mv level3_err_mv
+
+* settling to 1 mV after each level change
+let err_d = abs(v(vc_d) - vlow_v)
+let m.tmp = bad
+meas tran m.tmp when err_d=1m fall=last from=80n to=139n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let settle_level1_ns = (m.tmp - 80n) * 1e9
+let err_d = abs(v(vc_d) - vhigh_v)
+let m.tmp = bad
+meas tran m.tmp when err_d=1m fall=last from=140n to=199n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let settle_level2_ns = (m.tmp - 140n) * 1e9
+let err_d = abs(v(vc_d) - vmid_v)
+let m.tmp = bad
+meas tran m.tmp when err_d=1m fall=last from=200n to=259n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let settle_level3_ns = (m.tmp - 200n) * 1e9
+print settle_level1_ns settle_level2_ns settle_level3_ns
+
+* disturbance on the taps while the mux switches
+let m.tmp = bad
+meas tran m.tmp max v(vlow) from=80n to=139n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let vlow_max = m.tmp
+let m.tmp = bad
+meas tran m.tmp min v(vlow) from=80n to=139n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let vlow_kick_mv = (vlow_max - m.tmp) * 1e3
+let m.tmp = bad
+meas tran m.tmp max v(vhigh) from=140n to=199n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let vhigh_max = m.tmp
+let m.tmp = bad
+meas tran m.tmp min v(vhigh) from=140n to=199n
+if m.tmp = bad
+  let failed = failed + 1
+end
+let vhigh_kick_mv = (vhigh_max - m.tmp) * 1e3
+print vlow_kick_mv vhigh_kick_mv
 
 set failed_keep = "$&failed"
 

@@ -38,8 +38,11 @@ xloop_cap vc 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * block with its loads
 * The 1 pF on vmid stands for the preset switch, the pump reference and the bias input.
-xblock vc clk80_pin comp_en ladder_en vmid above below vdd_block 0 wincomp
+* The 15 fF on each tap stands for the loop capacitor's idle level mux and the wire to it.
+xblock vc clk80_pin comp_en ladder_en vmid vlow vhigh above below vdd_block 0 wincomp
 xvmid_load vmid 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+cvlow_load vlow 0 15f
+cvhigh_load vhigh 0 15f
 xabove_flop clk80 above 0 0 drive drive above_q sky130_fd_sc_hd__dfxtp_1
 xbelow_flop clk80 below 0 0 drive drive below_q sky130_fd_sc_hd__dfxtp_1
 
@@ -74,8 +77,8 @@ let mid_v = -1
 let taph_v = -1
 let tapl_v = -1
 meas tran mid_v find v(xblock.mid) at=95n
-meas tran taph_v find v(xblock.taph) at=95n
-meas tran tapl_v find v(xblock.tapl) at=95n
+meas tran taph_v find v(vhigh) at=95n
+meas tran tapl_v find v(vlow) at=95n
 let vmid_offset_mv = (vmid_final-mid_v)*1e3
 let tap_high_error_mv = (taph_v-0.94*vdd_v/1.8)*1e3
 let tap_low_error_mv = (tapl_v-0.86*vdd_v/1.8)*1e3
@@ -127,10 +130,10 @@ let tapl_max = 9
 let tapl_min = -9
 let vmid_max = 9
 let vmid_min = -9
-meas tran taph_max max v(xblock.taph) from=611.25n to=661.25n
-meas tran taph_min min v(xblock.taph) from=611.25n to=661.25n
-meas tran tapl_max max v(xblock.tapl) from=361.25n to=411.25n
-meas tran tapl_min min v(xblock.tapl) from=361.25n to=411.25n
+meas tran taph_max max v(vhigh) from=611.25n to=661.25n
+meas tran taph_min min v(vhigh) from=611.25n to=661.25n
+meas tran tapl_max max v(vlow) from=361.25n to=411.25n
+meas tran tapl_min min v(vlow) from=361.25n to=411.25n
 meas tran vmid_max max v(vmid) from=361.25n to=411.25n
 meas tran vmid_min min v(vmid) from=361.25n to=411.25n
 let kick_taph_mv = (taph_max-taph_min)*1e3
@@ -152,8 +155,8 @@ meas tran vc_down_low find v(vc) when v(below)=$&half rise=1 td=$&start3
 meas tran vc_up_low find v(vc) when v(below)=$&half fall=1 td=$&start4
 let taph_sweep = 9
 let tapl_sweep = 9
-meas tran taph_sweep find v(xblock.taph) at=$&sweep2
-meas tran tapl_sweep find v(xblock.tapl) at=$&sweep4
+meas tran taph_sweep find v(vhigh) at=$&sweep2
+meas tran tapl_sweep find v(vlow) at=$&sweep4
 let threshold_high_v = (vc_up_high+vc_down_high)/2
 let threshold_low_v = (vc_down_low+vc_up_low)/2
 let offset_high_mv = (threshold_high_v-taph_sweep)*1e3
