@@ -1352,3 +1352,64 @@ took:
      - 1321 s
      - 1421 s
      - 1148 s
+
+The gain step had no level to preset to
+---------------------------------------
+
+The logic's gain step presets vc to the ladder's low edge and then to its high
+edge (``preset_level`` 1 and 2) and counts clk80 at each. The loop capacitor
+preset vc to vmid whatever the level, and the core had neither a
+``preset_level`` nor a gain pin, so the count difference was zero and the step
+always ended in cal_fail.
+
+The window comparator now brings its ladder taps out as vlow and vhigh, and the
+loop capacitor's preset buffer takes its input from vmid, vlow or vhigh through
+three transmission gates decoded from level1 and level0 by kit cells (levels 0
+and 3 pick vmid). The taps see only the buffer pair's gate, so the ladder
+carries no DC load, and at level 0 the buffer follows vmid as before. The gain
+and level pins run through ``loop`` and ``mocrel_core``.
+
+On the loop capacitor's bench, with an equivalent ladder and preset held high
+through levels 0, 1, 2 and 3 for 60 ns each, vc settled on its tap as follows
+(``tools/simdeck benches/blocks/loopcap.sp`` at each corner, commit 598e234,
+2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - vc less vmid, level 0
+     - -0.78 mV
+     - -0.80 mV
+     - -0.88 mV
+   * - vc less vlow, level 1
+     - -0.84 mV
+     - -0.94 mV
+     - -0.91 mV
+   * - vc less vhigh, level 2
+     - -0.76 mV
+     - -0.73 mV
+     - -0.89 mV
+   * - Settling to 1 mV, level 0 to 1
+     - 9.3 ns
+     - 12.2 ns
+     - 6.2 ns
+   * - Settling to 1 mV, level 1 to 2
+     - 21.7 ns
+     - 23.5 ns
+     - 16.3 ns
+   * - Settling to 1 mV, level 2 to 3
+     - 9.1 ns
+     - 11.0 ns
+     - 4.4 ns
+
+At level 0 the preset error, the settling and the release step into vc match
+those of the circuit without the mux within 0.1 mV and 0.3 ns, the leakage at
+125 C is unchanged, and vmid rises 10 to 12 mV less at the release. Each switch of the mux kicks the tap that it connects by 13 to 36 mV,
+which the ladder recovers in a few nanoseconds, well inside the 16 settling
+cycles of the gain step. On the window comparator's bench, 15 fF on each tap
+for the idle mux and its wire moved the thresholds by 0.49 mV at tt (one step
+of the 1 mV sweep, on the low side) and by under 0.01 mV at ss and ff.
