@@ -66,7 +66,11 @@ Pins of the analog core
      - bias DAC, pump and pump reference on
    * - preset
      - in
-     - connects vc to vmid
+     - drives vc to the level that preset_level selects
+   * - preset_level[1:0]
+     - in
+     - vc's preset level: 0 (and 3) vmid, 1 the window comparator's low
+       threshold, 2 its high threshold
    * - comp_en
      - in
      - window comparator on
@@ -80,6 +84,10 @@ Pins of the analog core
      - in
      - pump up/down ratio, two's complement; a step moves the offset by about
        3 ps at negative codes and under 1 ps at positive ones (lock bench, tt)
+   * - gain[2:0]
+     - in
+     - pump gain code, up and dn currents and the trim's steps at M/64 of the
+       pump's unit current, M = 35, 42, 50, 59, 71, 84, 100, 119 for codes 0 to 7
    * - clk_out
      - out
      - 640 MHz output into 1 pF
@@ -206,11 +214,9 @@ The logic is synthesisable SystemVerilog (``rtl/``, top ``mocrel_logic``)
 clocked by clk80, with one reference-clocked Gray counter and two-flop
 synchronisers on stby, the register request, the Gray count, early and seen.
 Its ports are those of the analog core's pins above, with the buffered
-reference named ``ref_clk`` (``ref`` is a keyword of SystemVerilog) and one
-output added, ``preset_level[1:0]``, which selects vc's preset level while
-preset is high (0 vref, 1 the ladder's low edge, 2 its high edge). The loop
-capacitor's side of that selection is not built yet. You must hold en low
-while the supply ramps, because en low resets every flop without a clock.
+reference named ``ref_clk`` (``ref`` is a keyword of SystemVerilog). You must
+hold en low while the supply ramps, because en low resets every flop without a
+clock.
 
 The loop gain is calibrated by the pump's gain code. With the band and fine
 code from band search, the ring unarmed and the pump off, vc is preset to the
@@ -317,10 +323,17 @@ cycles. While clk80 is stopped (en low or standby), a request waits.
      - R
      - read-back of 0x0 and 0x4
 
-Start-up runs in the order below. The timing is from the reset test's
-behavioural ring and loop (``signoff sim signoff/mocrel.toml logic --corner
-tt``, logic of commit d724368, 2026-12-22), in reference cycles from en rising,
-about 151 us to lock in all.
+Start-up runs in the order below, in reference cycles from en rising. The
+step lengths are from the reset test's behavioural ring and loop (``signoff
+sim signoff/mocrel.toml logic --corner tt``, logic of commit d724368,
+2026-12-22). The cold-start bench runs the same RTL from its reset registers
+against that loop with vc's preset levels, the loop capacitance and the pump's
+currents at each gain code measured on the netlists at the corner. It reached
+lock with out_en high 151.05, 151.06 and 151.05 us after en at tt, ss and ff,
+with gain codes 4, 4 and 3 (``signoff sim signoff/mocrel.toml coldstart`` at
+each corner on commit be1e5c9, 2026-12-23). The testbench's ring is the reset
+test's model, not the transistor ring, so its gain code need not match the
+code that the lock bench predicts for the transistor ring.
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +341,7 @@ about 151 us to lock in all.
    * - Step
      - Starts at
      - Length
-   * - Reset released through the synchronisers, bias on, vc preset to vref
+   * - Reset released through the synchronisers, bias on, vc preset to vmid
      - 0
      - 3
    * - Band search by count, arm low, fine 512: four trials, then bands b and
@@ -344,7 +357,7 @@ about 151 us to lock in all.
    * - Gain calibration, vc at the ladder's low and high edges
      - 3658
      - 8233
-   * - Preset to vref, armed; the loop closes once a window has seen the
+   * - Preset to vmid, armed; the loop closes once a window has seen the
        reference
      - 11891
      - 17
