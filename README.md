@@ -16,11 +16,11 @@ Every analog block is a hand-written SPICE subcircuit under `analog/`.
              stop (run low)
 ref_in ──► refbuf ──ref──► ring ◄── vbp/vbn ── vtoi ◄── band[3:0], fine[9:0]
                             │  ▲                  ▲
-            sel ◄── divider ◄┘  │ sel, arm, run    └── vc ◄── loopcap (2 pF MIM, preset to vmid)
+            sel ◄── divider ◄┘  │ sel, arm, run    └── vc ◄── loopcap (2 pF MIM, preset to vmid or a ladder edge)
             clk80 ─────────────►│                        ▲
                             refd, fbp                    │
                              │                           │
-                             ├──► pfd ──up/dn──► chargepump (switched-MIM reference, trim[4:0])
+                             ├──► pfd ──up/dn──► chargepump (switched-MIM reference, trim[4:0], gain[2:0])
                              └──► sampler ──► early
            ckp/ckn ──► outgate ──► clk_out (1 pF)      wincomp ──► above, below, vmid
 ```
@@ -35,7 +35,9 @@ bench's figures are from CI's `signoff run` on a clean clone of commit 71b953c
 period of the output) and the three corners started two minutes apart. The
 logic's figure is from `signoff sim signoff/mocrel.toml logic --corner tt` on
 commit d724368 (2026-12-22, 3 s); it runs the RTL against a behavioural ring
-and loop in its testbench, so it has no process corner.
+and loop in its testbench, so it has no process corner. The cold-start
+bench's figures are from `signoff sim signoff/mocrel.toml coldstart --corner
+CORNER` on commit be1e5c9 (2026-12-23).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -51,6 +53,7 @@ and loop in its testbench, so it has no process corner.
 | Locked power of the analog core | at most 14 mW | 5.07 mW | 4.68 mW | 5.54 mW | lock bench |
 | Output duty cycle over the held cycles, at half the supply | 48 to 52 % (stretch) | 50.0 to 50.7 % | 48.6 to 50.5 % | 51.4 to 51.5 % | lock bench |
 | Logic outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | logic bench |
+| Start-up from the reset registers reaches lock with out_en high (RTL against the netlists' preset and pump) | 1 | 1 (151.05 us, code 4) | 1 (151.06 us, code 4) | 1 (151.05 us, code 3) | coldstart bench |
 
 The ring bench measures every band at fine 0 with vc 0.86 V and at fine 1023
 with vc 0.94 V, and beta with the reference 20 ps late in one cycle and 20 ps
@@ -120,7 +123,11 @@ Run the tests:
 
     make test
 
-`make logic` runs the logic's reset test in Icarus. You need Icarus Verilog
+`make logic` runs the logic's reset test in Icarus. `make coldstart` measures
+vc's preset levels, the loop capacitance and the pump's currents at each gain
+code on the netlists at one corner, then runs the RTL from its reset registers
+in Icarus against the behavioural loop with those figures, and reports whether
+the output is enabled and lock holds. You need Icarus Verilog
 (`iverilog`, `vvp`), and for `make test` also Yosys with read_slang and
 Verilator, which lint the logic.
 
@@ -136,9 +143,9 @@ one corner or at the crossings of the specification's ranges).
 | `analog/` | One subcircuit a block, and `mocrel_core.sp`, which wires them with kit gates |
 | `benches/blocks/` | Each block's shortest bench, a plain ngspice deck |
 | `benches/behavioural/` | Behavioural stand-ins used to close the first loop |
-| `benches/logic/` | The logic's reset testbench |
+| `benches/logic/` | The logic's reset and cold-start testbenches and their shared behavioural loop |
 | `rtl/` | The logic in SystemVerilog, one module a file, top `mocrel_logic` |
-| `mocrel/` | Bench scripts (`ringbench.py`, `lockbench.py`, `logicbench.py`), the measurement code, the logic's lint and the sampled loop model (`model.py`) |
+| `mocrel/` | Bench scripts (`ringbench.py`, `lockbench.py`, `logicbench.py`, `coldstart.py`), the measurement code, the logic's lint and the sampled loop model (`model.py`) |
 | `tools/` | Sizing sweep (`gmid_sweep.py`), kit header, block deck runner and the make targets' log check |
 | `signoff/` | Sign-off configurations of the core and the ring, their locked limits and the pending list |
 | `doc/` | Design notes, design review, datasheet and figures |
