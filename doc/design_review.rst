@@ -503,3 +503,9 @@ Findings of the review of the locked loop
      - Ring bench, ``stop_min_pulse_pct`` over eight phases of run falling
        and one stop mid-cycle: 47.25, 47.15 and 47.51 % at tt, ss and ff.
        The gate bench with the logic is not built yet.
+   * - R20
+     - Start-up from the reset registers ended in FAIL, because the loop
+       capacitor ignored preset_level and the pump had no gain input.
+     - start-up
+     - vc preset to the ladder's edges, and the pump's gain code.
+     - Cold-start bench at every corner.
