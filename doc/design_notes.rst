@@ -1436,3 +1436,79 @@ which the ladder recovers in a few nanoseconds, well inside the 16 settling
 cycles of the gain step. On the window comparator's bench, 15 fF on each tap
 for the idle mux and its wire moved the thresholds by 0.49 mV at tt (one step
 of the 1 mV sweep, on the low side) and by under 0.01 mV at ss and ff.
+
+The lock bench at the logic's gain code
+---------------------------------------
+
+The lock bench ran the pump at its unit current, while the product runs it at
+the gain code that the logic's gain step sets. The bench now predicts that step
+from the ring path's error a volt at the preset codes. The ring gain decks hold
+vc at the ladder's edges at the corner's supply (0.817 and 0.893 V at 1.71 V,
+0.903 and 0.987 V at 1.89 V), because the ring bench's levels of 0.86 and
+0.94 V do not follow the supply. The count step is then
+
+   dn = round(-4096 * error_per_volt * span / T_REF)
+
+with span the ladder's span at the supply, and the code follows from the
+logic's rule at P = 6500. A step at which the logic would raise cal_fail fails
+the bench. The pump deck and the two trim decks then run at that code, and the
+lock deck holds ``preset_level`` at 0.
+
+The code is known only after the band map and the ring gain decks, so the set-up
+runs the band map beside the replica deck, then the ring gain, the pump deck and
+the trim decks in turn. Running the pump deck at every code beside the band map
+would save its 15 s, but a hand run of three pumps in one deck took 36 s against
+10 s for one, and eight pump decks a corner would load CI's cores while the
+three corners' band maps run, so it was not taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Ring gain at the ladder's edges
+     - -3.29 ps/mV
+     - -2.55 ps/mV
+     - -3.08 ps/mV
+   * - Count step, gain code
+     - 86, 4
+     - 64, 6
+     - 85, 4
+   * - Loop gain
+     - 0.182
+     - 0.204
+     - 0.180
+   * - Trim
+     - -8
+     - -6
+     - -8
+   * - Set-up (``setup_s``)
+     - 146 s
+     - 154 s
+     - 172 s
+   * - Held error, less the trim decks' zero
+     - -3.38 ps, -2.57 ps
+     - -5.85 ps, -5.52 ps
+     - -2.70 ps, -1.84 ps
+   * - dj_pp_ps
+     - 11.93 ps
+     - 16.32 ps
+     - 9.10 ps
+   * - Locked power
+     - 5.113 mW
+     - 4.850 mW
+     - 5.578 mW
+   * - Bench, wall
+     - 1351 s
+     - 1195 s
+     - 1310 s
+
+These are ``signoff sim signoff/mocrel.toml lock`` at each corner on commit
+be1e5c9 (2026-12-23), the ss and ff runs started about 6 and 10 minutes after
+tt's. All three locked with the first reference edge after en held. The set-up
+took 112, 88 and 116 s before (commit 7a33713). In the tt run the band map took
+about 22 s, the ring gain 15 s, the pump deck 15 s and the trim decks 92 s of
+wall time. At ss the loop held 5.5 ps below the trim decks' zero, against
+2.05 ps at the pump's unit current.
