@@ -1445,7 +1445,7 @@ the gain code that the logic's gain step sets. The bench now predicts that step
 from the ring path's error a volt at the preset codes. The ring gain decks hold
 vc at the ladder's edges at the corner's supply (0.817 and 0.893 V at 1.71 V,
 0.903 and 0.987 V at 1.89 V), because the ring bench's levels of 0.86 and
-0.94 V do not follow the supply. The count step is then
+0.94 V do not follow the supply. The count step is then::
 
    dn = round(-4096 * error_per_volt * span / T_REF)
 
