@@ -30,9 +30,9 @@ ref_in ──► refbuf ──ref──► ring ◄── vbp/vbn ── vtoi �
 Every figure below is from the schematic (no layout is drawn yet). The ring
 bench's figures are from CI's `signoff run` on a clean clone of commit 71b953c
 (2026-12-22, 8 cores, 666, 656 and 875 s wall at tt, ss and ff). The lock bench's figures are from
-`signoff sim signoff/mocrel.toml lock --corner CORNER` on commit 7a33713
-(2026-12-22), and CI on 71b953c gave the same, with the trim decks and the lock run at 7.8 ps steps (200 a
-period of the output) and the three corners started two minutes apart. The
+`signoff sim signoff/mocrel.toml lock --corner CORNER` on commit be1e5c9
+(2026-12-23), with the trim decks and the lock run at 7.8 ps steps (200 a
+period of the output) and the three corners started 6 and 10 minutes apart. The
 logic's figure is from `signoff sim signoff/mocrel.toml logic --corner tt` on
 commit d724368 (2026-12-22, 3 s); it runs the RTL against a behavioural ring
 and loop in its testbench, so it has no process corner. The cold-start
@@ -49,9 +49,9 @@ CORNER` on commit be1e5c9 (2026-12-23).
 | Ring edges between run rising and the first reference, first exit and nine stops | 0 | 0 | 0 | 0 | ring bench |
 | Shortest output pulse, run falling at eight phases and mid-cycle | at least 45 % | 47.3 % | 47.0 % | 47.6 % | ring bench |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | lock bench |
-| Deterministic jitter after trim, peak to peak, against the reference's grid | at most 35 ps | 11.8 ps | 14.8 ps | 9.6 ps | lock bench |
-| Locked power of the analog core | at most 14 mW | 5.07 mW | 4.68 mW | 5.54 mW | lock bench |
-| Output duty cycle over the held cycles, at half the supply | 48 to 52 % (stretch) | 50.0 to 50.7 % | 48.6 to 50.5 % | 51.4 to 51.5 % | lock bench |
+| Deterministic jitter after trim, peak to peak, against the reference's grid | at most 35 ps | 11.9 ps | 16.3 ps | 9.1 ps | lock bench |
+| Locked power of the analog core | at most 14 mW | 5.11 mW | 4.85 mW | 5.58 mW | lock bench |
+| Output duty cycle over the held cycles, at half the supply | 48 to 52 % (stretch) | 50.0 to 50.7 % | 48.6 to 50.6 % | 51.4 to 51.5 % | lock bench |
 | Logic outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | logic bench |
 | Start-up from the reset registers reaches lock with out_en high (RTL against the netlists' preset and pump) | 1 | 1 (151.05 us, code 4) | 1 (151.06 us, code 4) | 1 (151.05 us, code 3) | coldstart bench |
 
@@ -71,7 +71,10 @@ deck a band; the pump alone; the replicas alone, for their shift of the error
 set on the ring's edge; the offset trim on the loop and the replicas without
 the ring, two ramps about the detector's zero at trim codes -12 and -4, which
 also give the sampler's zero and the pump's step; and the ring path's error a
-volt. The trim decks drive ref, xp, sel and clk80 with the core's own timing
+volt with vc at the ladder's edges at the corner's supply. From that error the
+bench predicts the logic's count step over 4096 reference cycles and the gain
+code that the logic would set, and the pump and trim decks and the lock run
+take that code. The trim decks drive ref, xp, sel and clk80 with the core's own timing
 and 10 to 90 % edge times at the corner, each through 200 ohm. The lock run
 starts from a pinned state: en is high at the operating point and low from 1 to
 16 ns, which halts the ring in its window and resets the divider and the output
@@ -88,15 +91,16 @@ mean period is within 1 ps of the reference's own period divided by 8. Jitter
 is read against the reference's own grid, and every edge at half the supply.
 The power excludes the logic.
 
-At tt the bench chose band 1, fine 658 and trim -8 (loop gain 0.167), started
-97.5 ps fast, settled within 17 armed windows and held -3.32 ps against the
-trim decks' -0.64 ps. At ss it chose band 2, fine 692 and trim -9 (gain 0.123),
-started 60.2 ps fast, settled within 23 windows and held -2.35 ps against
--0.29 ps. At ff it chose band 1, fine 246 and trim -8 (gain 0.209), started
-33.0 ps fast, settled within 11 windows and held -2.97 ps against +0.15 ps. In
-every run the ring held the first reference edge after en. The set-up took 112,
-88 and 116 s and the bench 1321, 1421 and 1148 s at tt, ss and ff (signoff sim
-on commit 7a33713, 2026-12-22).
+At tt the bench chose band 1, fine 658, gain code 4 (count step 86) and trim
+-8 (loop gain 0.182), started 97.1 ps fast, settled within 15 armed windows
+and held -3.38 ps against the trim decks' -0.81 ps. At ss it chose band 2,
+fine 692, code 6 (count step 64) and trim -6 (gain 0.204), started 59.0 ps
+fast, settled within 17 windows and held -5.85 ps against -0.33 ps. At ff it
+chose band 1, fine 246, code 4 (count step 85) and trim -8 (gain 0.180),
+started 31.8 ps fast, settled within 11 windows and held -2.70 ps against
+-0.86 ps. In every run the ring held the first reference edge after en. The
+set-up took 146, 154 and 172 s and the bench 1351, 1195 and 1310 s at tt, ss
+and ff (signoff sim on commit be1e5c9, 2026-12-23).
 
 ![Ring tuning at tt](doc/figures/tuning_tt.png)
 ![Lock transient at tt](doc/figures/lock_tt.png)
@@ -110,9 +114,9 @@ bench uses it. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
-Run the typical lock run on the whole transistor core. The bench took 1321 s
-at tt beside the other corners' lock runs (`signoff sim`, commit 7a33713,
-2026-12-22); on a fresh clone
+Run the typical lock run on the whole transistor core. The bench took 1351 s
+at tt beside the other corners' lock runs (`signoff sim`, commit be1e5c9,
+2026-12-23); on a fresh clone
 the Python environment is built first (design notes, "Set-up on a fresh
 machine"). It leaves its lock-transient plot in `build/lock_tt.png`, lists the rows that
 are missed or not measured, and fails only when the bench itself fails:
