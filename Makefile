@@ -3,7 +3,7 @@
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 CORNER ?= tt
-BLOCKS = refbuf pfd sampler chargepump loopcap vtoi divider outgate wincomp
+BLOCKS = refbuf pfd sampler chargepump chargepump_codes chargepump_start loopcap vtoi divider outgate wincomp
 LOCKDIR = build/signoff/mocrel.sim.lock/spec/lock/$(CORNER)
 RINGDIR = build/signoff/mocrel.sim.ring/spec/ring/$(CORNER)
 
