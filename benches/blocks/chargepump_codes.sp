@@ -50,7 +50,8 @@ cvmid_7 vmid_7 0 50f
 
 * Every pump is enabled from the operating point with its integrator started at 0.9 V, so its
 * output sources start near the reference, which at ss otherwise takes about 1 us after cp_en.
-* The integrator has no DC path, so its nodes need the initial condition.
+* The integrator has no DC path, so its nodes need the initial condition. At ss the integrator
+* still moves for 400 to 700 ns from there, so up is read at 750 ns.
 .ic v(x0.o)=0.9 v(x0.s)=0.9 v(x1.o)=0.9 v(x1.s)=0.9 v(x2.o)=0.9 v(x2.s)=0.9 v(x3.o)=0.9 v(x3.s)=0.9
 .ic v(x4.o)=0.9 v(x4.s)=0.9 v(x5.o)=0.9 v(x5.s)=0.9 v(x6.o)=0.9 v(x6.s)=0.9 v(x7.o)=0.9 v(x7.s)=0.9
 
@@ -63,10 +64,10 @@ xclk_h1 clock_src 0 0 vdrv vdrv clock_h sky130_fd_sc_hd__inv_2
 xclk_h2 clock_h 0 0 vdrv vdrv clock_hb sky130_fd_sc_hd__inv_2
 xclk_h3 clock_hb 0 0 vdrv vdrv clk80_h sky130_fd_sc_hd__inv_2
 
-* up alone to 375 ns, then up and dn together to 500 ns, vc held at 0.9 V
+* up alone to 750 ns, then up and dn together to 875 ns, vc held at 0.9 V
 * dn is never on alone. With up off, up's current flows into the dummy, which sinks only 30 uA,
 * and a long dn alone disturbs the reference for 100 to 300 ns.
-vdn dn_src 0 pwl(0 {vdd} 375n {vdd} 375.1n 0)
+vdn dn_src 0 pwl(0 {vdd} 750n {vdd} 750.1n 0)
 xup 0 0 0 vdrv vdrv up_n sky130_fd_sc_hd__inv_2
 xupb up_n 0 0 vdrv vdrv upb_n sky130_fd_sc_hd__inv_2
 xdn dn_src 0 0 vdrv vdrv dn_n sky130_fd_sc_hd__inv_2
@@ -98,8 +99,8 @@ let settle_tol = 0.002
 
 * 125 ps steps read these currents within 0.06 % of 31 ps steps (two pumps at tt) in under half
 * the time.
-echo "chargepump_codes: transient to 500 ns"
-tran 5p 501n 0 125p
+echo "chargepump_codes: transient to 875 ns"
+tran 5p 876n 0 125p
 let period = 12.5n
 
 * up alone, then up less dn, at every code
@@ -109,13 +110,13 @@ let inet = vector(8)
 let code = 0
 foreach sense vvc_0 vvc_1 vvc_2 vvc_3 vvc_4 vvc_5 vvc_6 vvc_7
   let m.tmp = bad
-  meas tran m.tmp avg i($sense) from=337.5n to=375n
+  meas tran m.tmp avg i($sense) from=712.5n to=750n
   if m.tmp = bad
     let failed = failed + 1
   end
   let iup[code] = m.tmp
   let m.tmp = bad
-  meas tran m.tmp avg i($sense) from=300n to=337.5n
+  meas tran m.tmp avg i($sense) from=675n to=712.5n
   if m.tmp = bad
     let failed = failed + 1
   end
@@ -124,13 +125,13 @@ foreach sense vvc_0 vvc_1 vvc_2 vvc_3 vvc_4 vvc_5 vvc_6 vvc_7
     echo "chargepump_codes: up at code $&code not settled"
   end
   let m.tmp = bad
-  meas tran m.tmp avg i($sense) from=462.5n to=500n
+  meas tran m.tmp avg i($sense) from=837.5n to=875n
   if m.tmp = bad
     let failed = failed + 1
   end
   let inet[code] = m.tmp
   let m.tmp = bad
-  meas tran m.tmp avg i($sense) from=425n to=462.5n
+  meas tran m.tmp avg i($sense) from=800n to=837.5n
   if m.tmp = bad
     let failed = failed + 1
   end
@@ -226,7 +227,7 @@ let node_v = vector(6)
 let k = 0
 foreach probe x6.o x7.o x6.mn_s x7.mn_s x6.p x7.p
   let m.tmp = bad
-  meas tran m.tmp avg v($probe) from=337.5n to=375n
+  meas tran m.tmp avg v($probe) from=712.5n to=750n
   if m.tmp = bad
     let failed = failed + 1
   end
