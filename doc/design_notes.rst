@@ -1436,3 +1436,49 @@ which the ladder recovers in a few nanoseconds, well inside the 16 settling
 cycles of the gain step. On the window comparator's bench, 15 fF on each tap
 for the idle mux and its wire moved the thresholds by 0.49 mV at tt (one step
 of the 1 mV sweep, on the low side) and by under 0.01 mV at ss and ff.
+
+The pump bench's reads and the top code at ss
+---------------------------------------------
+
+The pump's block bench is three decks, each run with ``tools/simdeck`` at one
+corner: ``benches/blocks/chargepump_codes.sp`` reads up and dn at every gain
+code, ``chargepump.sp`` reads code 4 at held vc, the trim codes, the headroom at
+codes 0, 3 and 7, the lock step, the disabled pump and the loop capacitance,
+and ``chargepump_start.sp`` times the settling after cp_en and reads the
+leakage. Every pump that is not timing its start is enabled from the operating
+point with o and s at 0.9 V. Each current is the mean of three clk80 cycles,
+and a deck fails unless the three cycles before agree within 0.2 % of the up
+current.
+
+dn is never read alone. With up off, up's current flows into the dummy, which
+sinks only 30 uA, so the up source collapses and the reference is disturbed.
+In a trial at tt (two pumps, codes 4 and 7, dn alone from the operating point
+and then up alone), up was still 1 % low 100 ns after the switch. The benches
+read dn as up alone less up and dn together. The headroom ramps do the same,
+with both ramps rising so that the current into the pump's own vc capacitance
+cancels.
+
+The decks run with 125 ps steps. In the same trial the currents came within
+0.06 % of those at 31 ps steps, in 28 s against 63 s.
+
+At ss the integrator moves for 400 to 700 ns after the operating point, so the
+codes deck reads up at 750 ns. Read at 375 ns, every code failed its settling
+check at ss.
+
+At ss (1.71 V, 125 C) code 7 is not 119/100 of code 6 once settled. The codes
+deck read 200.6 against 188.9 uA for up (1.062) and 200.2 against 188.4 uA for
+dn, and every read passed its settling check
+(``tools/simdeck benches/blocks/chargepump_codes.sp ss``, commit 280d42b,
+2026-12-23). The reference loop runs out of range: the integrator's output o
+sits at 1.684 V, 26 mV below the supply, so the loop has no gain left. The
+reference nmos xmn then has 0.11 V from drain to source (p 0.924 V, mn_s
+0.810 V) with 0.87 V from gate to source, so it works in triode, and with the
+degeneration xmn_deg it caps the reference current. At code 6 o sits at
+1.524 V and xmn has 0.23 V across it, and the code is 0.7 % low against code
+4. At tt o is 1.15 V at code 7 and xmn has 0.49 V across it.
+
+The code 4 deck fails its settling checks at tt. After the trim DAC switches, up
+moved by 0.34 to 0.37 % between the last two three-cycle windows of each
+100 ns hold (codes -16, -1 and 15), and up less dn at vc 1.3 V moved by
+0.7 uA. Its clk80 charge read -2.8 fF, so that read does not measure the input
+charge yet.
