@@ -237,6 +237,51 @@ dn selects the code as the number of boundaries B = 38, 46, 54, 65, 77, 92 and
 119 sixty-fourths for codes 0 to 7. A dn of zero or less keeps code 3 and
 raises cal_fail.
 
+The pump's currents at vc 0.9 V follow the multipliers within 1.1 % at every
+code and corner, except code 7 at ss, where the pump's reference runs out of
+range (up current in uA, ``tools/simdeck benches/blocks/chargepump_codes.sp``
+at each corner, commit 280d42b, 2026-12-23; dn is 0.2 to 0.4 % lower).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 61.1
+     - 73.5
+     - 87.7
+     - 103.8
+     - 123.6
+     - 146.5
+     - 174.8
+     - 208.4
+   * - ss
+     - 67.0
+     - 80.3
+     - 95.8
+     - 113.3
+     - 135.1
+     - 159.8
+     - 188.9
+     - 200.6
+   * - ff
+     - 55.0
+     - 66.1
+     - 79.0
+     - 93.4
+     - 111.4
+     - 132.0
+     - 157.6
+     - 188.2
+
 Registers are written and read through a four-phase request and acknowledge
 port. A request to addresses 0x0 to 0x7 writes and returns the value written,
 and one to 0x8 to 0xF only reads. reg_addr and reg_wdata must be stable from

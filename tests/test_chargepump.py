@@ -1,4 +1,4 @@
-"""Pump gain code: sample pair geometry and the behavioural pump."""
+"""Pump gain code, the behavioural pump and the block bench on a stub pump."""
 
 import os
 import re
@@ -114,3 +114,4 @@ def test_instance_without_gain_pins_fails(tmp_path):
     deck = behavioural_deck([0], ports="up 0 dn 0 0 0 0 0 0 en 0 0 vc0 hi 0")
     with pytest.raises(spice.SpiceError):
         spice.run(deck, str(tmp_path), "old", expect=["code_0_ua"])
+
