@@ -24,7 +24,9 @@ cwvbn vbn vss 20f
 .subckt loop refd fbp sel clk80 cp_en bias_en trim4 trim3 trim2 trim1 trim0 gain2 gain1 gain0 preset
 + level1 level0 comp_en ladder_en vc vmid early above below vdd vss
 * cp_en arms the detector, while the pump and its reference run whenever the bias does, so
-* the pump current is settled by the time the loop closes.
+* after a cold start the pump current is settled by the time the loop closes. After standby
+* it is not: the reference is slow to deliver its current once bias_en rises, and at ff at
+* 125 C the loop closes with almost no pump current.
 * The detector's window is stretched past sel's fall by two kit delay cells, because sel falls
 * only a few gate delays after the restart and the detector's pulses end later than that.
 * With one cell the window closed 40 ps after the later pulse at ff for a 100 ps error.

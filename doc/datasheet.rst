@@ -149,7 +149,7 @@ stand open.
      - at least 45 %
      - 48.8 %
      - 46.8 %
-     - 47.3 %
+     - fails: under 45 % when the reference stops high 100 to 300 ps early
    * - Ring edges between run rising and the first reference, first exit and
        nine stops
      - 0
@@ -427,17 +427,24 @@ code that the lock bench predicts for the transistor ring.
 
 On stby the output gate closes, and stby_ack rises two clk80 cycles later
 (4 reference cycles from stby in the reset test), which stops the ring, the
-bias, the pump and the comparators with the codes kept. When stby falls, vc is
-preset with the ring armed, the loop closes once a window has seen the
-reference, and lock needs 8 windows (14 reference cycles from stby falling in
-the reset test). Loss of reference is flagged after two clk80 cycles without
+bias, the pump and the comparators with the codes kept. The core as built
+exceeds the standby power row at tt: with the bias off, the starved ring's
+nodes float to mid-supply and the full-swing gates on them conduct from the
+supply to ground. When stby falls, vc is preset with the ring armed, the loop
+closes once a window has seen the reference, and lock needs 8 windows (14
+reference cycles from stby falling in the reset test, whose loop is
+behavioural). On the circuit as built, the pump's reference is slow to deliver
+its current after bias_en rises, so relock from standby within 40 reference
+cycles is missed at ff at 125 C, where the pump has almost no current for that
+whole time, and at ss the pump reaches its current only near the end of it.
+Loss of reference is flagged after two clk80 cycles without
 an advance of the synchronised Gray count, in every state (4 to 5 reference
 cycles after the reference stopped in the reset test). It opens the loop,
 closes the gate and pauses a search, whose current trial restarts when the
 reference returns. Two windows in a row without the reference drop lock and
 re-arm the ring, and a repeat within 64 closed-loop cycles starts a new search
-when search is enabled. These figures are from the logic against a behavioural
-model in its testbench, not from the transistor core.
+when search is enabled. The cycle counts in this paragraph are from the logic
+against a behavioural model in its testbench, not from the transistor core.
 
 The loop model (``mocrel/model.py``) is built and tested on known answers, but
 it is not yet fitted to the block benches at each corner, so the rows of the

@@ -509,3 +509,10 @@ Findings of the review of the locked loop
      - start-up
      - vc preset to the ladder's edges, and the pump's gain code.
      - Cold-start bench at every corner.
+   * - R21
+     - The built core misses standby power at tt (starved ring nodes float),
+       the early-stop pulse at ff, and relock at ff at 125 C (pump reference
+       slow after bias_en).
+     - standby, pulse, relock
+     - None yet; listed open.
+     - Benches not built.

@@ -47,7 +47,7 @@ CORNER` on commit be1e5c9 (2026-12-23).
 | Highest frequency of band 15 | at least 720 MHz | 1318.3 MHz | 1054.6 MHz | 1589.0 MHz | ring bench |
 | Least overlap of adjacent bands | at least 10 % | 54.6 % | 55.5 % | 53.6 % | ring bench |
 | Realigning factor beta, smaller of late and early | at least 0.85 | 1.211 | 1.086 | 1.141 | ring bench |
-| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.8 % | 47.3 % | ring bench |
+| Shortest output pulse, reference stopping high early | at least 45 % | 48.8 % | 46.8 % | fails: under 45 % when the reference stops high 100 to 300 ps early | ring bench (tt, ss) |
 | Ring edges between run rising and the first reference, first exit and nine stops | 0 | 0 | 0 | 0 | ring bench |
 | Shortest output pulse, run falling at eight phases and mid-cycle | at least 45 % | 47.3 % | 47.0 % | 47.6 % | ring bench |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | lock bench |
