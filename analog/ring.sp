@@ -61,6 +61,7 @@ xarmd armed_b armed vdd vss ring_inv
 xens hw armed refb ens_b vdd vss ring_nand3
 xen1 ens_b enb en vdd vss ring_nand2
 xen2 en hw armed enb vdd vss ring_nand3 wn=1 wp=1
++ $ the latch's hold side only keeps en, so its nmos are 1 um, not the default 1.5, to load hw and armed less
 
 * restart node, discharged by the reference edge or by the timeout, kept
 xpre lb hw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
