@@ -33,8 +33,10 @@ bench's figures are from CI's `signoff run` on a clean clone of commit 71b953c
 `signoff sim signoff/mocrel.toml lock --corner CORNER` on commit be1e5c9
 (2026-12-23), with the trim decks and the lock run at 7.8 ps steps (200 a
 period of the output) and the three corners started 6 and 10 minutes apart;
-CI on a clean clone of commit 8edc335 gave the same figures (2026-12-23, 8
-cores, 1433 s wall, benches 131 CPU-minutes). The
+CI on clean clones of commits 8edc335 and ce72619 gave the same figures
+(2026-12-23, 8 cores; 1433 s wall and benches 131 CPU-minutes, then 3437 s
+wall and 348 CPU-minutes on a host where each bench took 2.4 to 3.4 times the
+CPU seconds of the earlier run). The
 logic's figure is from `signoff sim signoff/mocrel.toml logic --corner tt` on
 commit d724368 (2026-12-22, 3 s); it runs the RTL against a behavioural ring
 and loop in its testbench, so it has no process corner. The cold-start
