@@ -443,7 +443,7 @@ cycles after the reference stopped in the reset test). It opens the loop,
 closes the gate and pauses a search, whose current trial restarts when the
 reference returns. Two windows in a row without the reference drop lock and
 re-arm the ring, and a repeat within 64 closed-loop cycles starts a new search
-when search is enabled. The cycle counts in this paragraph are from the logic
+when search is enabled. The 4, 14 and 4 to 5 cycles above are from the logic
 against a behavioural model in its testbench, not from the transistor core.
 
 The loop model (``mocrel/model.py``) is built and tested on known answers, but
